@@ -1,0 +1,73 @@
+# ==============================================================================
+# Makefile  Builds the pulser views, runs sizing, tests and sign-off
+# ==============================================================================
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+TCLSH    ?= tclsh
+MAGIC    ?= magic
+XSCHEM   ?= xschem
+SIGNOFF  ?= signoff
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+SIZING_SOURCES := sizing/sizing.tcl sizing/sizing_lib.tcl sizing/hand.tcl \
+                  sizing/spec.tcl sizing/design.tcl sizing/device_table.tcl
+LAYOUT_SOURCES := $(wildcard layout/prim/*.tcl layout/cells/*.tcl)
+CELLS          := bias_mirror pu_mirror pd_mirror
+BENCHES        := slew_tb
+
+.PHONY: all build devchar sizing layout netlists signoff test check clean
+
+# ------------------------------------------------------------------ main job
+all: build signoff
+
+build: build/devchar/device_table.tcl sizing layout netlists
+
+# ------------------------------------------------------------------ device table
+# The committed table is renewed with 'make devchar'; every build remakes a
+# copy in build/ that sign-off compares with it.
+build/devchar/device_table.tcl: sizing/devchar.sp sizing/devchar.tcl
+	$(TCLSH) sizing/devchar.tcl build/devchar $@
+
+devchar: build/devchar/device_table.tcl
+	cp build/devchar/device_table.tcl sizing/device_table.tcl
+
+# ------------------------------------------------------------------ sizing
+sizing: build/sizing/sizing.tcl
+
+build/sizing/sizing.tcl: $(SIZING_SOURCES)
+	$(TCLSH) sizing/sizing.tcl -out build/sizing
+
+report: build/sizing/sizing.tcl
+	cp build/sizing/report.txt doc/sizing_report.txt
+
+# ------------------------------------------------------------------ layout
+layout: build/gds/.done
+
+build/gds/.done: $(LAYOUT_SOURCES) build/sizing/sizing.tcl
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/cells/cells.tcl < /dev/null
+	touch $@
+
+# ------------------------------------------------------------------ schematics
+netlists: $(BENCHES:%=build/xschem/%.spice)
+
+build/xschem/%.spice: xschem/%.sch xschem/*.sym xschem/xschemrc
+	mkdir -p build/xschem
+	$(XSCHEM) -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' \
+	    -o build/xschem -N $*.spice $<
+	test -s $@
+
+# ------------------------------------------------------------------ checks
+check: build
+	$(TCLSH) tests/run.tcl
+
+signoff: build
+	$(SIGNOFF) run signoff/pulser.toml
+
+test: build
+	$(TCLSH) tests/run.tcl
+	$(SIGNOFF) run signoff/pulser.toml
+
+clean:
+	rm -rf build

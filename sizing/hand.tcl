@@ -1,0 +1,306 @@
+# ==============================================================================
+# hand.tcl  Hand model of the current-mode output stage
+# ==============================================================================
+
+namespace eval hand {}
+
+# ------------------------------------------------------------------ helpers
+proc hand::fail {message} {
+    return -code error -errorcode {SIZING} $message
+}
+
+# Tcl takes NaN and Inf as doubles; neither is a measured value.
+proc hand::is_number {value} {
+    expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}
+}
+
+proc hand::require_number {name value} {
+    if {![hand::is_number $value]} {
+        hand::fail "$name is not a number: '$value'"
+    }
+    return $value
+}
+
+# Index and weight of x on an ascending grid, clamped to its ends.
+proc hand::locate {grid x} {
+    set n [llength $grid]
+    if {$x <= [lindex $grid 0]} { return [list 0 0.0] }
+    if {$x >= [lindex $grid end]} { return [list [expr {$n - 2}] 1.0] }
+    for {set i 0} {$i < $n - 1} {incr i} {
+        set a [lindex $grid $i]
+        set b [lindex $grid [expr {$i + 1}]]
+        if {$x <= $b} { return [list $i [expr {($x - $a) / ($b - $a)}]] }
+    }
+}
+
+# Largest and smallest value of a list
+proc hand::largest {values} {
+    if {[llength $values] == 0} { hand::fail "largest of an empty list" }
+    set best [lindex $values 0]
+    foreach v $values { if {$v > $best} { set best $v } }
+    return $best
+}
+
+proc hand::smallest {values} {
+    if {[llength $values] == 0} { hand::fail "smallest of an empty list" }
+    set best [lindex $values 0]
+    foreach v $values { if {$v < $best} { set best $v } }
+    return $best
+}
+
+# ------------------------------------------------------------------ ideal source
+# Constant net current that takes the RC load from v0 to v1 in time t.
+proc hand::ideal_current {v0 v1 t c r} {
+    set a [expr {exp(-$t / ($r * $c))}]
+    return [expr {($v1 - $v0 * $a) / ($r * (1.0 - $a))}]
+}
+
+proc hand::step_time {spec step} {
+    upvar 1 $spec s
+    set clocks [dict get $s(step_clocks) $step]
+    return [expr {$clocks / ($s(f0) * $s(clocks_per_f0))}]
+}
+
+proc hand::levels_of {spec k} {
+    upvar 1 $spec s
+    set amplitude [expr {$s(level_step) * $k}]
+    return [list [expr {$s(vmid) + $amplitude / 2.0}] [expr {$s(vmid) - $amplitude / 2.0}]]
+}
+
+# Ideal step currents of level k: P0, P1, N2, P2, N1 in amperes. P0 stays on
+# through the falling steps, so the N codes are the sink beyond P0.
+proc hand::ideal_steps {spec k} {
+    upvar 1 $spec s
+    lassign [hand::levels_of s $k] vh vl
+    set c $s(c_load)
+    set r $s(r_load)
+    set p0 [hand::ideal_current 0.0 $s(vmid) [hand::step_time s P0] $c $r]
+    set t [hand::step_time s P1]
+    set p1 [hand::ideal_current $s(vmid) $vh $t $c $r]
+    set n2 [expr {$p0 - [hand::ideal_current $vh $vl $t $c $r]}]
+    set p2 [hand::ideal_current $vl $vh $t $c $r]
+    set n1 [expr {$p0 - [hand::ideal_current $s(vmid) $vl $t $c $r]}]
+    return [dict create P0 $p0 P1 $p1 N2 $n2 P2 $p2 N1 $n1]
+}
+
+# ------------------------------------------------------------------ device table
+# Current density in A/um at |Vgs|, |Vds|. Rows are interpolated in the square
+# root of the current, which keeps the square law between grid points. Below
+# the first |Vds| point the current falls linearly to zero, and below the
+# first |Vgs| row its square root does.
+proc hand::density {table device corner length vgs vds} {
+    upvar 1 $table tb
+    set key id,$device,$corner,$length
+    if {![info exists tb($key)]} { hand::fail "device table has no entry $key" }
+    set rows $tb($key)
+    set below 1.0
+    set vgs_lo [lindex $tb(vgs) 0]
+    if {$vgs < $vgs_lo} {
+        set below [expr {$vgs > 0 ? $vgs / $vgs_lo : 0.0}]
+        set vgs $vgs_lo
+    }
+    lassign [hand::locate $tb(vgs) $vgs] gi gw
+    set vds_lo [lindex $tb(vds) 0]
+    set scale 1.0
+    set x $vds
+    if {$vds < $vds_lo} {
+        set scale [expr {$vds > 0 ? $vds / $vds_lo : 0.0}]
+        set x $vds_lo
+    }
+    lassign [hand::locate $tb(vds) $x] di dw
+    set values {}
+    foreach g [list $gi [expr {$gi + 1}]] {
+        set row [lindex $rows $g]
+        set a [lindex $row $di]
+        set b [lindex $row [expr {$di + 1}]]
+        lappend values [expr {$a + $dw * ($b - $a)}]
+    }
+    lassign $values lo hi
+    if {$lo < 0 || $hi < 0} { hand::fail "negative current in the device table at $key" }
+    set root [expr {$below * (sqrt($lo) + $gw * (sqrt($hi) - sqrt($lo)))}]
+    return [expr {$scale * $root * $root * 1e-6}]
+}
+
+# Gate voltage of a diode-connected device of width w carrying current i.
+proc hand::diode_vgs {table device corner length w i} {
+    upvar 1 $table tb
+    set lo [lindex $tb(vgs) 0]
+    set hi [lindex $tb(vgs) end]
+    if {$i <= 0} { return 0.0 }
+    if {$w * [hand::density tb $device $corner $length $hi $hi] < $i} {
+        hand::fail "diode of $w um cannot carry [format %.3g $i] A within the table"
+    }
+    if {$w * [hand::density tb $device $corner $length $lo $lo] > $i} { return $lo }
+    for {set n 0} {$n < 60} {incr n} {
+        set mid [expr {0.5 * ($lo + $hi)}]
+        if {$w * [hand::density tb $device $corner $length $mid $mid] < $i} {
+            set lo $mid
+        } else {
+            set hi $mid
+        }
+    }
+    return [expr {0.5 * ($lo + $hi)}]
+}
+
+# Small-signal transconductance of that diode, from the table.
+proc hand::diode_gm {table device corner length w i} {
+    upvar 1 $table tb
+    set vgs [hand::diode_vgs tb $device $corner $length $w $i]
+    set dv 0.01
+    set up [expr {$w * [hand::density tb $device $corner $length [expr {$vgs + $dv}] [expr {$vgs + $dv}]]}]
+    set down [expr {$w * [hand::density tb $device $corner $length [expr {$vgs - $dv}] [expr {$vgs - $dv}]]}]
+    return [expr {($up - $down) / (2.0 * $dv)}]
+}
+
+# ------------------------------------------------------------------ mirror
+# A mirror is a dict: device length w_diode w_out. Its gate node holds the
+# gate capacitance of both devices and is charged by the input current less
+# the diode current, so the output lags a change of input.
+proc hand::gate_cap {table mirror corner} {
+    upvar 1 $table tb
+    set key cgg,[dict get $mirror device],$corner,[dict get $mirror length]
+    if {![info exists tb($key)]} { hand::fail "device table has no entry $key" }
+    return [expr {$tb($key) * 1e-15 * ([dict get $mirror w_diode] + [dict get $mirror w_out])}]
+}
+
+proc hand::diode_current {table mirror corner vgs} {
+    upvar 1 $table tb
+    if {$vgs <= 0} { return 0.0 }
+    return [expr {[dict get $mirror w_diode] * [hand::density tb [dict get $mirror device] $corner \
+                      [dict get $mirror length] $vgs $vgs]}]
+}
+
+proc hand::mirror_out {table mirror corner vgs vds} {
+    upvar 1 $table tb
+    if {$vgs <= 0} { return 0.0 }
+    return [expr {[dict get $mirror w_out] * [hand::density tb [dict get $mirror device] $corner \
+                      [dict get $mirror length] $vgs $vds]}]
+}
+
+# Settled gate voltage for an input current.
+proc hand::mirror_vgs {table mirror corner i_in} {
+    upvar 1 $table tb
+    if {$i_in <= 0} { return 0.0 }
+    return [hand::diode_vgs tb [dict get $mirror device] $corner [dict get $mirror length] \
+                [dict get $mirror w_diode] $i_in]
+}
+
+# Small-signal mirror pole at input current i_in: gate capacitance over diode gm.
+proc hand::mirror_pole {table mirror corner i_in} {
+    upvar 1 $table tb
+    set gm [hand::diode_gm tb [dict get $mirror device] $corner [dict get $mirror length] \
+                [dict get $mirror w_diode] $i_in]
+    return [expr {[hand::gate_cap tb $mirror $corner] / $gm}]
+}
+
+# ------------------------------------------------------------------ step model
+# A state is a dict: v (output), up and down (gate drives |Vgs|). One step
+# integrates, with RK4,
+#   C dV/dt       = I_up - I_down - V/R
+#   Cg dVg/dt     = I_in - I_diode(Vg)       for each mirror
+# where the pull-up output sees VHV - V and the pull-down output sees V.
+# Returns the end state and the mean output current of each mirror.
+proc hand::rest_state {} {
+    return [dict create v 0.0 up 0.0 down 0.0]
+}
+
+proc hand::derivatives {table stage corner x i_up i_down} {
+    upvar 1 $table tb
+    lassign $x v gu gd
+    set up [dict get $stage up]
+    set down [dict get $stage down]
+    set a [hand::mirror_out tb $up $corner $gu [expr {[dict get $stage vhv] - $v}]]
+    set b [hand::mirror_out tb $down $corner $gd $v]
+    set dv [expr {($a - $b - $v / [dict get $stage r_load]) / [dict get $stage c_load]}]
+    set dgu [expr {($i_up - [hand::diode_current tb $up $corner $gu]) / [dict get $stage cg_up]}]
+    set dgd [expr {($i_down - [hand::diode_current tb $down $corner $gd]) / [dict get $stage cg_down]}]
+    return [list [list $dv $dgu $dgd] $a $b]
+}
+
+proc hand::run_step {table stage corner state i_up i_down t {points 100}} {
+    upvar 1 $table tb
+    if {![dict exists $stage cg_up]} {
+        dict set stage cg_up [hand::gate_cap tb [dict get $stage up] $corner]
+        dict set stage cg_down [hand::gate_cap tb [dict get $stage down] $corner]
+    }
+    set h [expr {double($t) / $points}]
+    set x [list [dict get $state v] [dict get $state up] [dict get $state down]]
+    set q_up 0.0
+    set q_down 0.0
+    for {set n 0} {$n < $points} {incr n} {
+        lassign [hand::derivatives tb $stage $corner $x $i_up $i_down] k1 a1 b1
+        set x2 {}
+        foreach xi $x ki $k1 { lappend x2 [expr {$xi + 0.5 * $h * $ki}] }
+        lassign [hand::derivatives tb $stage $corner $x2 $i_up $i_down] k2 a2 b2
+        set x3 {}
+        foreach xi $x ki $k2 { lappend x3 [expr {$xi + 0.5 * $h * $ki}] }
+        lassign [hand::derivatives tb $stage $corner $x3 $i_up $i_down] k3 a3 b3
+        set x4 {}
+        foreach xi $x ki $k3 { lappend x4 [expr {$xi + $h * $ki}] }
+        lassign [hand::derivatives tb $stage $corner $x4 $i_up $i_down] k4 a4 b4
+        set next {}
+        foreach xi $x c1 $k1 c2 $k2 c3 $k3 c4 $k4 {
+            lappend next [expr {$xi + $h * ($c1 + 2 * $c2 + 2 * $c3 + $c4) / 6.0}]
+        }
+        set x $next
+        set q_up [expr {$q_up + $h * ($a1 + 2 * $a2 + 2 * $a3 + $a4) / 6.0}]
+        set q_down [expr {$q_down + $h * ($b1 + 2 * $b2 + 2 * $b3 + $b4) / 6.0}]
+    }
+    lassign $x v gu gd
+    return [dict create state [dict create v $v up $gu down $gd] \
+                i_up_mean [expr {$q_up / $t}] i_down_mean [expr {$q_down / $t}]]
+}
+
+proc hand::end_voltage {table stage corner state i_up i_down t} {
+    upvar 1 $table tb
+    return [dict get [hand::run_step tb $stage $corner $state $i_up $i_down $t 60] state v]
+}
+
+# Input current of the active mirror that ends a step at v1, by regula falsi
+# (Illinois). The other mirror carries i_other; side is up or down.
+proc hand::solve_step {table stage corner state v1 side i_other t i_max} {
+    upvar 1 $table tb
+    set sign [expr {$side eq "up" ? 1.0 : -1.0}]
+    set v0 [dict get $state v]
+    set ends {}
+    foreach i [list 0.0 $i_max] {
+        if {$side eq "up"} {
+            set v [hand::end_voltage tb $stage $corner $state $i $i_other $t]
+        } else {
+            set v [hand::end_voltage tb $stage $corner $state $i_other $i $t]
+        }
+        lappend ends [expr {$sign * ($v - $v1)}]
+    }
+    lassign $ends f_lo f_hi
+    if {$f_hi < 0} {
+        hand::fail "step from [format %.3f $v0] V to [format %.3f $v1] V needs more than the full-scale input [format %.4g $i_max] A"
+    }
+    if {$f_lo > 0} {
+        hand::fail "step from [format %.3f $v0] V to [format %.3f $v1] V overshoots with no $side current"
+    }
+    set lo 0.0
+    set hi $i_max
+    set last 0
+    for {set n 0} {$n < 60} {incr n} {
+        set i [expr {$lo - $f_lo * ($hi - $lo) / ($f_hi - $f_lo)}]
+        if {$side eq "up"} {
+            set v [hand::end_voltage tb $stage $corner $state $i $i_other $t]
+        } else {
+            set v [hand::end_voltage tb $stage $corner $state $i_other $i $t]
+        }
+        set f [expr {$sign * ($v - $v1)}]
+        if {abs($f) < 1e-5} { return $i }
+        if {$f < 0} {
+            set lo $i
+            set f_lo $f
+            if {$last == -1} { set f_hi [expr {$f_hi / 2.0}] }
+            set last -1
+        } else {
+            set hi $i
+            set f_hi $f
+            if {$last == 1} { set f_lo [expr {$f_lo / 2.0}] }
+            set last 1
+        }
+    }
+    hand::fail "step from $v0 V to $v1 V did not converge"
+}

@@ -1,0 +1,291 @@
+# ==============================================================================
+# sizing_lib.tcl  Sizing procedures of the pulser channel
+# ==============================================================================
+
+source [file join [file dirname [info script]] hand.tcl]
+
+namespace eval sizing {
+    # key  kind  low  high
+    variable design_keys {
+        finger_w           number  0.42    100.0
+        rise_tolerance     number  1.0     3.0
+        bin_edge_limit     number  0.005   0.2
+        sat_ratio_min      number  0.5     1.0
+        fullscale_margin_up   number  0.0  1.0
+        fullscale_margin_down number  0.0  1.0
+        mirror_pole_target number  1e-10   10e-9
+        bias_current       number  1e-7    1e-3
+        bias_w             number  0.42    100.0
+        bias_l             number  0.15    100.0
+        bias_fingers       integer 1       64
+        mim_unit_w         number  2.0     30.0
+        mim_unit_l         number  2.0     30.0
+        mim_area_cap       number  1e-16   1e-14
+        mim_dw             number  0.0     1.0
+        mim_corner         number  0.0     0.5
+        c1_units           integer 1       400
+        c2_units           integer 1       2000
+        c_in               number  0.0     1e-11
+        c_par_per_unit     number  0.0     1e-13
+        dnl_budget_lsb     number  0.0     1.0
+        replay_share       number  0.0     0.3
+    }
+}
+
+# ------------------------------------------------------------------ input checks
+proc sizing::check_design {design} {
+    variable design_keys
+    if {[catch {dict size $design}]} { hand::fail "design input is not a dictionary" }
+    foreach {key kind low high} $design_keys {
+        if {![dict exists $design $key]} { hand::fail "design input has no $key" }
+        set value [dict get $design $key]
+        if {$kind eq "integer"} {
+            if {![string is integer -strict $value]} { hand::fail "design $key is not an integer: '$value'" }
+        } else {
+            hand::require_number "design $key" $value
+        }
+        if {$value < $low || $value > $high} {
+            hand::fail "design $key = $value is outside $low to $high"
+        }
+    }
+    set known {}
+    foreach {key kind low high} $design_keys { lappend known $key }
+    foreach key [dict keys $design] {
+        if {$key ni $known} { hand::fail "design input has an unknown key $key" }
+    }
+    return $design
+}
+
+proc sizing::check_table {table} {
+    upvar 1 $table tb
+    foreach key {corners lengths vds vgs} {
+        if {![info exists tb($key)]} { hand::fail "device table has no $key" }
+        if {[llength $tb($key)] < 1} { hand::fail "device table $key is empty" }
+    }
+    foreach grid {vds vgs} {
+        set prev ""
+        foreach x $tb($grid) {
+            hand::require_number "device table $grid" $x
+            if {$prev ne "" && $x <= $prev} { hand::fail "device table $grid is not ascending" }
+            set prev $x
+        }
+    }
+    foreach device {nfet pfet} {
+        foreach corner $tb(corners) {
+            foreach length $tb(lengths) {
+                set key id,$device,$corner,$length
+                if {![info exists tb($key)]} { hand::fail "device table has no $key" }
+                if {[llength $tb($key)] != [llength $tb(vgs)]} {
+                    hand::fail "device table $key has [llength $tb($key)] rows, not [llength $tb(vgs)]"
+                }
+                foreach row $tb($key) {
+                    if {[llength $row] != [llength $tb(vds)]} {
+                        hand::fail "device table $key has a row of [llength $row] points"
+                    }
+                    foreach x $row { hand::require_number "device table $key" $x }
+                }
+                if {![info exists tb(cgg,$device,$corner,$length)]} {
+                    hand::fail "device table has no cgg,$device,$corner,$length"
+                }
+                hand::require_number "device table cgg" $tb(cgg,$device,$corner,$length)
+            }
+        }
+    }
+}
+
+proc sizing::check_ratio {ratio} {
+    hand::require_number ratio $ratio
+    if {$ratio < $::spec(ratio_min) || $ratio > $::spec(ratio_max)} {
+        hand::fail "divider ratio [format %.4f $ratio] is outside $::spec(ratio_min) to $::spec(ratio_max)"
+    }
+    return $ratio
+}
+
+proc sizing::check_gain {gain} {
+    if {![string is integer -strict $gain]} { hand::fail "mirror gain is not an integer: '$gain'" }
+    if {$gain < $::spec(gain_min) || $gain > $::spec(gain_max)} {
+        hand::fail "mirror gain $gain is outside $::spec(gain_min) to $::spec(gain_max)"
+    }
+    return $gain
+}
+
+proc sizing::check_code {name current lsb} {
+    set full [expr {(2 ** $::spec(dac_bits) - 1) * $lsb}]
+    if {$current > $full} {
+        hand::fail "$name needs [format %.4g $current] A, above the full scale [format %.4g $full] A"
+    }
+    if {$current < 0} { hand::fail "$name needs a negative current" }
+    return [expr {$current / $lsb}]
+}
+
+# ------------------------------------------------------------------ device choice
+# Largest grid |Vgs| at which the current at 1 V is within sat_ratio_min of
+# the saturation line drawn back from 2 V and 3 V, at one corner. The line
+# takes out the output slope, which at some corners is steep from 1 V on.
+proc sizing::saturated_vgs {table device corner length sat_ratio_min} {
+    upvar 1 $table tb
+    set best ""
+    foreach vgs $tb(vgs) {
+        set at1 [hand::density tb $device $corner $length $vgs 1.0]
+        set at2 [hand::density tb $device $corner $length $vgs 2.0]
+        set at3 [hand::density tb $device $corner $length $vgs 3.0]
+        set line [expr {2.0 * $at2 - $at3}]
+        if {$line > 0 && $at1 / $line >= $sat_ratio_min} { set best $vgs }
+    }
+    if {$best eq ""} { hand::fail "$device L=$length is never saturated at 1 V at $corner" }
+    return $best
+}
+
+# Current rise from 1 V to 9 V across the device at its full-scale bias.
+proc sizing::rise {table device corner length sat_ratio_min} {
+    upvar 1 $table tb
+    set vgs [sizing::saturated_vgs tb $device $corner $length $sat_ratio_min]
+    return [expr {[hand::density tb $device $corner $length $vgs 9.0] / \
+                  [hand::density tb $device $corner $length $vgs 1.0]}]
+}
+
+# A length at a model bin edge changes its current by more than edge_limit
+# for a 0.2 % change of length at some corner, and is never used.
+proc sizing::at_bin_edge {table device length edge_limit} {
+    upvar 1 $table tb
+    foreach corner $tb(corners) {
+        set key edge,$device,$corner,$length
+        if {![info exists tb($key)]} { hand::fail "device table has no $key" }
+        if {$tb($key) > $edge_limit} { return 1 }
+    }
+    return 0
+}
+
+# Shortest length whose rise at tt is within the tolerance of the flattest.
+# A length at a bin edge, or never saturated at 1 V, is passed over.
+proc sizing::pick_length {table device tolerance sat_ratio_min edge_limit} {
+    upvar 1 $table tb
+    set usable {}
+    foreach length [lsort -real $tb(lengths)] {
+        if {[sizing::at_bin_edge tb $device $length $edge_limit]} { continue }
+        if {![catch {sizing::rise tb $device tt $length $sat_ratio_min} r]} {
+            lappend usable $length $r
+        }
+    }
+    if {[llength $usable] == 0} { hand::fail "no length of $device is usable" }
+    set flattest [hand::smallest [dict values $usable]]
+    foreach {length r} $usable {
+        if {$r <= $tolerance * $flattest} { return $length }
+    }
+}
+
+# Output width that carries the full scale at 1 V at every corner.
+proc sizing::output_width {table device length full_scale sat_ratio_min} {
+    upvar 1 $table tb
+    set widths {}
+    foreach corner $tb(corners) {
+        set vgs [sizing::saturated_vgs tb $device $corner $length $sat_ratio_min]
+        lappend widths [expr {$full_scale / [hand::density tb $device $corner $length $vgs 1.0]}]
+    }
+    return [hand::largest $widths]
+}
+
+# A mirror of gain G from finger width wf: integer diode fingers, G times as
+# many output fingers, at least w_min of output width.
+proc sizing::mirror {device length wf gain w_min} {
+    set fingers [expr {int(ceil($w_min / ($wf * $gain) - 1e-9))}]
+    if {$fingers < 1} { set fingers 1 }
+    return [dict create device $device length $length fingers $fingers gain $gain \
+                w_diode [expr {$fingers * $wf}] w_out [expr {$fingers * $gain * $wf}]]
+}
+
+# ------------------------------------------------------------------ divider
+proc sizing::divider {design} {
+    set unit [expr {[dict get $design mim_area_cap] * \
+                    ([dict get $design mim_unit_w] + [dict get $design mim_dw]) * \
+                    ([dict get $design mim_unit_l] + [dict get $design mim_dw])}]
+    set n1 [dict get $design c1_units]
+    set n2 [dict get $design c2_units]
+    set c1 [expr {$n1 * $unit / 2.0}]
+    set c2 [expr {$n2 * $unit}]
+    # only the lower half of C1 and C2 touch the divider node
+    set c_par [expr {($n1 + $n2) * [dict get $design c_par_per_unit]}]
+    set c_fixed [expr {[dict get $design c_in] + $c_par}]
+    set total [expr {$c1 + $c2 + $c_fixed}]
+    set ratio [expr {$c1 / $total}]
+    set shifts {}
+    foreach k [list [expr {1.0 - [dict get $design mim_corner]}] [expr {1.0 + [dict get $design mim_corner]}]] {
+        set r [expr {$k * $c1 / ($k * ($c1 + $c2) + $c_fixed)}]
+        lappend shifts [expr {abs($r / $ratio - 1.0)}]
+    }
+    return [dict create unit $unit c1 $c1 c2 $c2 c_par $c_par c_in [dict get $design c_in] \
+                total $total ratio $ratio ratio_error [hand::largest $shifts]]
+}
+
+proc sizing::check_divider {divider} {
+    sizing::check_ratio [dict get $divider ratio]
+    if {[dict get $divider total] < $::spec(divider_total_min)} {
+        hand::fail "divider total [format %.3g [dict get $divider total]] F is below $::spec(divider_total_min) F"
+    }
+}
+
+# ------------------------------------------------------------------ budget
+# Output-referred amplitude budget at the top level. Errors carry into the
+# next step scaled by exp(-T/RC), so a chain of equal errors sums to e/(1-a).
+proc sizing::budget {design lsb_v divider} {
+    set t [hand::step_time ::spec P1]
+    set carry [expr {exp(-$t / ($::spec(r_load) * $::spec(c_load)))}]
+    set quantization [expr {(0.5 + [dict get $design dnl_budget_lsb]) * $lsb_v / (1.0 - $carry)}]
+    lassign [hand::levels_of ::spec $::spec(levels)] vh vl
+    set ratio_term [expr {[dict get $divider ratio_error] * $vh}]
+    set replay [dict get $design replay_share]
+    set without [expr {$quantization + $ratio_term + $replay}]
+    set share [expr {$::spec(amplitude_error_max) - $without}]
+    if {$share <= 0} {
+        hand::fail "amplitude budget does not close: [format %.3f $without] V before comparator offset"
+    }
+    set offset_mv [expr {1000.0 * $share * [dict get $divider ratio]}]
+    return [dict create carry $carry quantization $quantization ratio_term $ratio_term \
+                replay $replay without $without offset_share $share offset_mv $offset_mv \
+                offset_target_mv [hand::smallest [list $offset_mv $::spec(offset_budget_mv)]]]
+}
+
+# ------------------------------------------------------------------ codes
+# Runs the normal burst with the hand model and solves each step's input
+# current: every level at tt, the smallest and largest elsewhere. The NMOS
+# gate is clamped in the rising steps. Also replays N2, found after P1,
+# after P2 and returns its end error.
+proc sizing::evaluate {table stage gain lsb_up lsb_down} {
+    upvar 1 $table tb
+    set codes [expr {2 ** $::spec(dac_bits) - 1}]
+    set in_up [expr {$codes * $lsb_up / $gain}]
+    set in_down [expr {$codes * $lsb_down / $gain}]
+    set dac_up [expr {$lsb_up / $gain}]
+    set dac_down [expr {$lsb_down / $gain}]
+    set t0 [hand::step_time ::spec P0]
+    set t4 [hand::step_time ::spec P1]
+    set model {}
+    set context {}
+    foreach corner $tb(corners) {
+        for {set k 1} {$k <= $::spec(levels)} {incr k} {
+            if {$corner ne "tt" && $k != 1 && $k != $::spec(levels)} { continue }
+            lassign [hand::levels_of ::spec $k] vh vl
+            set rest [hand::rest_state]
+            set i_p0 [hand::solve_step tb $stage $corner $rest $::spec(vmid) up 0.0 $t0 $in_up]
+            set after_p0 [dict get [hand::run_step tb $stage $corner $rest $i_p0 0.0 $t0] state]
+            set i_p1 [hand::solve_step tb $stage $corner $after_p0 $vh up 0.0 $t4 $in_up]
+            set after_p1 [dict get [hand::run_step tb $stage $corner $after_p0 $i_p1 0.0 $t4] state]
+            set i_n2 [hand::solve_step tb $stage $corner $after_p1 $vl down $i_p0 $t4 $in_down]
+            set after_n2 [dict get [hand::run_step tb $stage $corner $after_p1 $i_p0 $i_n2 $t4] state]
+            dict set after_n2 down 0.0
+            set i_p2 [hand::solve_step tb $stage $corner $after_n2 $vh up 0.0 $t4 $in_up]
+            set after_p2 [dict get [hand::run_step tb $stage $corner $after_n2 $i_p2 0.0 $t4] state]
+            set i_n1 [hand::solve_step tb $stage $corner $after_p0 $vl down $i_p0 $t4 $in_down]
+
+            set replay [dict get [hand::run_step tb $stage $corner $after_p2 $i_p0 $i_n2 $t4] state v]
+            dict set context $corner $k [expr {$replay - $vl}]
+            set entry {}
+            foreach {name i lsb} [list P0 $i_p0 $dac_up P1 $i_p1 $dac_up N2 $i_n2 $dac_down \
+                                      P2 $i_p2 $dac_up N1 $i_n1 $dac_down] {
+                dict set entry $name [list $i [sizing::check_code "$name at level $k, $corner" $i $lsb]]
+            }
+            dict set model $corner $k $entry
+        }
+    }
+    return [dict create model $model context $context]
+}

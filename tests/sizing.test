@@ -1,0 +1,270 @@
+# ==============================================================================
+# sizing.test  Sizing script and hand model
+# ==============================================================================
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+file mkdir [file join $root build tests]
+configure -tmpdir [file join $root build tests]
+set cases [file join $root tests cases sizing]
+source [file join $root sizing spec.tcl]
+source [file join $root sizing sizing_lib.tcl]
+
+proc near {a b tolerance} { expr {abs($a - $b) <= $tolerance * abs($b)} }
+
+proc design_of {path} {
+    set design {}
+    source $path
+    return $design
+}
+
+# A small table: one row per |Vgs| of 1 V and 2 V, the current of each row
+# scaled by rise from 1 V to 10 V of |Vds|.
+proc fake_table {name corners lengths rises {base 10.0} {edges {}}} {
+    upvar 1 $name tb
+    array unset tb
+    set tb(corners) $corners
+    set tb(lengths) $lengths
+    set tb(vds) {0.5 1.0 2.0 3.0 5.0 9.0 10.0}
+    set tb(vgs) {1.0 2.0}
+    set tb(finger_w) 5.0
+    foreach corner $corners {
+        foreach length $lengths rise $rises {
+            foreach device {nfet pfet} {
+                set rows {}
+                foreach scale {0.25 1.0} {
+                    set row {}
+                    foreach vds $tb(vds) {
+                        set slope [expr {($rise - 1.0) / 8.0}]
+                        set flat [expr {$vds < 1.0 ? 0.9 : 1.0 + $slope * ($vds - 1.0)}]
+                        if {$vds >= 2.0 && $vds <= 3.0} { set flat [expr {1.0 + $slope * ($vds - 1.0)}] }
+                        lappend row [expr {$base * $scale * $flat}]
+                    }
+                    lappend rows $row
+                }
+                set tb(id,$device,$corner,$length) $rows
+                set tb(cgg,$device,$corner,$length) 2.0
+                set tb(edge,$device,$corner,$length) 0.001
+            }
+        }
+    }
+    foreach {key value} $edges { set tb($key) $value }
+}
+
+# ------------------------------------------------------------------ hand calculation
+test ideal-p2-level16 {P2 at level 16 with an ideal source is 3.70 mA within 1 %} -body {
+    set i [dict get [hand::ideal_steps spec 16] P2]
+    near $i 3.70e-3 0.01
+} -result 1
+
+test ideal-p0 {P0 is 1.52 mA: 5 V over 8 clocks into the RC load} -body {
+    near [dict get [hand::ideal_steps spec 1] P0] 1.519e-3 0.005
+} -result 1
+
+test ideal-n2-sign {N2 is positive at level 1, where the resistor alone would overshoot} -body {
+    expr {[dict get [hand::ideal_steps spec 1] N2] > 0}
+} -result 1
+
+# ------------------------------------------------------------------ limits
+test ratio-above {a ratio of 0.1201 is refused} -body {
+    sizing::check_ratio 0.1201
+} -returnCodes error -match glob -result "*outside*"
+
+test ratio-below {a ratio of 0.0914 is refused} -body {
+    sizing::check_ratio 0.0914
+} -returnCodes error -match glob -result "*outside*"
+
+test ratio-edges {0.0915 and 0.12 are accepted} -body {
+    list [sizing::check_ratio 0.0915] [sizing::check_ratio 0.12]
+} -result {0.0915 0.12}
+
+test ratio-garbled {a ratio that is no number is refused} -body {
+    sizing::check_ratio 0.1x
+} -returnCodes error -match glob -result "*not a number*"
+
+test gain-below {a gain of 1 is refused} -body {
+    sizing::check_gain 1
+} -returnCodes error -match glob -result "*outside*"
+
+test gain-above {a gain of 41 is refused} -body {
+    sizing::check_gain 41
+} -returnCodes error -match glob -result "*outside*"
+
+test gain-edges {gains of 2 and 40 are accepted} -body {
+    list [sizing::check_gain 2] [sizing::check_gain 40]
+} -result {2 40}
+
+test gain-fraction {a gain of 2.5 is refused} -body {
+    sizing::check_gain 2.5
+} -returnCodes error -match glob -result "*not an integer*"
+
+test code-above-full-scale {a step current just above full scale is refused} -body {
+    sizing::check_code P2 [expr {63 * 1e-6 * 1.0001}] 1e-6
+} -returnCodes error -match glob -result "*above the full scale*"
+
+test code-at-full-scale {a step current at full scale gives code 63} -body {
+    format %.3f [sizing::check_code P2 63e-6 1e-6]
+} -result 63.000
+
+test code-negative {a negative step current is refused} -body {
+    sizing::check_code N2 -1e-6 1e-6
+} -returnCodes error -match glob -result "*negative*"
+
+# ------------------------------------------------------------------ largest and smallest
+test largest-both-orders {the largest of two unequal values, in both orders} -body {
+    list [hand::largest {1.0 2.0}] [hand::largest {2.0 1.0}]
+} -result {2.0 2.0}
+
+test smallest-both-orders {the smallest of two unequal values, in both orders} -body {
+    list [hand::smallest {1.0 2.0}] [hand::smallest {2.0 1.0}]
+} -result {1.0 1.0}
+
+test largest-empty {the largest of nothing is an error} -body {
+    hand::largest {}
+} -returnCodes error -match glob -result "*empty*"
+
+test pick-length-flat-last {the flat length is picked when it comes second} -body {
+    fake_table tb {tt} {1 2} {3.0 1.2}
+    sizing::pick_length tb pfet 1.5 0.95 0.03
+} -result 2
+
+test pick-length-flat-first {the flat length is picked when it comes first} -body {
+    fake_table tb {tt} {1 2} {1.2 3.0}
+    sizing::pick_length tb pfet 1.5 0.95 0.03
+} -result 1
+
+test pick-length-edge {a length at a model bin edge is passed over} -body {
+    fake_table tb {tt} {1 2} {1.2 1.3} 10.0 {edge,pfet,tt,1 0.2}
+    sizing::pick_length tb pfet 1.5 0.95 0.03
+} -result 2
+
+test output-width-weak-second {the weaker corner sets the width when it comes second} -body {
+    fake_table strong {tt} {2} {1.2} 20.0
+    fake_table weak {ss} {2} {1.2} 10.0
+    array set tb [array get strong]
+    foreach {key value} [array get weak id,*] { set tb($key) $value }
+    set tb(corners) {tt ss}
+    format %.1f [sizing::output_width tb pfet 2 1e-3 0.95]
+} -result 100.0
+
+test output-width-weak-first {the weaker corner sets the width when it comes first} -body {
+    fake_table strong {tt} {2} {1.2} 20.0
+    fake_table weak {ss} {2} {1.2} 10.0
+    array set tb [array get strong]
+    foreach {key value} [array get weak id,*] { set tb($key) $value }
+    set tb(corners) {ss tt}
+    format %.1f [sizing::output_width tb pfet 2 1e-3 0.95]
+} -result 100.0
+
+# ------------------------------------------------------------------ device table
+test density-grid-point {the density at a grid point is the table value} -body {
+    fake_table tb {tt} {2} {1.0}
+    format %.3g [expr {[hand::density tb pfet tt 2 2.0 5.0] * 1e6}]
+} -result 10
+
+test density-below-grid {below the first row the square root falls linearly} -body {
+    fake_table tb {tt} {2} {1.0}
+    format %.4g [expr {[hand::density tb pfet tt 2 0.5 5.0] * 1e6}]
+} -result 0.625
+
+test density-missing-entry {a corner the table lacks is an error} -body {
+    fake_table tb {tt} {2} {1.0}
+    hand::density tb pfet ss 2 2.0 5.0
+} -returnCodes error -match glob -result "*no entry*"
+
+test table-short-row {a table row with a missing point is refused} -body {
+    fake_table tb {tt} {2} {1.0}
+    set tb(id,nfet,tt,2) [list [lrange [lindex $tb(id,nfet,tt,2) 0] 1 end] [lindex $tb(id,nfet,tt,2) 1]]
+    sizing::check_table tb
+} -returnCodes error -match glob -result "*row of 6 points*"
+
+test table-garbled-value {a table value that is no number is refused} -body {
+    fake_table tb {tt} {2} {1.0}
+    lset tb(id,pfet,tt,2) 1 3 abc
+    sizing::check_table tb
+} -returnCodes error -match glob -result "*not a number*"
+
+# ------------------------------------------------------------------ design input
+test design-valid {the committed design input passes} -body {
+    dict size [sizing::check_design [design_of [file join $root sizing design.tcl]]]
+} -match regexp -result {^[0-9]+$}
+
+test design-missing-key {a design input without finger_w is refused} -body {
+    set design [design_of [file join $root sizing design.tcl]]
+    sizing::check_design [dict remove $design finger_w]
+} -returnCodes error -match glob -result "*no finger_w*"
+
+test design-garbled {a design value that is no number is refused} -body {
+    sizing::check_design [design_of [file join $cases garbled_design.tcl]]
+} -returnCodes error -match glob -result "*not a number*"
+
+test design-just-below {a finger just under the kit minimum is refused} -body {
+    set design [design_of [file join $root sizing design.tcl]]
+    sizing::check_design [dict replace $design finger_w 0.41]
+} -returnCodes error -match glob -result "*outside*"
+
+test design-unknown-key {an unknown design key is refused} -body {
+    set design [design_of [file join $root sizing design.tcl]]
+    sizing::check_design [dict replace $design finger_length 2]
+} -returnCodes error -match glob -result "*unknown key*"
+
+# ------------------------------------------------------------------ divider and budget
+test divider-hand {8 and 33 units of 10 um give the ratio worked by hand} -body {
+    set design [design_of [file join $root sizing design.tcl]]
+    set divider [sizing::divider $design]
+    # unit 2 fF/um2 x 10.15 um x 10.15 um = 206.0 fF; C1 = 4 units, C2 = 33 units
+    set unit 206.045e-15
+    set c1 [expr {4 * $unit}]
+    set total [expr {$c1 + 33 * $unit + [dict get $design c_in] + 41 * [dict get $design c_par_per_unit]}]
+    near [dict get $divider ratio] [expr {$c1 / $total}] 1e-6
+} -result 1
+
+test divider-too-small {a divider below 4 pF is refused} -body {
+    set design [design_of [file join $root sizing design.tcl]]
+    dict set design c1_units 4
+    dict set design c2_units 15
+    sizing::check_divider [sizing::divider $design]
+} -returnCodes error -match glob -result "*below*"
+
+test budget-does-not-close {a full LSB of DNL leaves nothing for the comparator} -body {
+    set design [design_of [file join $root sizing design.tcl]]
+    dict set design dnl_budget_lsb 1.0
+    sizing::budget $design 0.158 [sizing::divider $design]
+} -returnCodes error -match glob -result "*does not close*"
+
+test budget-offset {the offset share scales with the ratio} -body {
+    set design [design_of [file join $root sizing design.tcl]]
+    set budget [sizing::budget $design 0.158 [dict create ratio 0.1 ratio_error 0.01]]
+    # 0.3 - (0.65 x 0.158 / (1 - 0.4205) + 0.09 + 0.03) = 0.00278 V, 0.28 mV at r = 0.1
+    format %.2f [dict get $budget offset_mv]
+} -result 0.28
+
+# ------------------------------------------------------------------ script
+proc run_sizing {args} {
+    set status [catch {exec [info nameofexecutable] [file join $::root sizing sizing.tcl] {*}$args 2>@1} output]
+    return [list $status $output]
+}
+
+test script-missing-design {a missing design file stops the script} -body {
+    run_sizing -design [file join $cases no_such_design.tcl] -out [file join [tcltest::temporaryDirectory] s1]
+} -match glob -result {1 *design file*missing*}
+
+test script-garbled-design {a garbled design file stops the script} -body {
+    run_sizing -design [file join $cases garbled_design.tcl] -out [file join [tcltest::temporaryDirectory] s2]
+} -match glob -result {1 *not a number*}
+
+test script-broken-design {a design file that is not Tcl stops the script} -body {
+    run_sizing -design [file join $cases broken_design.tcl] -out [file join [tcltest::temporaryDirectory] s3]
+} -match glob -result {1 *cannot be read*}
+
+test script-garbled-table {a garbled device table stops the script} -body {
+    run_sizing -table [file join $cases garbled_table.tcl] -out [file join [tcltest::temporaryDirectory] s4]
+} -match glob -result {1 *not a number*}
+
+test script-unknown-option {an unknown option stops the script} -body {
+    run_sizing -tables x
+} -match glob -result {1 *unknown option*}
+
+cleanupTests

@@ -1,0 +1,71 @@
+# jujpulserprims
+
+A Tcl layout-primitive library for SKY130 and the blocks of a current-mode,
+SAR-calibrated bipolar ultrasound pulser channel. One channel drives one
+transducer element (18.29 pF in parallel with 4 kOhm) from a single 10 V rail.
+Two HV current mirrors, fed by 6-bit current DACs, charge and discharge the
+element, and a calibration burst at the start of each frame finds the DAC
+code of each of the five steps P0, P1, P2, N2 and N1 by successive
+approximation. The design follows the channel plan, revision 2, as changed by
+doc/plan_changes.rst.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make` | builds every layout and netlist from source, runs the sizing script, and runs `signoff run signoff/pulser.toml` |
+| `make test` | builds, runs every test of the project (`tclsh tests/run.tcl`, ending in a line `N passed, N failed`), then `signoff run signoff/pulser.toml` |
+| `make devchar` | renews the committed device table sizing/device_table.tcl from sizing/devchar.sp |
+| `make report` | renews the committed doc/sizing_report.txt |
+
+CI runs `.ci/run`, which installs what it uses, checks that every tool is on
+PATH, runs `make test` and prints signoff/pending.
+
+## Sign-off
+
+The project's sign-off is the command `signoff`, installed on the machine.
+It runs the kit's DRC decks, LVS, extraction and the project's benches on the
+extracted netlists, and holds each figure against the specification's limits
+in signoff/pulser.limits.toml, a locked copy that is never edited. Only a run
+whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+everything that failed stands in signoff/pending, the one list of what is not
+yet met or not yet built.
+
+## Tools
+
+| Tool | Version | Use |
+|---|---|---|
+| signoff | as installed | DRC, LVS, extraction, benches, limits |
+| Magic | 8.3 | layout generators, extraction |
+| Netgen | 1.5 | LVS, through signoff |
+| KLayout | 0.30 | the kit's DRC deck, through signoff |
+| ngspice | 45 | device characterisation and benches |
+| xschem | 3.4 | bench schematics, netlisted by `make` |
+| tclsh | 8.6 with tcltest | sizing script, hand model, tests |
+| GNU make | 4 | builds |
+
+The kit is sky130A under `$PDK_ROOT` (default /opt/pdk). ngspice runs the
+kit's models in its HSPICE compatibility mode (`set ngbehavior=hsa`), as the
+kit's start-up file and signoff do. Device lengths in decks are written as
+numbers: the HV devices' model bins meet at 1, 2 and 4 um, and a length
+written as an expression can round into the neighbouring bin.
+
+## Device substitutions
+
+The kit has no nfet_05v0 or pfet_05v0, so the 5 V driver domain uses the
+nfet_g5v0d10v5 and pfet_g5v0d10v5 devices. The comparator's input pair is
+pfet_01v8_lvt instead of pfet_01v8, because a pfet_01v8 pair cannot compare a
+0.9 V input from a 1.62 V supply at the slow corner and -40 C.
+
+## Layout
+
+| Folder | Contents |
+|---|---|
+| sizing/ | sizing script, hand model, device characterisation deck and table, slew bench post-processing |
+| layout/ | Magic Tcl primitives and cell generators |
+| xschem/ | cell symbols and benches |
+| signoff/ | sign-off configuration, locked limits, pending list |
+| tests/ | test files; cases/ holds the inputs that the project writes, fixtures/ those from elsewhere |
+| doc/ | plan changes, design review table, sizing report |
+
+Everything built goes to build/, which is never committed.
