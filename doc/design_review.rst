@@ -96,7 +96,7 @@ specification. Each was run at the smallest scale that shows it.
    * - S2
      - N2 is calibrated after P1 but replayed after P2; with a 10 ns mirror pole the two ends differ by more than 0.1 V.
      - high
-     - NMOS clamp in every step without pull-down current (S3), mirror gain chosen by the hand model so that the replay error stays within 0.030 V (revision 3, G = 3).
+     - NMOS clamp in every step without pull-down current (S3), mirror gain chosen by the hand model so that the replay error stays within the replay share (revision 3, G = 3, share 0.040 V).
      - Own row replay_context of the slew bench on the extracted mirrors at tt, ss_cold and ff_hot; the sizing report gives the hand model's figure at every level.
    * - S3
      - The tile has no control that clamps the NMOS gate during a decision; DN = 0 alone leaves about 0.3 mA flowing at the strobe.
@@ -132,5 +132,58 @@ changed the plan (revision 3, doc/plan_changes.rst).
    * - P2
      - At L = 4 um and G = 10 the pull-up mirror pole is 20 ns at the smallest used code, and N2 at levels 15 and 16 needs more than the pull-down full scale.
      - high
-     - G may be 2 to 40, chosen by the hand model (full scale fits, replay error within 0.030 V, pole at most 10 ns); G = 3. Pull-down full scale margin 30 %.
+     - G may be 2 to 40, chosen by the hand model (codes at most 57, replay error within the share, pole at most 10 ns); G = 3. Full-scale margins 20 % (pull-up) and 30 % (pull-down).
      - Sizing report sections 2 and 3; slew bench rows hand_model_slew and replay_context.
+
+4. Review of revision 3
+=======================
+
+Revision 3 was reviewed against the specification by a reviewer who had no
+part in it and got only the specification, revision 2 and the change note.
+The reviewer ran the kit's models in ngspice at tt, ss and -40 C, and ff and
+125 C. The table below gives each finding and what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - A 3.6 mV comparator needs about 165 um2 per input device, whose gate (0.21 pF to 0.25 pF while tracking, 40 fF change from 0.1 V to 0.9 V) loads the divider node, does not follow the MIM corners and changes with level; the budget reached 0.325 V.
+     - high
+     - The sizing script counts a MIM hold capacitor, the comparator gate and its change over levels on the divider node; the divider grows to 16.4 pF; the budget takes the hand model's one-code step (0.143 V); the comparator target is 4.17 mV.
+     - Sizing report sections 4 and 5; sizing tests divider-hand, divider-level-error; comparator bench with the drawn gate (step 5, pending channel:cell:comparator).
+   * - V2
+     - A comparator at 4.4 mV or a DAC at 0.3 LSB DNL passes its row but breaks the budget, and the CI amplitude runs have no mismatch.
+     - medium
+     - Own rows at the design targets (4.17 mV, 0.15 LSB DNL with mismatch) come with the comparator and the DACs.
+     - Pending rows channel:case:dnl_budget and channel:cell:comparator (steps 3 and 5).
+   * - V3
+     - Neither output device is saturated at 1 V at the table's drive (vdsat 1.22 V PMOS, 1.27 V NMOS), and the length rule depends on the drive at which it is read.
+     - medium
+     - The saturation claim is replaced by the rule that the current at 1 V is within 5 % of the saturation line; the length rule is stated at tt at each length's own full-scale drive; the hand model reads the table down to 0.5 V.
+     - Sizing tests output-width-weak-first and -second; slew bench rows at three corners.
+   * - V4
+     - At G = 3 N2 at level 16 needs code 59 to 61 of 63 in an ideal closed-loop run, two codes of headroom.
+     - medium
+     - Codes must stay at or below 57 in the hand model at every corner; pull-up full scale margin 20 %, pull-down 30 %.
+     - Sizing test code-above-headroom; the sizing script stops when a code passes 57; codes on the extracted tile in the frame bench (step 7).
+   * - V5
+     - The power table counted the 10 V rail only; the 5 V mirror adds 4 uW to 9 uW, calibration 3 uW to 5 uW, and the PMOS leakage at L = 4 um is 0.94 uA, not 3.5 uA. The frame-length figure of 13 events was wrong.
+     - medium
+     - Power table per rail in the change note, section 7; frames of fewer than about 21 events miss the row.
+     - mean_power row of the frame bench (step 7) and the leakage bench (step 4).
+   * - V6
+     - A gate capacitance taken at full drive overstates the gate charge from 0 V to 1.8 V by 43 %.
+     - low
+     - The device table holds the gate capacitance against the gate drive, and the hand model integrates it.
+     - Slew bench row hand_model_slew on the extracted mirrors; P0, which starts from a discharged gate, is printed beside it.
+   * - V7
+     - The 0.1 % edge probe cannot see the steep inside of the 2 um to 4 um PMOS bin (rise 1.89 at 2.01 um, 5.59 at 2.1 um).
+     - low
+     - The probe compares the rise of devices 2.5 % shorter and longer, and a length whose rise changes by more than 8 % is never picked.
+     - Device table rebuilt and compared on every sign-off; sizing test pick-length-edge.

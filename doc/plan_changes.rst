@@ -29,10 +29,11 @@ layout extracts to lands in the 2 um to 4 um bin.
 The table below gives the current at 9 V over the current at 1 V, for a 5 um
 finger at its full-scale gate drive, with literal lengths
 (``sizing/devchar.sp``, run by ``make devchar``). The last column is the
-largest change of current at any CI corner when L moves by 0.2 %.
+largest change of current at any CI corner between devices 0.1 % shorter
+and 0.1 % longer.
 
 =========  =========  ============  ============  ==================
-L (um)     tt         ss_cold       ff_hot        change at L +-0.1 %
+L (um)     tt         ss_cold       ff_hot        change at L 0.1 %
 =========  =========  ============  ============  ==================
 0.7        3.58       3.59          3.61          0.5 %
 1.5        15.9       16.1          16.0          0.4 %
@@ -42,12 +43,24 @@ L (um)     tt         ss_cold       ff_hot        change at L +-0.1 %
 6          1.55       1.55          1.55          0.2 %
 =========  =========  ============  ============  ==================
 
-The output PMOS and its diode therefore use L = 4 um. The NMOS has no edge
-at 2 um and keeps L = 2 um (rise 2.75). The sizing script reads a table made
-at literal lengths 0.5, 0.7, 1, 1.5, 2, 3, 4 and 6 um, and never picks a
-length whose current changes by more than 3 % across the edge probe. It
-picks the shortest remaining length whose rise is within 1.5 times the
-flattest.
+The 2 um to 4 um bin is also steep inside: its rise at tt is 1.18 at 2.000 um,
+1.89 at 2.01 um, 5.59 at 2.1 um and 2.78 at 3 um. The output PMOS and its
+diode therefore use L = 4 um, which sits in the flat 4 um to 8 um bin. The
+NMOS has no edge at 2 um and keeps L = 2 um (rise 2.75).
+
+The sizing script reads a table made at literal lengths 0.5, 0.7, 1, 1.5, 2,
+3, 4 and 6 um. For each length the table also holds the change of the rise
+between devices 2.5 % shorter and 2.5 % longer, and a length whose rise
+changes by more than 8 % at any corner is never picked. Of the rest, the
+script picks the shortest length whose rise at tt, at that length's
+full-scale drive, is within 1.5 times the flattest.
+
+Revision 2 asks that each output device stays in saturation with 1 V across
+it at full scale. At the drive the script picks, the current at 1 V is within
+5 % of the saturation line drawn back from 2 V and 3 V, but vdsat is 1.2 V to
+1.4 V at L = 4 um. The claim is therefore replaced by that 5 % rule. The hand
+model reads the table down to 0.5 V, so the codes it gives include the
+shortfall near the rails.
 
 3. Mirror gain
 ==============
@@ -67,10 +80,15 @@ the largest G for which all three of these hold at tt, ss_cold and ff_hot:
   share of its target;
 * the mirror pole at the smallest used code is at most 10 ns.
 
-The expected result is G = 3. The pull-up DAC current, up to 1.43 mA, then
-flows from VHV during every pull-up step, so the VHV energy of a transmit
-event grows by about a third (12.3 nJ to about 16.4 nJ, mean power about
-+16 uW, total about 126 uW against the 150 uW row).
+The sizing script gives G = 3 (doc/sizing_report.txt). The hand model
+includes the divider's 1.48 pF load on the output. To keep two to six codes
+of headroom for parasitics, DAC output resistance and mismatch, every code
+must stay at or below 57 of 63, and the full scales carry margins of 20 %
+(pull-up, 4.44 mA) and 30 % (pull-down, 3.54 mA). The largest codes are then
+56.0 (N2, level 16, ff_hot) and 55.1 (P2, level 16, ff_hot).
+
+The replay share of the budget grows from 0.030 V to 0.040 V (section 6).
+The hand model's worst replay error is 0.030 V, at level 8 and tt.
 
 4. NMOS gate clamp control
 ==========================
@@ -88,29 +106,68 @@ PUOFF keeps its revision 2 function.
 
 The hand model integrates three nodes over a step: the output node with the
 load, and the gate node of each mirror, which the DAC current charges
-against the diode current. The gate capacitance per micron comes from the
-characterisation table. The model replaces the static current-source model
+against the diode current. The gate capacitance per micron is tabulated
+against the gate drive, from 4.0 fF/um at 0.4 V to 8.7 fF/um at 2 V for the
+PMOS at L = 4 um, because a constant taken at full drive overstates the gate
+charge by about 40 %. The model replaces the static current-source model
 of revision 2 in the sizing script, in the codes it reports, and in the slew
 bench's comparison.
 
 6. Amplitude budget
 ===================
 
-The budget of revision 2 section 8 omits DAC DNL. It now carries 0.15 LSB of
-DNL on top of the half-LSB quantization, and the divider grows to about
-8 pF so that the MIM corners move the ratio by 0.64 % instead of 1 %.
+The budget of revision 2 section 8 omits DAC DNL, counts the nominal LSB
+rather than the step the hand model gives, and leaves out the comparator
+gate that loads the divider node while the track-and-hold tracks. That gate
+(about 0.25 pF for the input pair that the offset target needs) neither
+follows the MIM corners nor stays constant over the compared levels (about
+40 fF from 0.1 V to 0.9 V).
+
+The budget now carries 0.15 LSB of DNL on top of the half-LSB quantization,
+with the LSB taken as the largest move of an end level for one code in the
+hand model (0.143 V). The divider grows to 16.4 pF, with C1 of 16 units in
+each series half, C2 of 68 units and a one-unit MIM hold capacitor, so that
+the fixed capacitance moves the ratio by 0.40 % at the MIM corners and the
+gate's change over levels by 0.24 %. Its ratio is 0.1007. The table below is
+from doc/sizing_report.txt.
 
 ==========================================  =================
 Source                                      Output error (V)
 ==========================================  =================
-quantization with 0.15 LSB DNL, propagated  0.177
-divider ratio at MIM corners                0.058
-replay against calibration context          0.030
-total without mismatch                      0.265
-comparator offset at 3 sigma, 3.6 mV        0.035
+quantization with 0.15 LSB DNL, propagated  0.161
+divider ratio, MIM corners and levels       0.058
+replay against calibration context          0.040
+total without mismatch                      0.259
+comparator offset at 3 sigma, 4.17 mV       0.041
 total                                       0.300
 ==========================================  =================
 
-The comparator is designed to 3.6 mV at 3 sigma, inside the 4.4 mV row.
-The DACs are designed to 0.15 LSB of DNL with mismatch, inside the 0.5 LSB
-rows.
+The comparator is designed to 4.17 mV at 3 sigma, inside the 4.4 mV row, and
+the DACs to 0.15 LSB of DNL with mismatch, inside the 0.5 LSB rows. Each of
+these design targets becomes a row of the project's own configuration with
+the block it holds (build steps 3 and 5), so that a block that passes the
+specification's row but breaks the budget fails CI.
+
+7. Power
+========
+
+The table below is a hand calculation at level 16 and tt for a frame of one
+calibration and 64 events, per rail. It replaces revision 2's table, which
+counted the 10 V rail only.
+
+================================================  ==========  =================
+Part                                              Rail        Mean power (uW)
+================================================  ==========  =================
+transmit, output and mirror diode (G = 3)         VHV         64
+transmit, pull-down DAC current, 5 V mirror       VDD5        7 to 14
+drivers and bias during wake and burst            VDD, VDD5   6
+calibration, 35 trials                            all         17
+power-down leakage (0.94 uA at L = 4 um)          VHV         9
+sequencer, clock gated                            VDD         5
+total                                                         108 to 115
+================================================  ==========  =================
+
+The power-down leakage of the output PMOS at L = 4 um is gate-induced drain
+leakage of about 0.94 uA, almost independent of temperature, in place of
+revision 2's 3.5 uA. With about 270 nJ for a calibration and about 20 nJ for
+an event, frames of fewer than about 21 events miss the 150 uW row.

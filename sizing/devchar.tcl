@@ -71,6 +71,7 @@ proc main {argv} {
     set out {}
     foreach {corner process temp} $corners {
         set dir [file join $run_root $corner]
+        file delete -force $dir
         file mkdir $dir
         set f [open [file join $dir corner.spice] w]
         puts $f ".lib $model_lib $process"
@@ -94,14 +95,27 @@ proc main {argv} {
             exit 1
         }
 
-        set edges [lindex [read_wrdata [file join $dir edges] [expr {2 * [llength $lengths]}]] 0]
-        foreach length $lengths {n p} [concat {*}[lmap {a b} $edges {list $a $b}]] {
-            lappend out "set devtable(edge,nfet,$corner,$length) [format %.4f [expr {abs($n - 1.0)}]]"
-            lappend out "set devtable(edge,pfet,$corner,$length) [format %.4f [expr {abs($p - 1.0)}]]"
+        # rise ratios of the edge probes, shorter then longer, for each length
+        foreach device {nfet pfet} {
+            set probes [lindex [read_wrdata [file join $dir edges_$device] [expr {2 * [llength $lengths]}]] 0]
+            foreach length $lengths {shorter longer} $probes {
+                lappend out "set devtable(edge,$device,$corner,$length) [format %.4f [expr {abs($longer / $shorter - 1.0)}]]"
+            }
         }
+
+        # gate capacitance, one file per |Vgs|
+        set caps {}
+        foreach vgs $vgs_grid {
+            lappend caps [lindex [read_wrdata [file join $dir cgg_$vgs] [expr {2 * [llength $lengths]}]] 0]
+        }
+        set column 0
         foreach length $lengths {
-            set caps [lindex [read_wrdata [file join $dir cgg_$length] 2] 0]
-            foreach device {nfet pfet} cap $caps {
+            foreach device {nfet pfet} {
+                set cap_row {}
+                foreach point $caps {
+                    lappend cap_row [format %.5g [expr {[lindex $point $column] / $char_width * 1e15}]]
+                }
+                incr column
                 set rows [read_wrdata [file join $dir id_${device}_$length] 1]
                 set expected [expr {[llength $vds_grid] * [llength $vgs_grid]}]
                 if {[llength $rows] != $expected} {
@@ -124,7 +138,7 @@ proc main {argv} {
                     lappend table "{$row}"
                 }
                 lappend out "set devtable(id,$device,$corner,$length) {\n    [join $table "\n    "]\n}"
-                lappend out "set devtable(cgg,$device,$corner,$length) [format %.5g [expr {$cap / $char_width * 1e15}]]"
+                lappend out "set devtable(cgg,$device,$corner,$length) {$cap_row}"
             }
         }
     }
@@ -137,11 +151,11 @@ proc main {argv} {
     puts $f ""
     puts $f "# Generated file: run 'make devchar' to rewrite it, never edit it."
     puts $f "# devtable(id,DEVICE,CORNER,L) holds one row per |Vgs| and one column per |Vds|,"
-    puts $f "# in uA per um of width. devtable(cgg,...) is the gate capacitance in fF per um"
-    puts $f "# of width at |Vgs| = 2 V and |Vds| = 5 V. Devices are single fingers of"
-    puts $f "# [format %.2f $char_width] um, the finger width that design.tcl must use. devtable(edge,...)"
-    puts $f "# is the relative change of current between 0.1 % shorter and longer devices,"
-    puts $f "# which is large only at a model bin edge."
+    puts $f "# in uA per um of width. devtable(cgg,...) holds the gate capacitance in fF per um"
+    puts $f "# of width for each |Vgs|, at |Vds| = 5 V. Devices are single fingers of"
+    puts $f "# [format %.2f $char_width] um, the finger width that design.tcl must use."
+    puts $f "# devtable(edge,...) is the relative change of the 1 V to 9 V current rise"
+    puts $f "# between devices 2.5 % shorter and longer, large across a model bin edge."
     puts $f ""
     set names {}
     foreach {corner process temp} $corners { lappend names $corner }

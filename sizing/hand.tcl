@@ -154,13 +154,18 @@ proc hand::diode_gm {table device corner length w i} {
 
 # ------------------------------------------------------------------ mirror
 # A mirror is a dict: device length w_diode w_out. Its gate node holds the
-# gate capacitance of both devices and is charged by the input current less
-# the diode current, so the output lags a change of input.
-proc hand::gate_cap {table mirror corner} {
+# gate capacitance of both devices, which grows with |Vgs|, and is charged by
+# the input current less the diode current, so the output lags a change of
+# input.
+proc hand::gate_cap {table mirror corner vgs} {
     upvar 1 $table tb
     set key cgg,[dict get $mirror device],$corner,[dict get $mirror length]
     if {![info exists tb($key)]} { hand::fail "device table has no entry $key" }
-    return [expr {$tb($key) * 1e-15 * ([dict get $mirror w_diode] + [dict get $mirror w_out])}]
+    lassign [hand::locate $tb(vgs) $vgs] i w
+    set a [lindex $tb($key) $i]
+    set b [lindex $tb($key) [expr {$i + 1}]]
+    set per_um [expr {$a + $w * ($b - $a)}]
+    return [expr {$per_um * 1e-15 * ([dict get $mirror w_diode] + [dict get $mirror w_out])}]
 }
 
 proc hand::diode_current {table mirror corner vgs} {
@@ -190,14 +195,15 @@ proc hand::mirror_pole {table mirror corner i_in} {
     upvar 1 $table tb
     set gm [hand::diode_gm tb [dict get $mirror device] $corner [dict get $mirror length] \
                 [dict get $mirror w_diode] $i_in]
-    return [expr {[hand::gate_cap tb $mirror $corner] / $gm}]
+    set vgs [hand::mirror_vgs tb $mirror $corner $i_in]
+    return [expr {[hand::gate_cap tb $mirror $corner $vgs] / $gm}]
 }
 
 # ------------------------------------------------------------------ step model
 # A state is a dict: v (output), up and down (gate drives |Vgs|). One step
 # integrates, with RK4,
 #   C dV/dt       = I_up - I_down - V/R
-#   Cg dVg/dt     = I_in - I_diode(Vg)       for each mirror
+#   Cg(Vg) dVg/dt = I_in - I_diode(Vg)       for each mirror
 # where the pull-up output sees VHV - V and the pull-down output sees V.
 # Returns the end state and the mean output current of each mirror.
 proc hand::rest_state {} {
@@ -212,17 +218,13 @@ proc hand::derivatives {table stage corner x i_up i_down} {
     set a [hand::mirror_out tb $up $corner $gu [expr {[dict get $stage vhv] - $v}]]
     set b [hand::mirror_out tb $down $corner $gd $v]
     set dv [expr {($a - $b - $v / [dict get $stage r_load]) / [dict get $stage c_load]}]
-    set dgu [expr {($i_up - [hand::diode_current tb $up $corner $gu]) / [dict get $stage cg_up]}]
-    set dgd [expr {($i_down - [hand::diode_current tb $down $corner $gd]) / [dict get $stage cg_down]}]
+    set dgu [expr {($i_up - [hand::diode_current tb $up $corner $gu]) / [hand::gate_cap tb $up $corner $gu]}]
+    set dgd [expr {($i_down - [hand::diode_current tb $down $corner $gd]) / [hand::gate_cap tb $down $corner $gd]}]
     return [list [list $dv $dgu $dgd] $a $b]
 }
 
 proc hand::run_step {table stage corner state i_up i_down t {points 100}} {
     upvar 1 $table tb
-    if {![dict exists $stage cg_up]} {
-        dict set stage cg_up [hand::gate_cap tb [dict get $stage up] $corner]
-        dict set stage cg_down [hand::gate_cap tb [dict get $stage down] $corner]
-    }
     set h [expr {double($t) / $points}]
     set x [list [dict get $state v] [dict get $state up] [dict get $state down]]
     set q_up 0.0

@@ -85,10 +85,9 @@ proc size_channel {options} {
     set lsb_v_up [expr {$lsb_up * $::spec(r_load) * (1.0 - exp(-$t4 / ($::spec(r_load) * $::spec(c_load))))}]
     set lsb_v_down [expr {$lsb_down * $::spec(r_load) * (1.0 - exp(-$t4 / ($::spec(r_load) * $::spec(c_load))))}]
 
-    # divider and budget
+    # divider
     set divider [sizing::divider $design]
     sizing::check_divider $divider
-    set budget [sizing::budget $design [hand::largest [list $lsb_v_up $lsb_v_down]] $divider]
 
     # mirror gain: the largest that meets the pole, full-scale and replay limits
     set target [dict get $design mirror_pole_target]
@@ -105,11 +104,12 @@ proc size_channel {options} {
                 [hand::mirror_pole tb $down $corner [expr {$small_down / $gain}]]]
         }
         if {[hand::largest [concat {*}[dict values $poles]]] > $target} {
-            dict set reasons $gain "mirror pole above [format %.3g $target] s"
+            dict set reasons $gain "mirror pole above [format %.3g [expr {$target * 1e9}]] ns"
             continue
         }
-        set stage [dict create c_load $::spec(c_load) r_load $::spec(r_load) vhv $::spec(vhv) up $up down $down]
-        if {[catch {sizing::evaluate tb $stage $gain $lsb_up $lsb_down} evaluation]} {
+        set stage [dict create c_load [expr {$::spec(c_load) + [dict get $divider load]}] \
+                       r_load $::spec(r_load) vhv $::spec(vhv) up $up down $down]
+        if {[catch {sizing::evaluate tb $stage $gain $lsb_up $lsb_down [dict get $design max_code]} evaluation]} {
             dict set reasons $gain $evaluation
             continue
         }
@@ -125,6 +125,7 @@ proc size_channel {options} {
         hand::fail "no mirror gain from $::spec(gain_min) to $::spec(gain_max) serves: G=$::spec(gain_min) [dict get $reasons $::spec(gain_min)]"
     }
     sizing::check_gain $gain
+    set budget [sizing::budget $design [dict get $evaluation lsb_v] $divider]
     set model [dict get $evaluation model]
     set context [dict get $evaluation context]
     set dac_up [expr {$lsb_up / $gain}]
@@ -140,6 +141,7 @@ proc size_channel {options} {
                 gain $gain reasons $reasons up $up down $down poles $poles \
                 lsb_up $lsb_up lsb_down $lsb_down lsb_v_up $lsb_v_up lsb_v_down $lsb_v_down \
                 dac_up $dac_up dac_down $dac_down divider $divider budget $budget model $model context $context \
+                lsb_v_model [dict get $evaluation lsb_v] \
                 bias $bias]
 }
 
@@ -272,17 +274,20 @@ proc report {result} {
     lappend lines [format "%-34s %12s" "unit capacitor (fF)" [format %.1f [expr {[dict get $divider unit] * 1e15}]]]
     lappend lines [format "%-34s %12s" "C1, two strings in series (pF)" [format %.3f [expr {[dict get $divider c1] * 1e12}]]]
     lappend lines [format "%-34s %12s" "C2 (pF)" [format %.3f [expr {[dict get $divider c2] * 1e12}]]]
-    lappend lines [format "%-34s %12s" "C_in (pF)" [format %.3f [expr {[dict get $divider c_in] * 1e12}]]]
+    lappend lines [format "%-34s %12s" "hold capacitor (pF)" [format %.3f [expr {[dict get $divider c_hold] * 1e12}]]]
+    lappend lines [format "%-34s %12s" "comparator gate (pF)" [format %.3f [expr {[dict get $divider c_gate] * 1e12}]]]
     lappend lines [format "%-34s %12s" "C_par (pF)" [format %.3f [expr {[dict get $divider c_par] * 1e12}]]]
     lappend lines [format "%-34s %12s" "total (pF)" [format %.3f [expr {[dict get $divider total] * 1e12}]]]
     lappend lines [format "%-34s %12s" "ratio" [format %.4f [dict get $divider ratio]]]
     lappend lines [format "%-34s %12s" "10 V maps to (V)" [format %.3f [expr {10.0 * [dict get $divider ratio]}]]]
-    lappend lines [format "%-34s %12s" "ratio shift at MIM corners (%)" [format %.2f [expr {100 * [dict get $divider ratio_error]}]]]
+    lappend lines [format "%-34s %12s" "ratio shift at MIM corners (%)" [format %.2f [expr {100 * [dict get $divider corner_error]}]]]
+    lappend lines [format "%-34s %12s" "ratio shift over levels (%)" [format %.2f [expr {100 * [dict get $divider level_error]}]]]
+    lappend lines [format "%-34s %12s" "load on the output (pF)" [format %.3f [expr {[dict get $divider load] * 1e12}]]]
     lappend lines ""
     lappend lines "5. Amplitude budget at level 16 (V, output referred)"
     lappend lines ""
     lappend lines [format "%-44s %8s" "quantization with DNL, propagated" [format %.3f [dict get $budget quantization]]]
-    lappend lines [format "%-44s %8s" "divider ratio at MIM corners" [format %.3f [dict get $budget ratio_term]]]
+    lappend lines [format "%-44s %8s" "divider ratio, MIM corners and levels" [format %.3f [dict get $budget ratio_term]]]
     lappend lines [format "%-44s %8s" "replay against calibration context" [format %.3f [dict get $budget replay]]]
     lappend lines [format "%-44s %8s" "total without comparator offset" [format %.3f [dict get $budget without]]]
     lappend lines [format "%-44s %8s" "left for comparator offset" [format %.3f [dict get $budget offset_share]]]
@@ -290,6 +295,8 @@ proc report {result} {
     lappend lines [format "%-44s %8s" "comparator offset design target (mV)" [format %.2f [dict get $budget offset_target_mv]]]
     lappend lines ""
     lappend lines "Step-to-step carry exp(-T/RC) = [format %.3f [dict get $budget carry]], DNL allowance [dict get $design dnl_budget_lsb] LSB."
+    lappend lines "The quantization step is the largest move of an end level for one code in the"
+    lappend lines "hand model, [format %.4f [dict get $result lsb_v_model]] V, at any level and corner evaluated."
     return [join $lines "\n"]
 }
 

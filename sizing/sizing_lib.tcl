@@ -9,7 +9,7 @@ namespace eval sizing {
     variable design_keys {
         finger_w           number  0.42    100.0
         rise_tolerance     number  1.0     3.0
-        bin_edge_limit     number  0.005   0.2
+        bin_edge_limit     number  0.01    0.3
         sat_ratio_min      number  0.5     1.0
         fullscale_margin_up   number  0.0  1.0
         fullscale_margin_down number  0.0  1.0
@@ -25,7 +25,10 @@ namespace eval sizing {
         mim_corner         number  0.0     0.5
         c1_units           integer 1       400
         c2_units           integer 1       2000
-        c_in               number  0.0     1e-11
+        c_hold_units       integer 0       20
+        c_gate             number  0.0     1e-11
+        c_gate_swing       number  0.0     1e-12
+        max_code           integer 32      63
         c_par_per_unit     number  0.0     1e-13
         dnl_budget_lsb     number  0.0     1.0
         replay_share       number  0.0     0.3
@@ -87,7 +90,14 @@ proc sizing::check_table {table} {
                 if {![info exists tb(cgg,$device,$corner,$length)]} {
                     hand::fail "device table has no cgg,$device,$corner,$length"
                 }
-                hand::require_number "device table cgg" $tb(cgg,$device,$corner,$length)
+                if {[llength $tb(cgg,$device,$corner,$length)] != [llength $tb(vgs)]} {
+                    hand::fail "device table cgg,$device,$corner,$length has [llength $tb(cgg,$device,$corner,$length)] points, not [llength $tb(vgs)]"
+                }
+                foreach x $tb(cgg,$device,$corner,$length) { hand::require_number "device table cgg" $x }
+                if {![info exists tb(edge,$device,$corner,$length)]} {
+                    hand::fail "device table has no edge,$device,$corner,$length"
+                }
+                hand::require_number "device table edge" $tb(edge,$device,$corner,$length)
             }
         }
     }
@@ -109,10 +119,13 @@ proc sizing::check_gain {gain} {
     return $gain
 }
 
-proc sizing::check_code {name current lsb} {
+proc sizing::check_code {name current lsb {limit ""}} {
     set full [expr {(2 ** $::spec(dac_bits) - 1) * $lsb}]
     if {$current > $full} {
         hand::fail "$name needs [format %.4g $current] A, above the full scale [format %.4g $full] A"
+    }
+    if {$limit ne "" && $current > $limit * $lsb} {
+        hand::fail "$name needs code [format %.2f [expr {$current / $lsb}]], above the headroom limit $limit"
     }
     if {$current < 0} { hand::fail "$name needs a negative current" }
     return [expr {$current / $lsb}]
@@ -144,8 +157,9 @@ proc sizing::rise {table device corner length sat_ratio_min} {
                   [hand::density tb $device $corner $length $vgs 1.0]}]
 }
 
-# A length at a model bin edge changes its current by more than edge_limit
-# for a 0.2 % change of length at some corner, and is never used.
+# A length whose current rise from 1 V to 9 V changes by more than edge_limit
+# between 2.5 % shorter and longer devices, at some corner, sits at a model
+# bin edge or on a steep part of a bin, and is never used.
 proc sizing::at_bin_edge {table device length edge_limit} {
     upvar 1 $table tb
     foreach corner $tb(corners) {
@@ -195,6 +209,9 @@ proc sizing::mirror {device length wf gain w_min} {
 }
 
 # ------------------------------------------------------------------ divider
+# The hold capacitor is a MIM unit and follows the MIM corners with C1 and
+# C2. The comparator gate and the wiring do not, and the gate also changes
+# with the compared level, which one fixed ratio cannot follow.
 proc sizing::divider {design} {
     set unit [expr {[dict get $design mim_area_cap] * \
                     ([dict get $design mim_unit_w] + [dict get $design mim_dw]) * \
@@ -203,18 +220,24 @@ proc sizing::divider {design} {
     set n2 [dict get $design c2_units]
     set c1 [expr {$n1 * $unit / 2.0}]
     set c2 [expr {$n2 * $unit}]
+    set c_hold [expr {[dict get $design c_hold_units] * $unit}]
+
     # only the lower half of C1 and C2 touch the divider node
     set c_par [expr {($n1 + $n2) * [dict get $design c_par_per_unit]}]
-    set c_fixed [expr {[dict get $design c_in] + $c_par}]
-    set total [expr {$c1 + $c2 + $c_fixed}]
+    set c_fixed [expr {[dict get $design c_gate] + $c_par}]
+    set total [expr {$c1 + $c2 + $c_hold + $c_fixed}]
     set ratio [expr {$c1 / $total}]
     set shifts {}
     foreach k [list [expr {1.0 - [dict get $design mim_corner]}] [expr {1.0 + [dict get $design mim_corner]}]] {
-        set r [expr {$k * $c1 / ($k * ($c1 + $c2) + $c_fixed)}]
+        set r [expr {$k * $c1 / ($k * ($c1 + $c2 + $c_hold) + $c_fixed)}]
         lappend shifts [expr {abs($r / $ratio - 1.0)}]
     }
-    return [dict create unit $unit c1 $c1 c2 $c2 c_par $c_par c_in [dict get $design c_in] \
-                total $total ratio $ratio ratio_error [hand::largest $shifts]]
+    set corner_error [hand::largest $shifts]
+    set level_error [expr {[dict get $design c_gate_swing] / $total}]
+    set load [expr {$c1 * ($total - $c1) / $total}]
+    return [dict create unit $unit c1 $c1 c2 $c2 c_hold $c_hold c_gate [dict get $design c_gate] \
+                c_par $c_par total $total ratio $ratio corner_error $corner_error \
+                level_error $level_error ratio_error [expr {$corner_error + $level_error}] load $load]
 }
 
 proc sizing::check_divider {divider} {
@@ -249,8 +272,9 @@ proc sizing::budget {design lsb_v divider} {
 # Runs the normal burst with the hand model and solves each step's input
 # current: every level at tt, the smallest and largest elsewhere. The NMOS
 # gate is clamped in the rising steps. Also replays N2, found after P1,
-# after P2 and returns its end error.
-proc sizing::evaluate {table stage gain lsb_up lsb_down} {
+# after P2 and returns its end error, and the largest move of an end level
+# for one code.
+proc sizing::evaluate {table stage gain lsb_up lsb_down {limit ""}} {
     upvar 1 $table tb
     set codes [expr {2 ** $::spec(dac_bits) - 1}]
     set in_up [expr {$codes * $lsb_up / $gain}]
@@ -261,6 +285,7 @@ proc sizing::evaluate {table stage gain lsb_up lsb_down} {
     set t4 [hand::step_time ::spec P1]
     set model {}
     set context {}
+    set steps_v {}
     foreach corner $tb(corners) {
         for {set k 1} {$k <= $::spec(levels)} {incr k} {
             if {$corner ne "tt" && $k != 1 && $k != $::spec(levels)} { continue }
@@ -279,13 +304,26 @@ proc sizing::evaluate {table stage gain lsb_up lsb_down} {
 
             set replay [dict get [hand::run_step tb $stage $corner $after_p2 $i_p0 $i_n2 $t4] state v]
             dict set context $corner $k [expr {$replay - $vl}]
+
+            # end level moved by one code, the quantization step that counts
+            foreach {name state i_up i_down t side} [list \
+                    P1 $after_p0 $i_p1 0.0 $t4 up  N2 $after_p1 $i_p0 $i_n2 $t4 down \
+                    P2 $after_n2 $i_p2 0.0 $t4 up  N1 $after_p0 $i_p0 $i_n1 $t4 down] {
+                set base [hand::end_voltage tb $stage $corner $state $i_up $i_down $t]
+                if {$side eq "up"} {
+                    set moved [hand::end_voltage tb $stage $corner $state [expr {$i_up + $dac_up}] $i_down $t]
+                } else {
+                    set moved [hand::end_voltage tb $stage $corner $state $i_up [expr {$i_down + $dac_down}] $t]
+                }
+                lappend steps_v [expr {abs($moved - $base)}]
+            }
             set entry {}
             foreach {name i lsb} [list P0 $i_p0 $dac_up P1 $i_p1 $dac_up N2 $i_n2 $dac_down \
                                       P2 $i_p2 $dac_up N1 $i_n1 $dac_down] {
-                dict set entry $name [list $i [sizing::check_code "$name at level $k, $corner" $i $lsb]]
+                dict set entry $name [list $i [sizing::check_code "$name at level $k, $corner" $i $lsb $limit]]
             }
             dict set model $corner $k $entry
         }
     }
-    return [dict create model $model context $context]
+    return [dict create model $model context $context lsb_v [hand::largest $steps_v]]
 }

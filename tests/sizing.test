@@ -45,7 +45,7 @@ proc fake_table {name corners lengths rises {base 10.0} {edges {}}} {
                     lappend rows $row
                 }
                 set tb(id,$device,$corner,$length) $rows
-                set tb(cgg,$device,$corner,$length) 2.0
+                set tb(cgg,$device,$corner,$length) {2.0 2.0}
                 set tb(edge,$device,$corner,$length) 0.001
             }
         }
@@ -211,20 +211,32 @@ test design-unknown-key {an unknown design key is refused} -body {
 } -returnCodes error -match glob -result "*unknown key*"
 
 # ------------------------------------------------------------------ divider and budget
-test divider-hand {8 and 33 units of 10 um give the ratio worked by hand} -body {
+test divider-hand {16 and 68 units of 10 um give the ratio worked by hand} -body {
     set design [design_of [file join $root sizing design.tcl]]
     set divider [sizing::divider $design]
-    # unit 2 fF/um2 x 10.15 um x 10.15 um = 206.0 fF; C1 = 4 units, C2 = 33 units
+    # unit 2 fF/um2 x 10.15 um x 10.15 um = 206.045 fF; C1 = 8 units, C2 = 68,
+    # hold 1 unit; 84 units of wiring on the divider node
     set unit 206.045e-15
-    set c1 [expr {4 * $unit}]
-    set total [expr {$c1 + 33 * $unit + [dict get $design c_in] + 41 * [dict get $design c_par_per_unit]}]
-    near [dict get $divider ratio] [expr {$c1 / $total}] 1e-6
+    set c1 [expr {8 * $unit}]
+    set total [expr {$c1 + 69 * $unit + [dict get $design c_gate] + 84 * [dict get $design c_par_per_unit]}]
+    list [near [dict get $divider ratio] [expr {$c1 / $total}] 1e-6] \
+         [near [dict get $divider load] [expr {$c1 * ($total - $c1) / $total}] 1e-6]
+} -result {1 1}
+
+test divider-level-error {the gate's change over levels is a share of the total} -body {
+    set design [design_of [file join $root sizing design.tcl]]
+    set divider [sizing::divider $design]
+    near [dict get $divider level_error] [expr {[dict get $design c_gate_swing] / [dict get $divider total]}] 1e-9
 } -result 1
+
+test code-above-headroom {code 57.5 is refused under a headroom limit of 57} -body {
+    sizing::check_code N2 57.5e-6 1e-6 57
+} -returnCodes error -match glob -result "*headroom*"
 
 test divider-too-small {a divider below 4 pF is refused} -body {
     set design [design_of [file join $root sizing design.tcl]]
     dict set design c1_units 4
-    dict set design c2_units 15
+    dict set design c2_units 14
     sizing::check_divider [sizing::divider $design]
 } -returnCodes error -match glob -result "*below*"
 
@@ -236,6 +248,7 @@ test budget-does-not-close {a full LSB of DNL leaves nothing for the comparator}
 
 test budget-offset {the offset share scales with the ratio} -body {
     set design [design_of [file join $root sizing design.tcl]]
+    dict set design replay_share 0.030
     set budget [sizing::budget $design 0.158 [dict create ratio 0.1 ratio_error 0.01]]
     # 0.3 - (0.65 x 0.158 / (1 - 0.4205) + 0.09 + 0.03) = 0.00278 V, 0.28 mV at r = 0.1
     format %.2f [dict get $budget offset_mv]

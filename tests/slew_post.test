@@ -93,11 +93,11 @@ test log-missing {a missing run log is an error} -body {
 } -returnCodes error -match glob -result "*missing*"
 
 test log-short {a run log without every measure is an error} -body {
-    slew::read_log [file join $cases short.log] [slew::log_names]
+    slew::read_log [file join $cases short_run.txt] [slew::log_names]
 } -returnCodes error -match glob -result "*has no *"
 
 test log-garbled {a garbled value is an error} -body {
-    slew::read_log [file join $cases garbled.log] {out_1_1}
+    slew::read_log [file join $cases garbled_run.txt] {out_1_1}
 } -returnCodes error -match glob -result "*not a number*"
 
 test log-nan {a value printed as nan is an error} -body {
