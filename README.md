@@ -57,6 +57,24 @@ nfet_g5v0d10v5 and pfet_g5v0d10v5 devices. The comparator's input pair is
 pfet_01v8_lvt instead of pfet_01v8, because a pfet_01v8 pair cannot compare a
 0.9 V input from a 1.62 V supply at the slow corner and -40 C.
 
+## CI cost
+
+The table below gives the wall time of each stage of `make test` in a clean
+clone of build step 1 with an empty HOME, on this machine's 8 cores and
+again under `taskset -c 0,1`, as on the 2-core CI machine. `apt-get` is
+not included. The sign-off checks run side by side; report.json gave, for
+the 2-core run, 11 s for DRC, 6 s for LVS, 6 s for extraction and 53 s for
+the slew bench at three corners. A whole `.ci/run` on 8 cores took 68 s.
+
+| Stage | 8 cores (s) | 2 cores (s) |
+|---|---|---|
+| device table, three corners | 31 | 26 |
+| sizing script | 8 | 9 |
+| layout generators and schematic netlists | 2 | 1 |
+| project tests | 7 | 5 |
+| signoff run | 24 | 53 |
+| total | 72 | 94 |
+
 ## Layout
 
 | Folder | Contents |
