@@ -96,7 +96,7 @@ specification. Each was run at the smallest scale that shows it.
    * - S2
      - N2 is calibrated after P1 but replayed after P2; with a 10 ns mirror pole the two ends differ by more than 0.1 V.
      - high
-     - NMOS clamp in every step without pull-down current (S3), mirror gain chosen by the hand model so that the replay error stays within the replay share (revision 3, G = 3, share 0.040 V).
+     - NMOS clamp in every step without pull-down current (S3), mirror gain chosen by the hand model so that the replay error stays within the replay share (revision 3, G = 3, share 0.040 V); own row at 0.030 V.
      - Own row replay_context of the slew bench on the extracted mirrors at tt, ss_cold and ff_hot; the sizing report gives the hand model's figure at every level.
    * - S3
      - The tile has no control that clamps the NMOS gate during a decision; DN = 0 alone leaves about 0.3 mA flowing at the strobe.

@@ -171,3 +171,14 @@ The power-down leakage of the output PMOS at L = 4 um is gate-induced drain
 leakage of about 0.94 uA, almost independent of temperature, in place of
 revision 2's 3.5 uA. With about 270 nJ for a calibration and about 20 nJ for
 an event, frames of fewer than about 21 events miss the 150 uW row.
+
+8. Bench conditions
+===================
+
+Every wake run and every simulated transmit event starts from the bias
+voltage that 250 us of power-down leaves at its corner, and from the one that
+a long idle leaves, since the frame bench's few clocks of power-down keep the
+hold capacitor fresh. The wake row's settling target for the DAC currents is
+set so that the level error it causes stays within the replay share. The
+release sweep's amplitude mismatch runs add levels 6, 9 and 13, whose codes
+lie near the 31 to 32 transition, to levels 1 and 16.

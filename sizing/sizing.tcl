@@ -165,6 +165,11 @@ proc write_outputs {result folder} {
     puts $f "dict set sizing dac_lsb_down [format %.6g [dict get $result dac_down]]"
     puts $f "dict set sizing ratio [format %.6g [dict get $result divider ratio]]"
     puts $f "dict set sizing offset_target_mv [format %.4g [dict get $result budget offset_target_mv]]"
+    puts $f "dict set sizing small_up [format %.6g [dict get $result small_up]]"
+    puts $f "dict set sizing small_down [format %.6g [dict get $result small_down]]"
+    dict for {corner pair} [dict get $result poles] {
+        puts $f "dict set sizing pole $corner {[format %.4g [lindex $pair 0]] [format %.4g [lindex $pair 1]]}"
+    }
     set codes {}
     dict for {k entry} [dict get $model tt] {
         set row {}
