@@ -138,10 +138,10 @@ changed the plan (revision 3, doc/plan_changes.rst).
 4. Review of revision 3
 =======================
 
-Revision 3 was reviewed against the specification by a reviewer who had no
-part in it and got only the specification, revision 2 and the change note.
-The reviewer ran the kit's models in ngspice at tt, ss and -40 C, and ff and
-125 C. The table below gives each finding and what was done.
+A reviewer who had no part in revision 3, and got only the specification,
+revision 2 and the change note, worked cases through it and ran the kit's
+models in ngspice at tt, at ss and -40 C, and at ff and 125 C. The table
+below gives each finding and what was done.
 
 .. list-table::
    :header-rows: 1

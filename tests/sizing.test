@@ -211,7 +211,7 @@ test design-unknown-key {an unknown design key is refused} -body {
 } -returnCodes error -match glob -result "*unknown key*"
 
 # ------------------------------------------------------------------ divider and budget
-test divider-hand {16 and 68 units of 10 um give the ratio worked by hand} -body {
+test divider-hand {16 and 68 units of 10 um give the ratio of the hand calculation} -body {
     set design [design_of [file join $root sizing design.tcl]]
     set divider [sizing::divider $design]
     # unit 2 fF/um2 x 10.15 um x 10.15 um = 206.045 fF; C1 = 8 units, C2 = 68,
