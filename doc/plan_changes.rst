@@ -9,9 +9,9 @@ Changes to the Channel Plan, Rev. 3
 1. Scope
 ========
 
-This note changes revision 2 of the channel plan in five places. Everything
-the note does not name stays as revision 2 states it. Each change gives the
-case that forced it and the run that showed it. The runs used the kit's
+This note changes revision 2 of the channel plan in the sections below.
+Everything the note does not name stays as revision 2 states it. Each change
+gives the case that forced it and the run that showed it. The runs used the kit's
 models in ngspice's HSPICE compatibility mode (``set ngbehavior=hsa``), which
 is how the kit's own start-up file and the sign-off command run them.
 
@@ -28,23 +28,24 @@ layout extracts to lands in the 2 um to 4 um bin.
 
 The table below gives the current at 9 V over the current at 1 V, for a 5 um
 finger at its full-scale gate drive, with literal lengths
-(``sizing/devchar.sp``, run by ``make devchar``). The last column is the
-largest change of current at any CI corner between devices 0.1 % shorter
-and 0.1 % longer.
+(``sizing/devchar.sp``, run by ``make devchar``, read from the committed
+sizing/device_table.tcl). The last column is the largest change of that rise
+at any CI corner between devices 2.5 % shorter and 2.5 % longer.
 
 =========  =========  ============  ============  ==================
-L (um)     tt         ss_cold       ff_hot        change at L 0.1 %
+L (um)     tt         ss_cold       ff_hot        change at L 2.5 %
 =========  =========  ============  ============  ==================
-0.7        3.58       3.59          3.61          0.5 %
-1.5        15.9       16.1          16.0          0.4 %
-2          1.16       1.96          1.15          85 %
-3          2.80       2.77          2.88          0.8 %
-4          1.57       1.57          1.58          0.7 %
-6          1.55       1.55          1.55          0.2 %
+0.7        3.58       3.59          3.61          1.7 %
+1.5        15.9       16.1          16.0          12.7 %
+2          1.16       1.96          1.15          49 %
+3          2.80       2.77          2.88          13.9 %
+4          1.57       1.57          1.58          3.5 %
+6          1.55       1.55          1.55          0.6 %
 =========  =========  ============  ============  ==================
 
-The 2 um to 4 um bin is also steep inside: its rise at tt is 1.18 at 2.000 um,
-1.89 at 2.01 um, 5.59 at 2.1 um and 2.78 at 3 um. The output PMOS and its
+The 2 um to 4 um bin is also steep inside: the review of this revision
+(section 4 of doc/design_review.rst) ran it at tt and found a rise of 1.18 at
+2.000 um, 1.89 at 2.01 um, 5.59 at 2.1 um and 2.78 at 3 um. The output PMOS and its
 diode therefore use L = 4 um, which sits in the flat 4 um to 8 um bin. The
 NMOS has no edge at 2 um and keeps L = 2 um (rise 2.75).
 
@@ -66,18 +67,19 @@ shortfall near the rails.
 ==============
 
 At L = 4 um the PMOS gate node holds about 8 pF for the 4.3 mA full scale.
-At G = 10 the mirror pole at the smallest used code (P1 at level 1) is 20 ns.
-The pull-up current then lingers after P2 into the following N2, and the
-hand model of section 5 finds that N2 at levels 15 and 16 needs more than the
-3.2 mA pull-down full scale. At G = 5 it still does.
+The hand model of section 5 (sizing/hand.tcl, with G held at 10 and then at
+5) gives a mirror pole of 20 ns at G = 10 at the smallest used code (P1 at
+level 1). The pull-up current then lingers after P2 into the following N2,
+and N2 at levels 15 and 16 needs more than the 3.2 mA pull-down full scale
+at G = 10 and still at G = 5.
 
 G may therefore be chosen from 2 to 40, not 10 to 40. The sizing script takes
 the largest G for which all three of these hold at tt, ss_cold and ff_hot:
 
 * every code of levels 1 to 16 (tt) and of levels 1 and 16 (other corners)
   fits its full scale, with the mirrors' gate charging modelled;
-* N2 found after P1 and replayed after P2 ends within the 0.030 V replay
-  share of its target;
+* N2 found after P1 and replayed after P2 ends within the replay share of
+  its target (section 6);
 * the mirror pole at the smallest used code is at most 10 ns.
 
 The sizing script gives G = 3 (doc/sizing_report.txt). The hand model
@@ -97,8 +99,9 @@ The tile gains an input NCLAMP, and the sequencer a matching output nclamp.
 NCLAMP closes the NMOS gate clamp in every step without pull-down current
 (P0, P1 and P2) and from the sampling edge of a trial until Return, and in
 power-down. Without it the NMOS gate keeps charge from one N2 into the next:
-in the hand model at level 16 and G = 11, N2 replayed after P2 ended 0.14 V
-below N2 after P1. With the clamp the difference comes from the PMOS alone.
+the hand model (sizing/hand.tcl at level 16, with L = 2 um and G held at 11,
+the sizes before this revision) ended N2 replayed after P2 0.14 V below N2
+after P1. With the clamp the difference comes from the PMOS alone.
 PUOFF keeps its revision 2 function.
 
 5. Hand model with gate charging
@@ -168,7 +171,8 @@ total                                                         108 to 115
 ================================================  ==========  =================
 
 The power-down leakage of the output PMOS at L = 4 um is gate-induced drain
-leakage of about 0.94 uA, almost independent of temperature, in place of
+leakage of about 0.94 uA, almost independent of temperature, in the
+reviewer's ngspice run for 570 um of width (doc/design_review.rst, V5), in place of
 revision 2's 3.5 uA. With about 270 nJ for a calibration and about 20 nJ for
 an event, frames of fewer than about 21 events miss the 150 uW row.
 
