@@ -187,3 +187,114 @@ below gives each finding and what was done.
      - low
      - The probe compares the rise of devices 2.5 % shorter and longer, and a length whose rise changes by more than 8 % is never picked.
      - Device table rebuilt and compared on every sign-off; sizing test pick-length-edge.
+
+5. Review of revision 3 ahead of build steps 2 to 4
+===================================================
+
+A reviewer with no part in revision 3 worked cases through the pull-up
+level shifter, the DAC units and the tile's area with short ngspice runs of
+the kit's models, and a second, independent simulation checked build step
+1's extracted mirrors. The table below gives each finding that held when
+its runs were read again, and what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - With the L = 4 um diode near 7.8 V at ss and -40 C, the upper pull-up cascode (gate at VDD5 = 4.5 V) carries 5.5 V at code 1 and multiplies its current by 1.28, so INL referred to the diode is 1.48 LSB.
+     - high
+     - The level shifter's cascode gates are set so that every conducting cascode stays inside the device-voltage rule at ss and -40 C with VDD5 = 4.5 V.
+     - Not built. dac bench into the HV diode through the real level shifter and the device-voltage check (build steps 3 and 4, pending channel:cell:level_shifter_up).
+   * - T2
+     - The multiplied P0 current of T1 costs N2 at level 16 about four pull-down codes at ss and -40 C, past the headroom rule of 57.
+     - medium
+     - T1's fix, and a hand model that holds the output stage's coupling (Q2). The sizing now checks every code against the rule at the worst replay level and at levels 1 and 16 at every CI corner.
+     - Sizing report section 3 and the sizing script, which stops when a code passes 57; frame bench at level 16 (build step 7).
+   * - T3
+     - The mirrors drawn in build step 1 take 17,800 um2 and the divider, DAC units and input pair about 12,800 um2 more, so the tile is at risk against the 0.05 mm2 stretch row. Only 29 % of pu_mirror is gate.
+     - medium
+     - An area ledger from build step 2 on, the MIM array placed over other circuits under its grounded shield, and tighter HV arrays.
+     - Not built. Area ledger and its goal (build step 2); stretch row tile_area (build step 7).
+   * - T4
+     - The 0.94 uA power-down leakage was run for 570 um of output PMOS; the sized device is 885 um.
+     - low
+     - One operating point of the sized mirror at tt and at ff and 125 C gives 1.46 uA for the 885 um of the G = 3 sizing, and 1.01 uA for the 610 um of the G = 2 sizing that this step's repairs brought; the change note's power table and the pending reason carry it.
+     - Run doc/runs/pd_leak_point.tcl; leakage bench (build step 4, pending channel:stretch:pd_leakage).
+   * - Q1
+     - The slew bench ran levels 1 and 16, but the hand model's worst replay error is at level 8, and the figure took its carry from the model that it checks. Level 8 at ff_hot read 0.0366 V against the own row of 0.030 V.
+     - high
+     - The bench adds a copy at the sizing's worst replay level and a kick copy of every level, whose N2 starts about 50 mV higher, so the carry is measured in the same run. The sizing checks the replay share at that level at every corner, which moved G to 2.
+     - Own row replay_context at levels 1, 8 and 16 at tt, ss_cold and ff_hot; slew post tests context-hand-calculation and context-carry-doubled.
+   * - Q2
+     - The hand model ended N2 at level 16 at 0.878 V where simulation ended at 1.159 V, because it held no coupling from the output to the gates, and no row compared end levels.
+     - medium
+     - The device table holds the gate and drain capacitance matrix of each length against both voltages, and the hand model solves the output and both gate nodes together with the cells' extracted wiring.
+     - Own row end_level of the slew bench, every step at every level and corner the bench runs; sizing tests coupled-rates and coupled-clamp.
+   * - Q3
+     - The extracted pd_mirror's gain is 3.13 at 5 V and 8.60 at 9 V at full scale, so N2 starts with about three times its mean current.
+     - medium
+     - Not mended yet. The HV stage's study weighs a longer NMOS against this.
+     - Not built. Frame bench and the stretch row slew_asymmetry (build steps 4 and 7).
+
+6. Review of the step 1 repairs
+===============================
+
+The repairs of build step 1 changed revision 3: G = 2, the 15 % saturation
+rule, wider full-scale margins, the coupled hand model and its budget. One
+reviewer with no part in them got only the specification, revision 2 and
+the change note, and ran the G = 2 stage from its schematic at nine corners,
+the cascode stack, the input pair's Monte Carlo and the divider in ngspice.
+The table below gives each finding and what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The input pair is pfet_01v8_lvt (mismatch coefficient 10.9 mV um), but revision 2 sized it at 40 um2 per device from pfet_01v8's 5.9 mV um. A 1000-run Monte Carlo gives 6.3 mV at 3 sigma against the 4.40 mV target, which brings the budget to 0.317 V.
+     - high
+     - The change note, section 10, sets about 120 um2 per device; the gate load (0.10 pF to 0.14 pF tracking) stays inside the divider's 0.25 pF.
+     - Not built. Input pair primitive and its bench (build step 2, pending channel:cell:input_pair); comparator_offset_budget (build step 5).
+   * - W2
+     - At G = 2 the 5 V mirror is 1:1, so VDD5 carries twice the pull-down DAC current, and the PMOS gate clamp's standing current in power-down has no row. A simulated frame gives 137.8 uW at tt and 140.2 uW at ff and 125 C before the clamp, and the power table was worked at tt only.
+     - medium
+     - The change note's power table, section 7, takes the simulated figures at tt and ff and 125 C and a clamp row of at most 0.5 uA; total 145 uW at ff, and frames below about 52 events miss the row.
+     - Not built. mean_power of the frame bench (build step 7); the clamp's standing current in the wake and leakage benches (build step 4).
+   * - W3
+     - The budget's e/(1 - c) misses that a replayed step starts from a different step's error: the third N2 of a normal burst ends at q_N2 + (c + c^3)(q_P2 - q_P1), 0.65 + 1.15 (c + c^3) codes at worst against 0.65/(1 - c).
+     - low
+     - The sizing script works each step's end error over both bursts as a sum of the five codes' quantization errors, with each step's own move and carry from the hand model (change note, section 6).
+     - Sizing tests quantization-even, quantization-one-carry and quantization-no-carry; sizing report section 5.
+   * - W4
+     - At level 16 the compared level is 0.915 V with the half-code offset, outside the comparator's stated 0.1 V to 0.9 V, where an lvt input device at ss and -40 C carries a third less current.
+     - low
+     - The change note, section 10, states 0.1 V to 0.92 V and benches the 5 ns decision at 0.92 V at ss_cold.
+     - Not built. comparator_delay at vtarget 9.0 V and the comparator bench at 0.92 V (build step 5).
+   * - W5
+     - The change note gave the output widths as 600 um and 83 um, the hand model's need, where the drawn mirrors hold 122 and 18 fingers of 5 um (610 um and 90 um).
+     - low
+     - The change note, section 9, gives the finger counts; the hand model, power and leakage figures use the drawn fingers.
+     - Change note section 9; sizing report section 2.
+   * - W6
+     - At G = 2 the pull-up DAC full scale is 2.31 mA, and with a 40 um lower cascode the 1.8 V DAC node sits at 0.13 V at ss and -40 C; it needs about 160 um for 0.41 V.
+     - low
+     - The change note, section 10, sets at least 0.35 V on the DAC node at ss_cold as the cascode's sizing rule.
+     - Not built. dac bench into the real level shifter (build step 3, pending channel:cell:level_shifter_up).
+
+The review found no fault in these: L = 4 um and L = 2 um are still picked at
+the 15 % drive; level 16 is reached at all nine corners with codes at or
+below 53.6; the cascodes see at most 5.5 V; the mirror poles are 3.5 ns to
+4.9 ns; the replay figure with each corner's own codes peaks at 28.1 mV at
+fs and 125 C, and the kick's carry is linear within 3 % for start moves of
+45 mV to 220 mV; a Return leaves at most 0.33 mV after 4 clocks.

@@ -43,8 +43,11 @@ L (um)     tt         ss_cold       ff_hot        change at L 2.5 %
 6          1.55       1.55          1.55          0.6 %
 =========  =========  ============  ============  ==================
 
+The table was made at the drive of the 5 % rule below. Section 9 loosens
+that rule to 15 %, and the sizing script still picks the same lengths.
+
 The 2 um to 4 um bin is also steep inside: the review of this revision
-(section 4 of doc/design_review.rst) ran it at tt and found a rise of 1.18 at
+(Design Review Findings, section 4) ran it at tt and found a rise of 1.18 at
 2.000 um, 1.89 at 2.01 um, 5.59 at 2.1 um and 2.78 at 3 um. The output PMOS and its
 diode therefore use L = 4 um, which sits in the flat 4 um to 8 um bin. The
 NMOS has no edge at 2 um and keeps L = 2 um (rise 2.75).
@@ -58,10 +61,10 @@ full-scale drive, is within 1.5 times the flattest.
 
 Revision 2 asks that each output device stays in saturation with 1 V across
 it at full scale. At the drive the script picks, the current at 1 V is within
-5 % of the saturation line drawn back from 2 V and 3 V, but vdsat is 1.2 V to
-1.4 V at L = 4 um. The claim is therefore replaced by that 5 % rule. The hand
-model reads the table down to 0.5 V, so the codes it gives include the
-shortfall near the rails.
+a set fraction of the saturation line drawn back from 2 V and 3 V, but vdsat
+is 1.2 V to 1.4 V at L = 4 um. The claim is therefore replaced by that rule,
+first at 5 % and, after section 9, at 15 %. The hand model reads the table
+down to 0.5 V, so the codes it gives include the shortfall near the rails.
 
 3. Mirror gain
 ==============
@@ -76,21 +79,21 @@ at G = 10 and still at G = 5.
 G may therefore be chosen from 2 to 40, not 10 to 40. The sizing script takes
 the largest G for which all three of these hold at tt, ss_cold and ff_hot:
 
-* every code of levels 1 to 16 (tt) and of levels 1 and 16 (other corners)
-  fits its full scale, with the mirrors' gate charging modelled;
-* N2 found after P1 and replayed after P2 ends within the replay share of
-  its target (section 6);
+* every code fits its full scale and stays at or below 57 of 63, at every
+  level at tt and at levels 1 and 16 and the worst replay level at the
+  other corners;
+* N2 found after P1 and replayed after P2 ends within 0.030 V of its target
+  at the same levels, which is the own row replay_context (section 9);
 * the mirror pole at the smallest used code is at most 10 ns.
 
-The sizing script gives G = 3 (doc/sizing_report.txt). The hand model
-includes the divider's 1.48 pF load on the output. To keep two to six codes
-of headroom for parasitics, DAC output resistance and mismatch, every code
-must stay at or below 57 of 63, and the full scales carry margins of 20 %
-(pull-up, 4.44 mA) and 30 % (pull-down, 3.54 mA). The largest codes are then
-56.0 (N2, level 16, ff_hot) and 55.1 (P2, level 16, ff_hot).
-
-The replay share of the budget grows from 0.030 V to 0.040 V (section 6).
-The hand model's worst replay error is 0.030 V, at level 8 and tt.
+The sizing script gives G = 2 (the sizing report, section 2). In the hand
+model G = 3 misses the replay target with 0.0398 V, and G = 4 needs code
+57.3 for N2 at level 16 and ff_hot. The hand model includes the divider's
+1.48 pF load on the output. The limit of 57 keeps two to six codes of
+headroom for DAC output resistance and mismatch. With the coupling of
+section 5 the full scales carry margins of 25 % (pull-up, 4.63 mA) and 40 %
+(pull-down, 3.81 mA), up from 20 % and 30 %, and the largest codes are 54.8
+(P2) and 53.9 (N2), both at level 16 and ff_hot.
 
 4. NMOS gate clamp control
 ==========================
@@ -109,12 +112,31 @@ PUOFF keeps its revision 2 function.
 
 The hand model integrates three nodes over a step: the output node with the
 load, and the gate node of each mirror, which the DAC current charges
-against the diode current. The gate capacitance per micron is tabulated
-against the gate drive, from 4.0 fF/um at 0.4 V to 8.7 fF/um at 2 V for the
-PMOS at L = 4 um, because a constant taken at full drive overstates the gate
-charge by about 40 %. The model replaces the static current-source model
-of revision 2 in the sizing script, in the codes it reports, and in the slew
-bench's comparison.
+against the diode current. The model replaces the static current-source
+model of revision 2 in the sizing script, in the codes it reports, and in the
+slew bench's comparison.
+
+The three nodes are solved together, because the output devices couple the
+output to their gates. The device table holds the capacitance matrix (cgg,
+cdg, cgd and cdd) of a 5 um finger against both gate and drain voltage, with
+the drain junction of an inner finger, from an AC point of the kit's model at
+every grid voltage. The gate capacitance per micron alone runs from 4.0 fF/um
+at 0.4 V to 8.7 fF/um at 2 V for the PMOS at L = 4 um, so a constant taken at
+full drive would overstate the gate charge by about 40 %. The model adds the
+wiring of each mirror cell from gate to output, gate to the rails and output
+to the rails. The sizing script takes these from build step 1's extraction,
+per finger, and the slew bench reads them from the netlist that it ran. A
+gate that NCLAMP holds is held at zero drive.
+
+Before the coupling was modelled, the hand model ended N2 at level 16 at
+0.878 V where simulation ended at 1.159 V: as the output falls, the pull-up
+gate follows it through 0.35 pF and its current rises by about 8 % (2.19 mA
+against 2.03 mA, finding Q2 in the Design Review Findings, section 5). With the
+coupling, every step's end level lies within 0.035 V of the slew bench on
+the extracted mirrors at levels 1, 8 and 16 at tt, ss_cold and ff_hot (own
+row end_level, run of signoff run signoff/pulser.toml). N2 at level 16 then
+needs 61 codes at G = 3 with the margins of revision 3, which moved the
+margins of section 3.
 
 6. Amplitude budget
 ===================
@@ -127,54 +149,95 @@ follows the MIM corners nor stays constant over the compared levels (about
 40 fF from 0.1 V to 0.9 V).
 
 The budget now carries 0.15 LSB of DNL on top of the half-LSB quantization,
-with the LSB taken as the largest move of an end level for one code in the
-hand model (0.143 V). The divider grows to 16.4 pF, with C1 of 16 units in
+with each step's LSB taken as the move of its end level for one code in the
+hand model. The divider grows to 16.4 pF, with C1 of 16 units in
 each series half, C2 of 68 units and a one-unit MIM hold capacitor, so that
 the fixed capacitance moves the ratio by 0.40 % at the MIM corners and the
-gate's change over levels by 0.24 %. Its ratio is 0.1007. The table below is
-from doc/sizing_report.txt.
+gate's change over levels by 0.24 %. Its ratio is 0.1007.
+
+Each code ends its step within -0.65 to +0.5 codes of the target when the
+step starts as it did in calibration (mirrored for falling steps), since the
+reference sits half a code past the target and DNL widens one side. A step
+replayed from another start adds its carry, the change of its end level per
+change of its start level, times its start's difference from calibration.
+In a normal burst the third N2 thus ends at q_N2 + (c_N2 + c_N2^2 c_P2)
+(q_P2 - q_P1), and in an inverted burst the first P2 at q_P2 + c_P2 (q_N1 -
+q_N2). The sizing script takes each step's one-code move and carry from the
+hand model at every evaluated level and corner, and the quantization term is
+the worst such sum over both bursts. This replaces the chain e/(1 - c) with
+exp(-T/RC) = 0.421 of an ideal source, which the review of this change
+showed to understate the replayed steps (finding W3). The hand model's N2
+carry runs from 0.37 at level 1 to 0.08 at level 16 (sizing report, section
+5), as the slew bench's kick copies measure in signoff run (0.36 to 0.07).
+P0's end, the mid level, moves 0.21 V for one code over its 8 clocks, so P0
+sets the term at the high levels.
+
+The budget is worked at every evaluated level and corner, and the level with
+the least room sets the comparator target. The table below is from the
+sizing report, section 5, where that level is 16 at ff_hot.
 
 ==========================================  =================
 Source                                      Output error (V)
 ==========================================  =================
-quantization with 0.15 LSB DNL, propagated  0.161
+quantization with 0.15 LSB DNL, propagated  0.136
 divider ratio, MIM corners and levels       0.058
 replay against calibration context          0.040
-total without mismatch                      0.259
-comparator offset at 3 sigma, 4.17 mV       0.041
-total                                       0.300
+total without mismatch                      0.233
+comparator offset at 3 sigma, 4.40 mV       0.044
+total                                       0.277
 ==========================================  =================
 
-The comparator is designed to 4.17 mV at 3 sigma, inside the 4.4 mV row, and
-the DACs to 0.15 LSB of DNL with mismatch, inside the 0.5 LSB rows. Each of
-these design targets becomes a row of the project's own configuration with
-the block it holds (build steps 3 and 5), so that a block that passes the
-specification's row but breaks the budget fails CI.
+The budget leaves 6.70 mV for the comparator, and the 4.4 mV row caps it, so
+the comparator is designed to 4.40 mV at 3 sigma. The DACs are designed to
+0.15 LSB of DNL with mismatch, inside the 0.5 LSB rows. Each of these design
+targets becomes a row of the project's own configuration with the block it
+holds (build steps 3 and 5), so that a block that passes the specification's
+row but breaks the budget fails CI.
 
 7. Power
 ========
 
-The table below is a hand calculation at level 16 and tt for a frame of one
-calibration and 64 events, per rail. It replaces revision 2's table, which
-counted the 10 V rail only.
+The table below gives the mean power per rail at level 16 for a frame of one
+calibration and 64 events, at tt and at ff and 125 C. The transmit and
+calibration rows come from the review of this change (Design Review
+Findings, section 6, finding W2), which ran the G = 2 stage from its
+schematic with ideal DACs, the load and the divider's load, a calibration of
+the five codes and both bursts. They are lower bounds on the extracted
+design. The other rows are estimates or the runs named below.
 
-================================================  ==========  =================
-Part                                              Rail        Mean power (uW)
-================================================  ==========  =================
-transmit, output and mirror diode (G = 3)         VHV         64
-transmit, pull-down DAC current, 5 V mirror       VDD5        7 to 14
-drivers and bias during wake and burst            VDD, VDD5   6
-calibration, 35 trials                            all         17
-power-down leakage (0.94 uA at L = 4 um)          VHV         9
-sequencer, clock gated                            VDD         5
-total                                                         108 to 115
-================================================  ==========  =================
+================================================  ==========  ==========  ==========
+Part                                              Rail        tt (uW)     ff (uW)
+================================================  ==========  ==========  ==========
+transmit, output and mirror diode                 VHV         75          75
+transmit, pull-down DAC current, 5 V mirror       VDD5        21          23
+calibration, 35 trials                            all         21          21
+drivers and bias during wake and burst            VDD, VDD5   6           6
+power-down leakage of the output mirrors          VHV         10          10
+PMOS gate clamp hold in power-down, at most       VHV         5           5
+sequencer, clock gated                            VDD         5           5
+total                                                         143         145
+================================================  ==========  ==========  ==========
+
+The 5 V mirror is 1:1, so VDD5 carries twice the pull-down DAC current. The
+PMOS gate clamp is held on through power-down by a level shifter into a
+diode from VHV, so its standing current is drawn all the time; it must stay
+at or below 0.5 uA (build step 4). The margin to the 150 uW row is 5 uW at ff
+and 125 C. Frames of fewer than about 52 events miss the row there, with
+about 340 nJ for a calibration and about 25 nJ for an event.
 
 The power-down leakage of the output PMOS at L = 4 um is gate-induced drain
-leakage of about 0.94 uA, almost independent of temperature, in the
-reviewer's ngspice run for 570 um of width (doc/design_review.rst, V5), in place of
-revision 2's 3.5 uA. With about 270 nJ for a calibration and about 20 nJ for
-an event, frames of fewer than about 21 events miss the 150 uW row.
+leakage, almost independent of temperature. The run doc/runs/pd_leak_point.tcl,
+at tt and 27 C and at ff and 125 C, puts the sized pull-up mirror from its
+schematic netlist, 122 output and 61 diode fingers 5 um wide, in power-down
+with the gate clamped to VHV, VHV at 10 V and OUT at 0 V. The mirror draws
+1.01 uA at tt and 1.00 uA at ff and 125 C, nearly all of it through OUT. This
+replaces the 0.94 uA of finding V5 (Design Review Findings, section 4), which
+was run for 570 um of width, revision 2's 3.5 uA, and 1.46 uA for the 885 um
+of the G = 3 sizing. The schematic netlist gives the devices no drain area,
+so the figure holds no drain junction leakage. The leakage bench of build
+step 4 runs the extracted mirror with its drain areas. The same run holds the
+pull-down mirror's OUT at 10 V as a bound only, since OUT rests at 0 V in
+power-down, and finds 5 nA at tt and 11 nA at ff and 125 C.
 
 8. Bench conditions
 ===================
@@ -186,3 +249,74 @@ hold capacitor fresh. The wake row's settling target for the DAC currents is
 set so that the level error it causes stays within the replay share. The
 release sweep's amplitude mismatch runs add levels 6, 9 and 13, whose codes
 lie near the 31 to 32 transition, to levels 1 and 16.
+
+9. Replay against calibration context
+=====================================
+
+N2 is calibrated after P1 but replayed after P2 in the second and third
+cycle of a normal burst. The pull-up gate then starts N2 from P2's drive, not
+P1's, and relaxes to P0's with the mirror pole, so N2 ends higher. The own
+row replay_context holds that difference within 0.030 V, inside the budget's
+0.040 V share.
+
+The slew bench runs levels 1 and 16 and the hand model's worst replay level
+(8), each with its codes at tt. The start levels of the two N2 steps differ
+by the quantization of P1 and P2, which the budget counts apart, so the
+figure subtracts that difference times the carry of N2. A kick copy of each
+level, whose output receives 0.9 pC in the last nanosecond of P1, measures
+the carry in the same run, from the move of N2's end level over the move of
+its start level (about 50 mV).
+
+With the carry measured this way, the sizing of build step 1 (G = 3, the 5 %
+rule of section 2) read 0.0497 V at level 8 and ff_hot, where the bench of
+build step 1, with the hand model's carry and levels 1 and 16 only, had read
+0.0245 V. The run was signoff sim on that sizing with the code limit of
+section 3 lifted to 63, since the coupled hand model puts N2 above 57. The
+design was mended at the mirror pole, which sets how long the pull-up
+remembers the previous step. The table below gives each attempt at the
+sizing's worst replay level (8, and 9 for the third), worst at ff_hot and at
+tt, from signoff sim signoff/pulser.toml slew on the sizing named.
+
+=============================================  ==========  ===========  ============
+Sizing                                         G           worst (V)    tt (V)
+=============================================  ==========  ===========  ============
+5 % rule, margins 20 % and 30 %                3           0.0497       0.0378
+5 % rule, margins 25 % and 40 %                2           0.0333       0.0257
+15 % rule, margins 25 % and 40 %               3           0.0370       0.0275
+15 % rule, margins 25 % and 40 %               2           0.0249       0.0189
+=============================================  ==========  ===========  ============
+
+The pole is the gate node's capacitance over the diode's gm, which grows as
+G + 1 for a given output device. G = 2 shortens it by a quarter from G = 3.
+A looser saturation rule lets the output devices run at a higher drive, so
+they are a third narrower, with less gate charge for the same gm. The
+pull-up mirror has 61 diode and 122 output fingers of 5 um (610 um of
+output), the pull-down mirror 9 and 18 (90 um), where the 5 % rule at G = 2
+needed 92 and 184, and 14 and 28. The current at 1 V across them then lies up
+to 15 % below the saturation line, which the hand model holds and the
+calibration takes up. The sizing script now chooses G against the row's
+0.030 V (design input replay_target) rather than the budget's share, since
+at the share it takes G = 3. G = 2 costs the diodes' power of section 7.
+
+10. Targets for build steps 3 to 5
+==================================
+
+The review of this change set three targets for blocks not yet built.
+
+The comparator's input pair is pfet_01v8_lvt, whose kit mismatch coefficient
+(10.9 mV um) is nearly twice that of pfet_01v8 (5.9 mV um). Revision 2's
+40 um2 per device fits the latter and gives 6.3 mV at 3 sigma in a 1000-run
+Monte Carlo of the review (finding W1). The pair needs about 120 um2 per
+device to leave room for the latch and the track-and-hold within the
+4.40 mV target. Its gate in the tracking state then loads the divider with
+about 0.10 pF to 0.14 pF, inside the 0.25 pF that the divider counts.
+
+The compared level at level 16 is 0.915 V with the half-code reference
+offset, so the comparator's range is 0.1 V to 0.92 V, and its 5 ns decision
+is benched at 0.92 V at ss_cold (finding W4).
+
+At G = 2 the pull-up DAC's full scale is 2.31 mA. The 1.8 V DAC node must
+stay at or above 0.35 V at ss_cold with that current, which sets the width
+of the lower pull-up cascode (about 160 um at L = 0.5 um in the review's
+run, finding W6).
+

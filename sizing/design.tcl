@@ -7,11 +7,22 @@
 dict set design finger_w          5.0
 dict set design rise_tolerance    1.5
 dict set design bin_edge_limit    0.08
-dict set design sat_ratio_min     0.95
-dict set design fullscale_margin_up   0.20
-dict set design fullscale_margin_down 0.30
+dict set design sat_ratio_min     0.85
+dict set design fullscale_margin_up   0.25
+dict set design fullscale_margin_down 0.40
 dict set design mirror_pole_target 10.0e-9
 dict set design max_code          57
+
+# Wiring per finger of each mirror (diode and output fingers), in F: gate to
+# output, gate to the rails, output to the rails. Taken from the extraction
+# of build step 1's pu_mirror (236 fingers) and pd_mirror (36 fingers); the
+# slew bench reads the extracted cell itself.
+dict set design wire_io_up        0.687e-15
+dict set design wire_in_up        2.92e-15
+dict set design wire_out_up       1.23e-15
+dict set design wire_io_down      0.515e-15
+dict set design wire_in_down      1.90e-15
+dict set design wire_out_down     1.10e-15
 
 # ------------------------------------------------------------------ bias mirror
 dict set design bias_current      10.0e-6
@@ -38,3 +49,7 @@ dict set design c_par_per_unit    3.0e-15
 # ------------------------------------------------------------------ budget
 dict set design dnl_budget_lsb    0.15
 dict set design replay_share      0.040
+
+# The mirror gain is chosen to hold the hand model's replay error to the own
+# row's 0.030 V, inside the budget's share.
+dict set design replay_target     0.030

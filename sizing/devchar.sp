@@ -136,9 +136,119 @@ vbdp bdp 0 -1
 vbgn bgn 0 2
 vbgp bgp 0 -2
 
+
+* ------------------------------------------------------------------ capacitance devices
+* Two more copies of each length: one driven at the gate and one at the drain,
+* so that one AC point gives the gate and drain rows of the capacitance
+* matrix. Their diffusions are those of an inner finger of the primitives'
+* rows (0.29 um shared), so the drain junction is counted as drawn.
+vcgn0p5 cgn0p5 0 dc 0 ac 1
+vcdn0p5 cdn0p5 0 dc 0
+xcn0p5 cdn0p5 cgn0p5 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+vkgn0p5 kgn0p5 0 dc 0
+vkdn0p5 kdn0p5 0 dc 0 ac 1
+xkn0p5 kdn0p5 kgn0p5 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+vcgp0p5 cgp0p5 0 dc 0 ac 1
+vcdp0p5 cdp0p5 0 dc 0
+xcp0p5 cdp0p5 cgp0p5 0 0 sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+vkgp0p5 kgp0p5 0 dc 0
+vkdp0p5 kdp0p5 0 dc 0 ac 1
+xkp0p5 kdp0p5 kgp0p5 0 0 sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+
+vcgn0p7 cgn0p7 0 dc 0 ac 1
+vcdn0p7 cdn0p7 0 dc 0
+xcn0p7 cdn0p7 cgn0p7 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.7 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+vkgn0p7 kgn0p7 0 dc 0
+vkdn0p7 kdn0p7 0 dc 0 ac 1
+xkn0p7 kdn0p7 kgn0p7 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.7 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+vcgp0p7 cgp0p7 0 dc 0 ac 1
+vcdp0p7 cdp0p7 0 dc 0
+xcp0p7 cdp0p7 cgp0p7 0 0 sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.7 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+vkgp0p7 kgp0p7 0 dc 0
+vkdp0p7 kdp0p7 0 dc 0 ac 1
+xkp0p7 kdp0p7 kgp0p7 0 0 sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.7 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+
+vcgn1 cgn1 0 dc 0 ac 1
+vcdn1 cdn1 0 dc 0
+xcn1 cdn1 cgn1 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+vkgn1 kgn1 0 dc 0
+vkdn1 kdn1 0 dc 0 ac 1
+xkn1 kdn1 kgn1 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+vcgp1 cgp1 0 dc 0 ac 1
+vcdp1 cdp1 0 dc 0
+xcp1 cdp1 cgp1 0 0 sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+vkgp1 kgp1 0 dc 0
+vkdp1 kdp1 0 dc 0 ac 1
+xkp1 kdp1 kgp1 0 0 sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+
+vcgn1p5 cgn1p5 0 dc 0 ac 1
+vcdn1p5 cdn1p5 0 dc 0
+xcn1p5 cdn1p5 cgn1p5 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1.5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+vkgn1p5 kgn1p5 0 dc 0
+vkdn1p5 kdn1p5 0 dc 0 ac 1
+xkn1p5 kdn1p5 kgn1p5 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1.5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+vcgp1p5 cgp1p5 0 dc 0 ac 1
+vcdp1p5 cdp1p5 0 dc 0
+xcp1p5 cdp1p5 cgp1p5 0 0 sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1.5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+vkgp1p5 kgp1p5 0 dc 0
+vkdp1p5 kdp1p5 0 dc 0 ac 1
+xkp1p5 kdp1p5 kgp1p5 0 0 sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1.5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+
+vcgn2 cgn2 0 dc 0 ac 1
+vcdn2 cdn2 0 dc 0
+xcn2 cdn2 cgn2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+vkgn2 kgn2 0 dc 0
+vkdn2 kdn2 0 dc 0 ac 1
+xkn2 kdn2 kgn2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+vcgp2 cgp2 0 dc 0 ac 1
+vcdp2 cdp2 0 dc 0
+xcp2 cdp2 cgp2 0 0 sky130_fd_pr__pfet_g5v0d10v5 w=5 l=2 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+vkgp2 kgp2 0 dc 0
+vkdp2 kdp2 0 dc 0 ac 1
+xkp2 kdp2 kgp2 0 0 sky130_fd_pr__pfet_g5v0d10v5 w=5 l=2 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+
+vcgn3 cgn3 0 dc 0 ac 1
+vcdn3 cdn3 0 dc 0
+xcn3 cdn3 cgn3 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=3 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+vkgn3 kgn3 0 dc 0
+vkdn3 kdn3 0 dc 0 ac 1
+xkn3 kdn3 kgn3 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=3 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+vcgp3 cgp3 0 dc 0 ac 1
+vcdp3 cdp3 0 dc 0
+xcp3 cdp3 cgp3 0 0 sky130_fd_pr__pfet_g5v0d10v5 w=5 l=3 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+vkgp3 kgp3 0 dc 0
+vkdp3 kdp3 0 dc 0 ac 1
+xkp3 kdp3 kgp3 0 0 sky130_fd_pr__pfet_g5v0d10v5 w=5 l=3 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+
+vcgn4 cgn4 0 dc 0 ac 1
+vcdn4 cdn4 0 dc 0
+xcn4 cdn4 cgn4 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+vkgn4 kgn4 0 dc 0
+vkdn4 kdn4 0 dc 0 ac 1
+xkn4 kdn4 kgn4 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+vcgp4 cgp4 0 dc 0 ac 1
+vcdp4 cdp4 0 dc 0
+xcp4 cdp4 cgp4 0 0 sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+vkgp4 kgp4 0 dc 0
+vkdp4 kdp4 0 dc 0 ac 1
+xkp4 kdp4 kgp4 0 0 sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+
+vcgn6 cgn6 0 dc 0 ac 1
+vcdn6 cdn6 0 dc 0
+xcn6 cdn6 cgn6 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=6 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+vkgn6 kgn6 0 dc 0
+vkdn6 kdn6 0 dc 0 ac 1
+xkn6 kdn6 kgn6 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=6 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+vcgp6 cgp6 0 dc 0 ac 1
+vcdp6 cdp6 0 dc 0
+xcp6 cdp6 cgp6 0 0 sky130_fd_pr__pfet_g5v0d10v5 w=5 l=6 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+vkgp6 kgp6 0 dc 0
+vkdp6 kdp6 0 dc 0 ac 1
+xkp6 kdp6 kgp6 0 0 sky130_fd_pr__pfet_g5v0d10v5 w=5 l=6 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+
 * ------------------------------------------------------------------ analyses
 * Drain current against |Vds| 0.5 V to 10 V and |Vgs| 0.4 V to 3.0 V, the rise
-* of every edge probe, and the gate capacitance against |Vgs| at |Vds| = 5 V.
+* of every edge probe, and the capacitance matrix on a coarser grid.
 .control
 set wr_singlescale
 set wr_vecnames
@@ -237,73 +347,147 @@ let rp6s = i(vbp6s)[1] / i(vbp6s)[0]
 let rp6l = i(vbp6l)[1] / i(vbp6l)[0]
 wrdata edges_pfet rp0p5s rp0p5l rp0p7s rp0p7l rp1s rp1l rp1p5s rp1p5l rp2s rp2l rp3s rp3l rp4s rp4l rp6s rp6l
 
-alter vdn0p5 dc 5.0
-alter vdp0p5 dc -5.0
-alter vgn0p5 ac 1
-alter vgp0p5 ac 1
-alter vdn0p7 dc 5.0
-alter vdp0p7 dc -5.0
-alter vgn0p7 ac 1
-alter vgp0p7 ac 1
-alter vdn1 dc 5.0
-alter vdp1 dc -5.0
-alter vgn1 ac 1
-alter vgp1 ac 1
-alter vdn1p5 dc 5.0
-alter vdp1p5 dc -5.0
-alter vgn1p5 ac 1
-alter vgp1p5 ac 1
-alter vdn2 dc 5.0
-alter vdp2 dc -5.0
-alter vgn2 ac 1
-alter vgp2 ac 1
-alter vdn3 dc 5.0
-alter vdp3 dc -5.0
-alter vgn3 ac 1
-alter vgp3 ac 1
-alter vdn4 dc 5.0
-alter vdp4 dc -5.0
-alter vgn4 ac 1
-alter vgp4 ac 1
-alter vdn6 dc 5.0
-alter vdp6 dc -5.0
-alter vgn6 ac 1
-alter vgp6 ac 1
-foreach vgs 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5 1.6 1.7 1.8 1.9 2.0 2.1 2.2 2.3 2.4 2.5 2.6 2.7 2.8 2.9 3.0
-  alter vgn0p5 dc $vgs
-  alter vgp0p5 dc -$vgs
-  alter vgn0p7 dc $vgs
-  alter vgp0p7 dc -$vgs
-  alter vgn1 dc $vgs
-  alter vgp1 dc -$vgs
-  alter vgn1p5 dc $vgs
-  alter vgp1p5 dc -$vgs
-  alter vgn2 dc $vgs
-  alter vgp2 dc -$vgs
-  alter vgn3 dc $vgs
-  alter vgp3 dc -$vgs
-  alter vgn4 dc $vgs
-  alter vgp4 dc -$vgs
-  alter vgn6 dc $vgs
-  alter vgp6 dc -$vgs
-  ac lin 1 1e6 1e6
-  let cn0p5 = -imag(i(vgn0p5)) / (2 * pi * 1e6)
-  let cp0p5 = -imag(i(vgp0p5)) / (2 * pi * 1e6)
-  let cn0p7 = -imag(i(vgn0p7)) / (2 * pi * 1e6)
-  let cp0p7 = -imag(i(vgp0p7)) / (2 * pi * 1e6)
-  let cn1 = -imag(i(vgn1)) / (2 * pi * 1e6)
-  let cp1 = -imag(i(vgp1)) / (2 * pi * 1e6)
-  let cn1p5 = -imag(i(vgn1p5)) / (2 * pi * 1e6)
-  let cp1p5 = -imag(i(vgp1p5)) / (2 * pi * 1e6)
-  let cn2 = -imag(i(vgn2)) / (2 * pi * 1e6)
-  let cp2 = -imag(i(vgp2)) / (2 * pi * 1e6)
-  let cn3 = -imag(i(vgn3)) / (2 * pi * 1e6)
-  let cp3 = -imag(i(vgp3)) / (2 * pi * 1e6)
-  let cn4 = -imag(i(vgn4)) / (2 * pi * 1e6)
-  let cp4 = -imag(i(vgp4)) / (2 * pi * 1e6)
-  let cn6 = -imag(i(vgn6)) / (2 * pi * 1e6)
-  let cp6 = -imag(i(vgp6)) / (2 * pi * 1e6)
-  wrdata cgg_$vgs cn0p5 cp0p5 cn0p7 cp0p7 cn1 cp1 cn1p5 cp1p5 cn2 cp2 cn3 cp3 cn4 cp4 cn6 cp6
+* Capacitance matrix at every |Vgs| and |Vds| of the coarse grid, one row
+* appended per point. Each length gives cgg and cdg from the gate-driven
+* copy, then cgd and cdd from the drain-driven copy, in F.
+unset wr_vecnames
+set appendwrite
+foreach vgs 0.0 0.2 0.4 0.6 0.8 1.0 1.2 1.4 1.6 1.8 2.0 2.2 2.4 2.6 2.8 3.0
+  alter vcgn0p5 dc $vgs
+  alter vkgn0p5 dc $vgs
+  alter vcgp0p5 dc -$vgs
+  alter vkgp0p5 dc -$vgs
+  alter vcgn0p7 dc $vgs
+  alter vkgn0p7 dc $vgs
+  alter vcgp0p7 dc -$vgs
+  alter vkgp0p7 dc -$vgs
+  alter vcgn1 dc $vgs
+  alter vkgn1 dc $vgs
+  alter vcgp1 dc -$vgs
+  alter vkgp1 dc -$vgs
+  alter vcgn1p5 dc $vgs
+  alter vkgn1p5 dc $vgs
+  alter vcgp1p5 dc -$vgs
+  alter vkgp1p5 dc -$vgs
+  alter vcgn2 dc $vgs
+  alter vkgn2 dc $vgs
+  alter vcgp2 dc -$vgs
+  alter vkgp2 dc -$vgs
+  alter vcgn3 dc $vgs
+  alter vkgn3 dc $vgs
+  alter vcgp3 dc -$vgs
+  alter vkgp3 dc -$vgs
+  alter vcgn4 dc $vgs
+  alter vkgn4 dc $vgs
+  alter vcgp4 dc -$vgs
+  alter vkgp4 dc -$vgs
+  alter vcgn6 dc $vgs
+  alter vkgn6 dc $vgs
+  alter vcgp6 dc -$vgs
+  alter vkgp6 dc -$vgs
+  foreach vds 0.5 1.0 1.5 2.0 2.5 3.0 4.0 5.0 6.0 8.0 10.0
+    alter vcdn0p5 dc $vds
+    alter vkdn0p5 dc $vds
+    alter vcdp0p5 dc -$vds
+    alter vkdp0p5 dc -$vds
+    alter vcdn0p7 dc $vds
+    alter vkdn0p7 dc $vds
+    alter vcdp0p7 dc -$vds
+    alter vkdp0p7 dc -$vds
+    alter vcdn1 dc $vds
+    alter vkdn1 dc $vds
+    alter vcdp1 dc -$vds
+    alter vkdp1 dc -$vds
+    alter vcdn1p5 dc $vds
+    alter vkdn1p5 dc $vds
+    alter vcdp1p5 dc -$vds
+    alter vkdp1p5 dc -$vds
+    alter vcdn2 dc $vds
+    alter vkdn2 dc $vds
+    alter vcdp2 dc -$vds
+    alter vkdp2 dc -$vds
+    alter vcdn3 dc $vds
+    alter vkdn3 dc $vds
+    alter vcdp3 dc -$vds
+    alter vkdp3 dc -$vds
+    alter vcdn4 dc $vds
+    alter vkdn4 dc $vds
+    alter vcdp4 dc -$vds
+    alter vkdp4 dc -$vds
+    alter vcdn6 dc $vds
+    alter vkdn6 dc $vds
+    alter vcdp6 dc -$vds
+    alter vkdp6 dc -$vds
+    ac lin 1 1e6 1e6
+    let w = 2 * pi * 1e6
+    let ggn0p5 = -imag(i(vcgn0p5)) / w
+    let dgn0p5 = imag(i(vcdn0p5)) / w
+    let gdn0p5 = imag(i(vkgn0p5)) / w
+    let ddn0p5 = -imag(i(vkdn0p5)) / w
+    let ggn0p7 = -imag(i(vcgn0p7)) / w
+    let dgn0p7 = imag(i(vcdn0p7)) / w
+    let gdn0p7 = imag(i(vkgn0p7)) / w
+    let ddn0p7 = -imag(i(vkdn0p7)) / w
+    let ggn1 = -imag(i(vcgn1)) / w
+    let dgn1 = imag(i(vcdn1)) / w
+    let gdn1 = imag(i(vkgn1)) / w
+    let ddn1 = -imag(i(vkdn1)) / w
+    let ggn1p5 = -imag(i(vcgn1p5)) / w
+    let dgn1p5 = imag(i(vcdn1p5)) / w
+    let gdn1p5 = imag(i(vkgn1p5)) / w
+    let ddn1p5 = -imag(i(vkdn1p5)) / w
+    let ggn2 = -imag(i(vcgn2)) / w
+    let dgn2 = imag(i(vcdn2)) / w
+    let gdn2 = imag(i(vkgn2)) / w
+    let ddn2 = -imag(i(vkdn2)) / w
+    let ggn3 = -imag(i(vcgn3)) / w
+    let dgn3 = imag(i(vcdn3)) / w
+    let gdn3 = imag(i(vkgn3)) / w
+    let ddn3 = -imag(i(vkdn3)) / w
+    let ggn4 = -imag(i(vcgn4)) / w
+    let dgn4 = imag(i(vcdn4)) / w
+    let gdn4 = imag(i(vkgn4)) / w
+    let ddn4 = -imag(i(vkdn4)) / w
+    let ggn6 = -imag(i(vcgn6)) / w
+    let dgn6 = imag(i(vcdn6)) / w
+    let gdn6 = imag(i(vkgn6)) / w
+    let ddn6 = -imag(i(vkdn6)) / w
+    wrdata caps_nfet ggn0p5 dgn0p5 gdn0p5 ddn0p5 ggn0p7 dgn0p7 gdn0p7 ddn0p7 ggn1 dgn1 gdn1 ddn1 ggn1p5 dgn1p5 gdn1p5 ddn1p5 ggn2 dgn2 gdn2 ddn2 ggn3 dgn3 gdn3 ddn3 ggn4 dgn4 gdn4 ddn4 ggn6 dgn6 gdn6 ddn6
+    let ggp0p5 = -imag(i(vcgp0p5)) / w
+    let dgp0p5 = imag(i(vcdp0p5)) / w
+    let gdp0p5 = imag(i(vkgp0p5)) / w
+    let ddp0p5 = -imag(i(vkdp0p5)) / w
+    let ggp0p7 = -imag(i(vcgp0p7)) / w
+    let dgp0p7 = imag(i(vcdp0p7)) / w
+    let gdp0p7 = imag(i(vkgp0p7)) / w
+    let ddp0p7 = -imag(i(vkdp0p7)) / w
+    let ggp1 = -imag(i(vcgp1)) / w
+    let dgp1 = imag(i(vcdp1)) / w
+    let gdp1 = imag(i(vkgp1)) / w
+    let ddp1 = -imag(i(vkdp1)) / w
+    let ggp1p5 = -imag(i(vcgp1p5)) / w
+    let dgp1p5 = imag(i(vcdp1p5)) / w
+    let gdp1p5 = imag(i(vkgp1p5)) / w
+    let ddp1p5 = -imag(i(vkdp1p5)) / w
+    let ggp2 = -imag(i(vcgp2)) / w
+    let dgp2 = imag(i(vcdp2)) / w
+    let gdp2 = imag(i(vkgp2)) / w
+    let ddp2 = -imag(i(vkdp2)) / w
+    let ggp3 = -imag(i(vcgp3)) / w
+    let dgp3 = imag(i(vcdp3)) / w
+    let gdp3 = imag(i(vkgp3)) / w
+    let ddp3 = -imag(i(vkdp3)) / w
+    let ggp4 = -imag(i(vcgp4)) / w
+    let dgp4 = imag(i(vcdp4)) / w
+    let gdp4 = imag(i(vkgp4)) / w
+    let ddp4 = -imag(i(vkdp4)) / w
+    let ggp6 = -imag(i(vcgp6)) / w
+    let dgp6 = imag(i(vcdp6)) / w
+    let gdp6 = imag(i(vkgp6)) / w
+    let ddp6 = -imag(i(vkdp6)) / w
+    wrdata caps_pfet ggp0p5 dgp0p5 gdp0p5 ddp0p5 ggp0p7 dgp0p7 gdp0p7 ddp0p7 ggp1 dgp1 gdp1 ddp1 ggp1p5 dgp1p5 gdp1p5 ddp1p5 ggp2 dgp2 gdp2 ddp2 ggp3 dgp3 gdp3 ddp3 ggp4 dgp4 gdp4 ddp4 ggp6 dgp6 gdp6 ddp6
+    destroy all
+  end
 end
 .endc
 .end

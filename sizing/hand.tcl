@@ -2,7 +2,9 @@
 # hand.tcl  Hand model of the current-mode output stage
 # ==============================================================================
 
-namespace eval hand {}
+namespace eval hand {
+    variable caps
+}
 
 # ------------------------------------------------------------------ helpers
 proc hand::fail {message} {
@@ -152,20 +154,57 @@ proc hand::diode_gm {table device corner length w i} {
     return [expr {($up - $down) / (2.0 * $dv)}]
 }
 
-# ------------------------------------------------------------------ mirror
-# A mirror is a dict: device length w_diode w_out. Its gate node holds the
-# gate capacitance of both devices, which grows with |Vgs|, and is charged by
-# the input current less the diode current, so the output lags a change of
-# input.
-proc hand::gate_cap {table mirror corner vgs} {
+# ------------------------------------------------------------------ capacitance
+# Capacitance matrix of one device per um of width at |Vgs|, |Vds|: cgg cdg
+# cgd cdd in F/um, interpolated on the coarse grid and clamped to its ends.
+proc hand::cap_matrix {table device corner length vgs vds} {
     upvar 1 $table tb
-    set key cgg,[dict get $mirror device],$corner,[dict get $mirror length]
-    if {![info exists tb($key)]} { hand::fail "device table has no entry $key" }
-    lassign [hand::locate $tb(vgs) $vgs] i w
-    set a [lindex $tb($key) $i]
-    set b [lindex $tb($key) [expr {$i + 1}]]
-    set per_um [expr {$a + $w * ($b - $a)}]
-    return [expr {$per_um * 1e-15 * ([dict get $mirror w_diode] + [dict get $mirror w_out])}]
+    variable caps
+    set base $device,$corner,$length
+    if {![info exists caps($base)]} {
+        set rows {}
+        foreach name {cgg cdg cgd cdd} {
+            if {![info exists tb($name,$base)]} { hand::fail "device table has no entry $name,$base" }
+        }
+        foreach gg $tb(cgg,$base) dg $tb(cdg,$base) gd $tb(cgd,$base) dd $tb(cdd,$base) {
+            set row {}
+            foreach a $gg b $dg c $gd d $dd { lappend row [list $a $b $c $d] }
+            lappend rows $row
+        }
+        set caps($base) $rows
+    }
+    lassign [hand::locate $tb(cvgs) $vgs] gi gw
+    lassign [hand::locate $tb(cvds) $vds] di dw
+    set lo [lindex $caps($base) $gi]
+    set hi [lindex $caps($base) [expr {$gi + 1}]]
+    set result {}
+    foreach a [lindex $lo $di] b [lindex $lo [expr {$di + 1}]] c [lindex $hi $di] d [lindex $hi [expr {$di + 1}]] {
+        set near [expr {$a + $dw * ($b - $a)}]
+        set far [expr {$c + $dw * ($d - $c)}]
+        lappend result [expr {($near + $gw * ($far - $near)) * 1e-15}]
+    }
+    return $result
+}
+
+# ------------------------------------------------------------------ mirror
+# A mirror is a dict: device length w_diode w_out, and the wiring of its
+# cell, c_io from gate to output, c_in from gate to the rails and c_out from
+# output to the rails, in F. The gate node is charged by the input current
+# less the diode current, so the output lags a change of input.
+
+# Capacitance of the diode, whose gate and drain are one node.
+proc hand::diode_cap {table mirror corner vgs} {
+    upvar 1 $table tb
+    lassign [hand::cap_matrix tb [dict get $mirror device] $corner [dict get $mirror length] $vgs $vgs] gg dg gd dd
+    return [expr {[dict get $mirror w_diode] * ($gg + $dd - $gd - $dg)}]
+}
+
+# Gate node to ground with the output held at vds.
+proc hand::gate_cap {table mirror corner vgs {vds 5.0}} {
+    upvar 1 $table tb
+    lassign [hand::cap_matrix tb [dict get $mirror device] $corner [dict get $mirror length] $vgs $vds] gg
+    return [expr {[hand::diode_cap tb $mirror $corner $vgs] + [dict get $mirror w_out] * $gg \
+                      + [dict get $mirror c_in] + [dict get $mirror c_io]}]
 }
 
 proc hand::diode_current {table mirror corner vgs} {
@@ -190,7 +229,8 @@ proc hand::mirror_vgs {table mirror corner i_in} {
                 [dict get $mirror w_diode] $i_in]
 }
 
-# Small-signal mirror pole at input current i_in: gate capacitance over diode gm.
+# Small-signal mirror pole at input current i_in, output held 5 V from its
+# source: gate node capacitance over diode gm.
 proc hand::mirror_pole {table mirror corner i_in} {
     upvar 1 $table tb
     set gm [hand::diode_gm tb [dict get $mirror device] $corner [dict get $mirror length] \
@@ -201,45 +241,92 @@ proc hand::mirror_pole {table mirror corner i_in} {
 
 # ------------------------------------------------------------------ step model
 # A state is a dict: v (output), up and down (gate drives |Vgs|). One step
-# integrates, with RK4,
-#   C dV/dt       = I_up - I_down - V/R
-#   Cg(Vg) dVg/dt = I_in - I_diode(Vg)       for each mirror
-# where the pull-up output sees VHV - V and the pull-down output sees V.
+# integrates, with RK4, the charge balance of three nodes: the output with
+# the load, and the gate node of each mirror. The output devices' gate and
+# drain capacitances and the cells' wiring couple the three, so each
+# evaluation solves
+#   Cout dV/dt - Mu dA/dt - Md dB/dt = I_up - I_down - V/R
+#   Cu   dA/dt - Au dV/dt            = I_diode_up - I_in_up
+#   Cd   dB/dt - Ad dV/dt            = I_in_down - I_diode_down
+# where A and B are the gate voltages (A = VHV - drive of the pull-up). A
+# clamped gate (clamp holds up or down) stays at zero drive.
 # Returns the end state and the mean output current of each mirror.
 proc hand::rest_state {} {
     return [dict create v 0.0 up 0.0 down 0.0]
 }
 
-proc hand::derivatives {table stage corner x i_up i_down} {
+proc hand::derivatives {table stage corner x i_up i_down clamp} {
     upvar 1 $table tb
     lassign $x v gu gd
     set up [dict get $stage up]
     set down [dict get $stage down]
-    set a [hand::mirror_out tb $up $corner $gu [expr {[dict get $stage vhv] - $v}]]
+    set vds_up [expr {[dict get $stage vhv] - $v}]
+    set a [hand::mirror_out tb $up $corner $gu $vds_up]
     set b [hand::mirror_out tb $down $corner $gd $v]
-    set dv [expr {($a - $b - $v / [dict get $stage r_load]) / [dict get $stage c_load]}]
-    set dgu [expr {($i_up - [hand::diode_current tb $up $corner $gu]) / [hand::gate_cap tb $up $corner $gu]}]
-    set dgd [expr {($i_down - [hand::diode_current tb $down $corner $gd]) / [hand::gate_cap tb $down $corner $gd]}]
-    return [list [list $dv $dgu $dgd] $a $b]
+
+    # coupling of the output devices and the wiring
+    lassign [hand::cap_matrix tb [dict get $up device] $corner [dict get $up length] $gu $vds_up] ggu dgu gdu ddu
+    lassign [hand::cap_matrix tb [dict get $down device] $corner [dict get $down length] $gd $v] ggd dgd gdd ddd
+    set wu [dict get $up w_out]
+    set wd [dict get $down w_out]
+    set m0 [expr {[dict get $stage c_load] + [dict get $up c_out] + [dict get $down c_out] \
+                  + $wu * $ddu + $wd * $ddd + [dict get $up c_io] + [dict get $down c_io]}]
+    set rhs [expr {$a - $b - $v / [dict get $stage r_load]}]
+    set solved {}
+    foreach side {up down} mirror [list $up $down] gate [list $gu $gd] w [list $wu $wd] \
+            gg [list $ggu $ggd] dg [list $dgu $dgd] gd [list $gdu $gdd] input [list $i_up $i_down] {
+        if {$side in $clamp} {
+            lappend solved {}
+            continue
+        }
+        set node [expr {[hand::diode_cap tb $mirror $corner $gate] + $w * $gg \
+                        + [dict get $mirror c_in] + [dict get $mirror c_io]}]
+        set from_out [expr {$w * $gd + [dict get $mirror c_io]}]
+        set to_out [expr {$w * $dg + [dict get $mirror c_io]}]
+        set diode [hand::diode_current tb $mirror $corner $gate]
+        set drive [expr {$side eq "up" ? $diode - $input : $input - $diode}]
+        lappend solved [list $node $from_out $drive]
+        set m0 [expr {$m0 - $to_out * $from_out / $node}]
+        set rhs [expr {$rhs + $to_out * $drive / $node}]
+    }
+    set dv [expr {$rhs / $m0}]
+    set rates {}
+    foreach entry $solved {
+        if {$entry eq {}} {
+            lappend rates 0.0
+        } else {
+            lassign $entry node from_out drive
+            lappend rates [expr {($drive + $from_out * $dv) / $node}]
+        }
+    }
+    lassign $rates rate_up rate_down
+    return [list [list $dv [expr {-$rate_up}] $rate_down] $a $b]
 }
 
-proc hand::run_step {table stage corner state i_up i_down t {points 100}} {
+proc hand::run_step {table stage corner state i_up i_down t clamp {points 100}} {
     upvar 1 $table tb
     set h [expr {double($t) / $points}]
+    foreach side {up down} {
+        if {$side ni $clamp} { continue }
+        if {$side eq "up" && $i_up > 0 || $side eq "down" && $i_down > 0} {
+            hand::fail "the $side mirror is clamped but has input current"
+        }
+        dict set state $side 0.0
+    }
     set x [list [dict get $state v] [dict get $state up] [dict get $state down]]
     set q_up 0.0
     set q_down 0.0
     for {set n 0} {$n < $points} {incr n} {
-        lassign [hand::derivatives tb $stage $corner $x $i_up $i_down] k1 a1 b1
+        lassign [hand::derivatives tb $stage $corner $x $i_up $i_down $clamp] k1 a1 b1
         set x2 {}
         foreach xi $x ki $k1 { lappend x2 [expr {$xi + 0.5 * $h * $ki}] }
-        lassign [hand::derivatives tb $stage $corner $x2 $i_up $i_down] k2 a2 b2
+        lassign [hand::derivatives tb $stage $corner $x2 $i_up $i_down $clamp] k2 a2 b2
         set x3 {}
         foreach xi $x ki $k2 { lappend x3 [expr {$xi + 0.5 * $h * $ki}] }
-        lassign [hand::derivatives tb $stage $corner $x3 $i_up $i_down] k3 a3 b3
+        lassign [hand::derivatives tb $stage $corner $x3 $i_up $i_down $clamp] k3 a3 b3
         set x4 {}
         foreach xi $x ki $k3 { lappend x4 [expr {$xi + $h * $ki}] }
-        lassign [hand::derivatives tb $stage $corner $x4 $i_up $i_down] k4 a4 b4
+        lassign [hand::derivatives tb $stage $corner $x4 $i_up $i_down $clamp] k4 a4 b4
         set next {}
         foreach xi $x c1 $k1 c2 $k2 c3 $k3 c4 $k4 {
             lappend next [expr {$xi + $h * ($c1 + 2 * $c2 + 2 * $c3 + $c4) / 6.0}]
@@ -253,23 +340,24 @@ proc hand::run_step {table stage corner state i_up i_down t {points 100}} {
                 i_up_mean [expr {$q_up / $t}] i_down_mean [expr {$q_down / $t}]]
 }
 
-proc hand::end_voltage {table stage corner state i_up i_down t} {
+proc hand::end_voltage {table stage corner state i_up i_down t clamp} {
     upvar 1 $table tb
-    return [dict get [hand::run_step tb $stage $corner $state $i_up $i_down $t 60] state v]
+    return [dict get [hand::run_step tb $stage $corner $state $i_up $i_down $t $clamp] state v]
 }
 
 # Input current of the active mirror that ends a step at v1, by regula falsi
-# (Illinois). The other mirror carries i_other; side is up or down.
-proc hand::solve_step {table stage corner state v1 side i_other t i_max} {
+# (Illinois). The other mirror carries i_other; side is up or down, and
+# clamp names a mirror held off.
+proc hand::solve_step {table stage corner state v1 side i_other t i_max clamp} {
     upvar 1 $table tb
     set sign [expr {$side eq "up" ? 1.0 : -1.0}]
     set v0 [dict get $state v]
     set ends {}
     foreach i [list 0.0 $i_max] {
         if {$side eq "up"} {
-            set v [hand::end_voltage tb $stage $corner $state $i $i_other $t]
+            set v [hand::end_voltage tb $stage $corner $state $i $i_other $t $clamp]
         } else {
-            set v [hand::end_voltage tb $stage $corner $state $i_other $i $t]
+            set v [hand::end_voltage tb $stage $corner $state $i_other $i $t $clamp]
         }
         lappend ends [expr {$sign * ($v - $v1)}]
     }
@@ -286,9 +374,9 @@ proc hand::solve_step {table stage corner state v1 side i_other t i_max} {
     for {set n 0} {$n < 60} {incr n} {
         set i [expr {$lo - $f_lo * ($hi - $lo) / ($f_hi - $f_lo)}]
         if {$side eq "up"} {
-            set v [hand::end_voltage tb $stage $corner $state $i $i_other $t]
+            set v [hand::end_voltage tb $stage $corner $state $i $i_other $t $clamp]
         } else {
-            set v [hand::end_voltage tb $stage $corner $state $i_other $i $t]
+            set v [hand::end_voltage tb $stage $corner $state $i_other $i $t $clamp]
         }
         set f [expr {$sign * ($v - $v1)}]
         if {abs($f) < 1e-5} { return $i }

@@ -91,12 +91,14 @@ proc size_channel {options} {
 
     # mirror gain: the largest that meets the pole, full-scale and replay limits
     set target [dict get $design mirror_pole_target]
-    set share [dict get $design replay_share]
+    set target_replay [dict get $design replay_target]
+    set wire_up [lmap key {wire_io_up wire_in_up wire_out_up} {dict get $design $key}]
+    set wire_down [lmap key {wire_io_down wire_in_down wire_out_down} {dict get $design $key}]
     set reasons {}
     set found 0
     for {set gain $::spec(gain_max)} {$gain >= $::spec(gain_min)} {incr gain -1} {
-        set up [sizing::mirror pfet $length_up $wf $gain $w_up]
-        set down [sizing::mirror nfet $length_down $wf $gain $w_down]
+        set up [sizing::mirror pfet $length_up $wf $gain $w_up $wire_up]
+        set down [sizing::mirror nfet $length_down $wf $gain $w_down $wire_down]
         set poles {}
         foreach corner $tb(corners) {
             dict set poles $corner [list \
@@ -114,8 +116,8 @@ proc size_channel {options} {
             continue
         }
         set worst [hand::largest [lmap x [concat {*}[lmap c [dict values [dict get $evaluation context]] {dict values $c}]] {expr {abs($x)}}]]
-        if {$worst > $share} {
-            dict set reasons $gain "replay error [format %.4f $worst] V above the [format %.3f $share] V share"
+        if {$worst > $target_replay} {
+            dict set reasons $gain "replay error [format %.4f $worst] V above the [format %.3f $target_replay] V target"
             continue
         }
         set found 1
@@ -125,9 +127,11 @@ proc size_channel {options} {
         hand::fail "no mirror gain from $::spec(gain_min) to $::spec(gain_max) serves: G=$::spec(gain_min) [dict get $reasons $::spec(gain_min)]"
     }
     sizing::check_gain $gain
-    set budget [sizing::budget $design [dict get $evaluation lsb_v] $divider]
+    set budget [sizing::budget $design [dict get $evaluation points] $divider]
     set model [dict get $evaluation model]
     set context [dict get $evaluation context]
+
+    set worst_level [dict get $evaluation worst_level]
     set dac_up [expr {$lsb_up / $gain}]
     set dac_down [expr {$lsb_down / $gain}]
 
@@ -141,7 +145,8 @@ proc size_channel {options} {
                 gain $gain reasons $reasons up $up down $down poles $poles \
                 lsb_up $lsb_up lsb_down $lsb_down lsb_v_up $lsb_v_up lsb_v_down $lsb_v_down \
                 dac_up $dac_up dac_down $dac_down divider $divider budget $budget model $model context $context \
-                lsb_v_model [dict get $evaluation lsb_v] \
+                points [dict get $evaluation points] \
+                worst_level $worst_level \
                 bias $bias]
 }
 
@@ -164,6 +169,7 @@ proc write_outputs {result folder} {
     puts $f "dict set sizing dac_lsb_up [format %.6g [dict get $result dac_up]]"
     puts $f "dict set sizing dac_lsb_down [format %.6g [dict get $result dac_down]]"
     puts $f "dict set sizing ratio [format %.6g [dict get $result divider ratio]]"
+    puts $f "dict set sizing divider_load [format %.6g [dict get $result divider load]]"
     puts $f "dict set sizing offset_target_mv [format %.4g [dict get $result budget offset_target_mv]]"
     puts $f "dict set sizing small_up [format %.6g [dict get $result small_up]]"
     puts $f "dict set sizing small_down [format %.6g [dict get $result small_down]]"
@@ -171,12 +177,14 @@ proc write_outputs {result folder} {
         puts $f "dict set sizing pole $corner {[format %.4g [lindex $pair 0]] [format %.4g [lindex $pair 1]]}"
     }
     set codes {}
-    dict for {k entry} [dict get $model tt] {
+    foreach k [lsort -integer [dict keys [dict get $model tt]]] {
+        set entry [dict get $model tt $k]
         set row {}
         dict for {name value} $entry { lappend row $name [expr {round([lindex $value 1])}] }
         lappend codes $k $row
     }
     puts $f "dict set sizing codes {$codes}"
+    puts $f "dict set sizing worst_level [dict get $result worst_level]"
     close $f
 
     # bench parameters: DAC currents of the tt codes
@@ -185,13 +193,20 @@ proc write_outputs {result folder} {
     puts $f ".param gain=[dict get $result gain]"
     puts $f ".param dac_lsb_up=[format %.6g [dict get $result dac_up]] dac_lsb_down=[format %.6g [dict get $result dac_down]]"
     puts $f ".param ratio=[format %.6g [dict get $result divider ratio]]"
-    dict for {k entry} [dict get $model tt] {
+    puts $f ".param c_divider=[format %.6g [dict get $result divider load]]"
+    set worst [dict get $result worst_level]
+    foreach k [lsort -integer [dict keys [dict get $model tt]]] {
+        set entry [dict get $model tt $k]
         foreach name {P0 P1 N2 P2 N1} {
             set code [expr {round([lindex [dict get $entry $name] 1])}]
             set lsb [expr {[string index $name 0] eq "P" ? [dict get $result dac_up] : [dict get $result dac_down]}]
-            puts $f ".param i_[string tolower $name]_$k=[format %.6g [expr {$code * $lsb}]]"
+            set current [format %.6g [expr {$code * $lsb}]]
+            puts $f ".param i_[string tolower $name]_$k=$current"
+            if {$k == $worst} { lappend worst_lines ".param i_[string tolower $name]_w=$current" }
         }
     }
+    puts $f "* level $worst, the worst replay level of the hand model"
+    puts $f [join $worst_lines "\n"]
     close $f
 
     # report
@@ -256,11 +271,15 @@ proc report {result} {
         lappend lines [format "%-10s %10.2f %10.2f" $corner [expr {[lindex $pair 0] * 1e9}] [expr {[lindex $pair 1] * 1e9}]]
     }
     lappend lines ""
-    lappend lines "3. Codes from the hand model with mirror lag (tt every level, other corners levels 1 and 16)"
+    lappend lines "3. Codes from the hand model with mirror lag"
+    lappend lines ""
+    lappend lines "Every level is run at tt, and at the other corners levels 1 and 16 and level"
+    lappend lines "[dict get $result worst_level], the worst replay level at tt, which the slew bench also runs."
     lappend lines ""
     lappend lines [format "%-10s %-6s %7s %7s %7s %7s %7s" corner level P0 P1 N2 P2 N1]
     dict for {corner levels} [dict get $result model] {
-        dict for {k entry} $levels {
+        foreach k [lsort -integer [dict keys $levels]] {
+            set entry [dict get $levels $k]
             set row [format "%-10s %-6s" $corner $k]
             foreach name {P0 P1 N2 P2 N1} { append row [format " %7.2f" [lindex [dict get $entry $name] 1]] }
             lappend lines $row
@@ -271,7 +290,9 @@ proc report {result} {
     lappend lines ""
     lappend lines [format "%-10s %-6s %9s" corner level error]
     dict for {corner levels} [dict get $result context] {
-        dict for {k error} $levels { lappend lines [format "%-10s %-6s %9.4f" $corner $k $error] }
+        foreach k [lsort -integer [dict keys $levels]] {
+            lappend lines [format "%-10s %-6s %9.4f" $corner $k [dict get $levels $k]]
+        }
     }
     lappend lines ""
     lappend lines "4. Divider"
@@ -289,8 +310,13 @@ proc report {result} {
     lappend lines [format "%-34s %12s" "ratio shift over levels (%)" [format %.2f [expr {100 * [dict get $divider level_error]}]]]
     lappend lines [format "%-34s %12s" "load on the output (pF)" [format %.3f [expr {[dict get $divider load] * 1e12}]]]
     lappend lines ""
-    lappend lines "5. Amplitude budget at level 16 (V, output referred)"
+    lappend lines "5. Amplitude budget (V, output referred)"
     lappend lines ""
+    lappend lines "The budget is worked at every evaluated level and corner. The level below"
+    lappend lines "leaves the least room for the comparator offset and sets its target."
+    lappend lines ""
+    lappend lines [format "%-44s %8s" "level, corner" "[dict get $budget level], [dict get $budget corner]"]
+    lappend lines [format "%-44s %8s" "step with the largest quantization error" [dict get $budget step]]
     lappend lines [format "%-44s %8s" "quantization with DNL, propagated" [format %.3f [dict get $budget quantization]]]
     lappend lines [format "%-44s %8s" "divider ratio, MIM corners and levels" [format %.3f [dict get $budget ratio_term]]]
     lappend lines [format "%-44s %8s" "replay against calibration context" [format %.3f [dict get $budget replay]]]
@@ -299,9 +325,30 @@ proc report {result} {
     lappend lines [format "%-44s %8s" "comparator offset at 3 sigma (mV)" [format %.2f [dict get $budget offset_mv]]]
     lappend lines [format "%-44s %8s" "comparator offset design target (mV)" [format %.2f [dict get $budget offset_target_mv]]]
     lappend lines ""
-    lappend lines "Step-to-step carry exp(-T/RC) = [format %.3f [dict get $budget carry]], DNL allowance [dict get $design dnl_budget_lsb] LSB."
-    lappend lines "The quantization step is the largest move of an end level for one code in the"
-    lappend lines "hand model, [format %.4f [dict get $result lsb_v_model]] V, at any level and corner evaluated."
+    lappend lines "DNL allowance [dict get $design dnl_budget_lsb] LSB. Each code ends its step within -0.5 - DNL to"
+    lappend lines "+0.5 codes of its target, mirrored for falling steps, when the step starts as"
+    lappend lines "in calibration. A replayed step adds its carry, the change of its end level"
+    lappend lines "per change of its start level, times its start's difference from"
+    lappend lines "calibration. The worst sum over both bursts is the quantization term."
+    lappend lines ""
+    lappend lines "Moves of the end level for one code (V), carries, and budget terms at each"
+    lappend lines "evaluated level:"
+    lappend lines ""
+    lappend lines [format "%-8s %-5s %6s %6s %6s %6s %6s  %5s %5s %5s %5s  %6s %6s" \
+        corner level P0 P1 N2 P2 N1 cP1 cN2 cP2 cN1 quant left]
+    dict for {corner levels} [dict get $result points] {
+        foreach k [lsort -integer [dict keys $levels]] {
+            set point [dict get $levels $k]
+            set one [dict create $corner [dict create $k $point]]
+            set row [sizing::budget $design $one $divider]
+            set line [format "%-8s %-5s" $corner $k]
+            foreach name {P0 P1 N2 P2 N1} { append line [format " %6.4f" [dict get $point moves $name]] }
+            append line " "
+            foreach name {P1 N2 P2 N1} { append line [format " %5.3f" [dict get $point carries $name]] }
+            append line [format "  %6.3f %6.3f" [dict get $row quantization] [dict get $row offset_share]]
+            lappend lines $line
+        }
+    }
     return [join $lines "\n"]
 }
 

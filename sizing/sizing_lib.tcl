@@ -5,6 +5,13 @@
 source [file join [file dirname [info script]] hand.tcl]
 
 namespace eval sizing {
+    # The step that each step follows in its calibration trial, and the bursts.
+    variable calibrated_after {P1 P0 N2 P1 P2 N2 N1 P0}
+    variable bursts {
+        normal    {P0 P1 N2 P2 N2 P2 N2}
+        inverted  {P0 N1 P2 N2 P2 N2 P2}
+    }
+
     # key  kind  low  high
     variable design_keys {
         finger_w           number  0.42    100.0
@@ -32,6 +39,13 @@ namespace eval sizing {
         c_par_per_unit     number  0.0     1e-13
         dnl_budget_lsb     number  0.0     1.0
         replay_share       number  0.0     0.3
+        replay_target      number  0.0     0.3
+        wire_io_up         number  0.0     1e-14
+        wire_in_up         number  0.0     1e-14
+        wire_out_up        number  0.0     1e-14
+        wire_io_down       number  0.0     1e-14
+        wire_in_down       number  0.0     1e-14
+        wire_out_down      number  0.0     1e-14
     }
 }
 
@@ -61,11 +75,12 @@ proc sizing::check_design {design} {
 
 proc sizing::check_table {table} {
     upvar 1 $table tb
-    foreach key {corners lengths vds vgs} {
+    foreach key {corners lengths vds vgs cvds cvgs} {
         if {![info exists tb($key)]} { hand::fail "device table has no $key" }
+        if {[llength $tb($key)] < 2 && $key ni {corners lengths}} { hand::fail "device table $key has fewer than two points" }
         if {[llength $tb($key)] < 1} { hand::fail "device table $key is empty" }
     }
-    foreach grid {vds vgs} {
+    foreach grid {vds vgs cvds cvgs} {
         set prev ""
         foreach x $tb($grid) {
             hand::require_number "device table $grid" $x
@@ -76,24 +91,19 @@ proc sizing::check_table {table} {
     foreach device {nfet pfet} {
         foreach corner $tb(corners) {
             foreach length $tb(lengths) {
-                set key id,$device,$corner,$length
-                if {![info exists tb($key)]} { hand::fail "device table has no $key" }
-                if {[llength $tb($key)] != [llength $tb(vgs)]} {
-                    hand::fail "device table $key has [llength $tb($key)] rows, not [llength $tb(vgs)]"
-                }
-                foreach row $tb($key) {
-                    if {[llength $row] != [llength $tb(vds)]} {
-                        hand::fail "device table $key has a row of [llength $row] points"
+                foreach {name rows columns} {id vgs vds cgg cvgs cvds cdg cvgs cvds cgd cvgs cvds cdd cvgs cvds} {
+                    set key $name,$device,$corner,$length
+                    if {![info exists tb($key)]} { hand::fail "device table has no $key" }
+                    if {[llength $tb($key)] != [llength $tb($rows)]} {
+                        hand::fail "device table $key has [llength $tb($key)] rows, not [llength $tb($rows)]"
                     }
-                    foreach x $row { hand::require_number "device table $key" $x }
+                    foreach row $tb($key) {
+                        if {[llength $row] != [llength $tb($columns)]} {
+                            hand::fail "device table $key has a row of [llength $row] points"
+                        }
+                        foreach x $row { hand::require_number "device table $key" $x }
+                    }
                 }
-                if {![info exists tb(cgg,$device,$corner,$length)]} {
-                    hand::fail "device table has no cgg,$device,$corner,$length"
-                }
-                if {[llength $tb(cgg,$device,$corner,$length)] != [llength $tb(vgs)]} {
-                    hand::fail "device table cgg,$device,$corner,$length has [llength $tb(cgg,$device,$corner,$length)] points, not [llength $tb(vgs)]"
-                }
-                foreach x $tb(cgg,$device,$corner,$length) { hand::require_number "device table cgg" $x }
                 if {![info exists tb(edge,$device,$corner,$length)]} {
                     hand::fail "device table has no edge,$device,$corner,$length"
                 }
@@ -200,12 +210,16 @@ proc sizing::output_width {table device length full_scale sat_ratio_min} {
 }
 
 # A mirror of gain G from finger width wf: integer diode fingers, G times as
-# many output fingers, at least w_min of output width.
-proc sizing::mirror {device length wf gain w_min} {
+# many output fingers, at least w_min of output width. Its wiring grows with
+# the number of fingers, by the per-finger figures of wire (io in out).
+proc sizing::mirror {device length wf gain w_min wire} {
     set fingers [expr {int(ceil($w_min / ($wf * $gain) - 1e-9))}]
     if {$fingers < 1} { set fingers 1 }
+    set all [expr {$fingers * (1 + $gain)}]
+    lassign $wire io in out
     return [dict create device $device length $length fingers $fingers gain $gain \
-                w_diode [expr {$fingers * $wf}] w_out [expr {$fingers * $gain * $wf}]]
+                w_diode [expr {$fingers * $wf}] w_out [expr {$fingers * $gain * $wf}] \
+                c_io [expr {$all * $io}] c_in [expr {$all * $in}] c_out [expr {$all * $out}]]
 }
 
 # ------------------------------------------------------------------ divider
@@ -248,32 +262,106 @@ proc sizing::check_divider {divider} {
 }
 
 # ------------------------------------------------------------------ budget
-# Output-referred amplitude budget at the top level. Errors carry into the
-# next step scaled by exp(-T/RC), so a chain of equal errors sums to e/(1-a).
-proc sizing::budget {design lsb_v divider} {
-    set t [hand::step_time ::spec P1]
-    set carry [expr {exp(-$t / ($::spec(r_load) * $::spec(c_load)))}]
-    set quantization [expr {(0.5 + [dict get $design dnl_budget_lsb]) * $lsb_v / (1.0 - $carry)}]
-    lassign [hand::levels_of ::spec $::spec(levels)] vh vl
-    set ratio_term [expr {[dict get $divider ratio_error] * $vh}]
-    set replay [dict get $design replay_share]
-    set without [expr {$quantization + $ratio_term + $replay}]
-    set share [expr {$::spec(amplitude_error_max) - $without}]
-    if {$share <= 0} {
-        hand::fail "amplitude budget does not close: [format %.3f $without] V before comparator offset"
+# Worst end error of any step of either burst from the codes' quantization.
+# Each code leaves its step's end within a quantization interval of the
+# target when the step starts as it did in calibration: -(0.5 + dnl) to 0.5
+# codes for a rising step and -0.5 to 0.5 + dnl for a falling one, since the
+# reference sits half a code past the target. A step replayed from another
+# start adds its carry times the start's difference from its calibration
+# start, so every end error is a sum of the five steps' quantization errors.
+# moves gives each step's end move for one code (V), carries each step's
+# change of end level per change of start level.
+proc sizing::quantization {moves carries dnl} {
+    variable calibrated_after
+    variable bursts
+    set worst {}
+    foreach {burst steps} $bursts {
+        set previous {}
+        set index 0
+        foreach step $steps {
+            incr index
+            set error [dict create $step 1.0]
+            if {$previous ne {}} {
+                # start against the calibration start, where the step before ended at its own error
+                set carry [dict get $carries $step]
+                set before [dict get $calibrated_after $step]
+                set difference $previous
+                dict set difference $before [expr {([dict exists $previous $before] ? [dict get $previous $before] : 0.0) - 1.0}]
+                dict for {name weight} $difference {
+                    set sum [expr {[dict exists $error $name] ? [dict get $error $name] : 0.0}]
+                    dict set error $name [expr {$sum + $carry * $weight}]
+                }
+            }
+            set high 0.0
+            set low 0.0
+            dict for {name weight} $error {
+                set move [dict get $moves $name]
+                if {[string index $name 0] eq "P"} {
+                    set range [list [expr {-(0.5 + $dnl)}] 0.5]
+                } else {
+                    set range [list -0.5 [expr {0.5 + $dnl}]]
+                }
+                lassign $range bottom top
+                if {$weight >= 0} {
+                    set high [expr {$high + $weight * $top * $move}]
+                    set low [expr {$low + $weight * $bottom * $move}]
+                } else {
+                    set high [expr {$high + $weight * $bottom * $move}]
+                    set low [expr {$low + $weight * $top * $move}]
+                }
+            }
+            set size [expr {max($high, -$low)}]
+            if {$worst eq {} || $size > [dict get $worst size]} {
+                set worst [dict create size $size step "$burst $step, step $index"]
+            }
+            set previous $error
+        }
     }
-    set offset_mv [expr {1000.0 * $share * [dict get $divider ratio]}]
-    return [dict create carry $carry quantization $quantization ratio_term $ratio_term \
-                replay $replay without $without offset_share $share offset_mv $offset_mv \
-                offset_target_mv [hand::smallest [list $offset_mv $::spec(offset_budget_mv)]]]
+    return $worst
+}
+
+# Output-referred amplitude budget at every evaluated level and corner. The
+# level with the least room for the comparator sets its target. points
+# holds, per corner and level, the steps' moves and carries.
+proc sizing::budget {design points divider} {
+    set replay [dict get $design replay_share]
+    set best {}
+    dict for {corner levels} $points {
+        dict for {k point} $levels {
+            dict for {name carry} [dict get $point carries] {
+                if {$carry >= 1.0} { hand::fail "carry $carry of $name at level $k, $corner does not decay" }
+            }
+            set worst [sizing::quantization [dict get $point moves] [dict get $point carries] \
+                           [dict get $design dnl_budget_lsb]]
+            set quantization [dict get $worst size]
+            lassign [hand::levels_of ::spec $k] vh vl
+            set ratio_term [expr {[dict get $divider ratio_error] * $vh}]
+            set without [expr {$quantization + $ratio_term + $replay}]
+            set share [expr {$::spec(amplitude_error_max) - $without}]
+            if {$best eq {} || $share < [dict get $best offset_share]} {
+                set best [dict create corner $corner level $k step [dict get $worst step] \
+                              quantization $quantization ratio_term $ratio_term replay $replay \
+                              without $without offset_share $share]
+            }
+        }
+    }
+    if {$best eq {}} { hand::fail "amplitude budget has no level" }
+    if {[dict get $best offset_share] <= 0} {
+        hand::fail "amplitude budget does not close: [format %.3f [dict get $best without]] V before comparator offset at level [dict get $best level], [dict get $best corner]"
+    }
+    set offset_mv [expr {1000.0 * [dict get $best offset_share] * [dict get $divider ratio]}]
+    dict set best offset_mv $offset_mv
+    dict set best offset_target_mv [hand::smallest [list $offset_mv $::spec(offset_budget_mv)]]
+    return $best
 }
 
 # ------------------------------------------------------------------ codes
 # Runs the normal burst with the hand model and solves each step's input
-# current: every level at tt, the smallest and largest elsewhere. The NMOS
-# gate is clamped in the rising steps. Also replays N2, found after P1,
-# after P2 and returns its end error, and the largest move of an end level
-# for one code.
+# current: every level at tt, and at the other corners levels 1 and 16 and
+# the level with the largest replay error at tt. The NMOS gate is clamped in
+# the rising steps, as NCLAMP does. Also replays N2, found after P1, after
+# P2 and returns its end error, and for every step the move of its end level
+# for one code and for a change of its start level.
 proc sizing::evaluate {table stage gain lsb_up lsb_down {limit ""}} {
     upvar 1 $table tb
     set codes [expr {2 ** $::spec(dac_bits) - 1}]
@@ -283,40 +371,59 @@ proc sizing::evaluate {table stage gain lsb_up lsb_down {limit ""}} {
     set dac_down [expr {$lsb_down / $gain}]
     set t0 [hand::step_time ::spec P0]
     set t4 [hand::step_time ::spec P1]
+    set probe 0.01
     set model {}
     set context {}
-    set steps_v {}
-    foreach corner $tb(corners) {
-        for {set k 1} {$k <= $::spec(levels)} {incr k} {
-            if {$corner ne "tt" && $k != 1 && $k != $::spec(levels)} { continue }
+    set points {}
+    set corners [concat tt [lsearch -all -inline -not -exact $tb(corners) tt]]
+    if {"tt" ni $tb(corners)} { hand::fail "device table has no tt corner" }
+    set worst 1
+    foreach corner $corners {
+        if {$corner eq "tt"} {
+            # from the top, where the codes run out first
+            set levels {}
+            for {set k $::spec(levels)} {$k >= 1} {incr k -1} { lappend levels $k }
+        } else {
+            set levels [lsort -integer -unique [list 1 $worst $::spec(levels)]]
+        }
+        foreach k $levels {
             lassign [hand::levels_of ::spec $k] vh vl
             set rest [hand::rest_state]
-            set i_p0 [hand::solve_step tb $stage $corner $rest $::spec(vmid) up 0.0 $t0 $in_up]
-            set after_p0 [dict get [hand::run_step tb $stage $corner $rest $i_p0 0.0 $t0] state]
-            set i_p1 [hand::solve_step tb $stage $corner $after_p0 $vh up 0.0 $t4 $in_up]
-            set after_p1 [dict get [hand::run_step tb $stage $corner $after_p0 $i_p1 0.0 $t4] state]
-            set i_n2 [hand::solve_step tb $stage $corner $after_p1 $vl down $i_p0 $t4 $in_down]
-            set after_n2 [dict get [hand::run_step tb $stage $corner $after_p1 $i_p0 $i_n2 $t4] state]
-            dict set after_n2 down 0.0
-            set i_p2 [hand::solve_step tb $stage $corner $after_n2 $vh up 0.0 $t4 $in_up]
-            set after_p2 [dict get [hand::run_step tb $stage $corner $after_n2 $i_p2 0.0 $t4] state]
-            set i_n1 [hand::solve_step tb $stage $corner $after_p0 $vl down $i_p0 $t4 $in_down]
+            set i_p0 [hand::solve_step tb $stage $corner $rest $::spec(vmid) up 0.0 $t0 $in_up down]
+            set after_p0 [dict get [hand::run_step tb $stage $corner $rest $i_p0 0.0 $t0 down] state]
+            set i_p1 [hand::solve_step tb $stage $corner $after_p0 $vh up 0.0 $t4 $in_up down]
+            set after_p1 [dict get [hand::run_step tb $stage $corner $after_p0 $i_p1 0.0 $t4 down] state]
+            set i_n2 [hand::solve_step tb $stage $corner $after_p1 $vl down $i_p0 $t4 $in_down {}]
+            set after_n2 [dict get [hand::run_step tb $stage $corner $after_p1 $i_p0 $i_n2 $t4 {}] state]
+            set i_p2 [hand::solve_step tb $stage $corner $after_n2 $vh up 0.0 $t4 $in_up down]
+            set after_p2 [dict get [hand::run_step tb $stage $corner $after_n2 $i_p2 0.0 $t4 down] state]
+            set i_n1 [hand::solve_step tb $stage $corner $after_p0 $vl down $i_p0 $t4 $in_down {}]
 
-            set replay [dict get [hand::run_step tb $stage $corner $after_p2 $i_p0 $i_n2 $t4] state v]
+            set replay [dict get [hand::run_step tb $stage $corner $after_p2 $i_p0 $i_n2 $t4 {}] state v]
             dict set context $corner $k [expr {$replay - $vl}]
 
-            # end level moved by one code, the quantization step that counts
-            foreach {name state i_up i_down t side} [list \
-                    P1 $after_p0 $i_p1 0.0 $t4 up  N2 $after_p1 $i_p0 $i_n2 $t4 down \
-                    P2 $after_n2 $i_p2 0.0 $t4 up  N1 $after_p0 $i_p0 $i_n1 $t4 down] {
-                set base [hand::end_voltage tb $stage $corner $state $i_up $i_down $t]
+            # end level moved by one code, and by its start level
+            set moves {}
+            set carries {}
+            foreach {name state i_up i_down side clamp t} [list \
+                    P0 $rest $i_p0 0.0 up down $t0  P1 $after_p0 $i_p1 0.0 up down $t4 \
+                    N2 $after_p1 $i_p0 $i_n2 down {} $t4  P2 $after_n2 $i_p2 0.0 up down $t4 \
+                    N1 $after_p0 $i_p0 $i_n1 down {} $t4] {
+                set base [hand::end_voltage tb $stage $corner $state $i_up $i_down $t $clamp]
                 if {$side eq "up"} {
-                    set moved [hand::end_voltage tb $stage $corner $state [expr {$i_up + $dac_up}] $i_down $t]
+                    set moved [hand::end_voltage tb $stage $corner $state [expr {$i_up + $dac_up}] $i_down $t $clamp]
                 } else {
-                    set moved [hand::end_voltage tb $stage $corner $state $i_up [expr {$i_down + $dac_down}] $t]
+                    set moved [hand::end_voltage tb $stage $corner $state $i_up [expr {$i_down + $dac_down}] $t $clamp]
                 }
-                lappend steps_v [expr {abs($moved - $base)}]
+                dict set moves $name [expr {abs($moved - $base)}]
+                if {$name eq "P0"} { continue }
+                set v0 [dict get $state v]
+                set high [hand::end_voltage tb $stage $corner [dict replace $state v [expr {$v0 + $probe}]] $i_up $i_down $t $clamp]
+                set low [hand::end_voltage tb $stage $corner [dict replace $state v [expr {$v0 - $probe}]] $i_up $i_down $t $clamp]
+                dict set carries $name [expr {($high - $low) / (2.0 * $probe)}]
             }
+            dict set points $corner $k [dict create moves $moves carries $carries]
+
             set entry {}
             foreach {name i lsb} [list P0 $i_p0 $dac_up P1 $i_p1 $dac_up N2 $i_n2 $dac_down \
                                       P2 $i_p2 $dac_up N1 $i_n1 $dac_down] {
@@ -324,6 +431,17 @@ proc sizing::evaluate {table stage gain lsb_up lsb_down {limit ""}} {
             }
             dict set model $corner $k $entry
         }
+        if {$corner eq "tt"} { set worst [sizing::worst_level [dict get $context tt]] }
     }
-    return [dict create model $model context $context lsb_v [hand::largest $steps_v]]
+    return [dict create model $model context $context points $points worst_level $worst]
+}
+
+# Level with the largest replay error; the first of equal ones.
+proc sizing::worst_level {errors} {
+    set worst {}
+    dict for {k error} $errors {
+        if {$worst eq {} || abs($error) > abs([dict get $errors $worst])} { set worst $k }
+    }
+    if {$worst eq {}} { hand::fail "no replay error to pick a level from" }
+    return $worst
 }

@@ -21,7 +21,7 @@ proc design_of {path} {
 }
 
 # A small table: one row per |Vgs| of 1 V and 2 V, the current of each row
-# scaled by rise from 1 V to 10 V of |Vds|.
+# scaled by rise from 1 V to 10 V of |Vds|, and flat capacitances.
 proc fake_table {name corners lengths rises {base 10.0} {edges {}}} {
     upvar 1 $name tb
     array unset tb
@@ -29,6 +29,8 @@ proc fake_table {name corners lengths rises {base 10.0} {edges {}}} {
     set tb(lengths) $lengths
     set tb(vds) {0.5 1.0 2.0 3.0 5.0 9.0 10.0}
     set tb(vgs) {1.0 2.0}
+    set tb(cvds) {0.5 10.0}
+    set tb(cvgs) {0.0 3.0}
     set tb(finger_w) 5.0
     foreach corner $corners {
         foreach length $lengths rise $rises {
@@ -45,7 +47,9 @@ proc fake_table {name corners lengths rises {base 10.0} {edges {}}} {
                     lappend rows $row
                 }
                 set tb(id,$device,$corner,$length) $rows
-                set tb(cgg,$device,$corner,$length) {2.0 2.0}
+                foreach name {cgg cdg cgd cdd} value {2.0 0.5 0.5 0.5} {
+                    set tb($name,$device,$corner,$length) [list [list $value $value] [list $value $value]]
+                }
                 set tb(edge,$device,$corner,$length) 0.001
             }
         }
@@ -169,6 +173,13 @@ test density-below-grid {below the first row the square root falls linearly} -bo
     format %.4g [expr {[hand::density tb pfet tt 2 0.5 5.0] * 1e6}]
 } -result 0.625
 
+test density-below-first-vds {below the first |Vds| point the current falls linearly to zero} -body {
+    fake_table tb {tt} {2} {1.0}
+    # 10 uA/um x 0.9 at 0.5 V in the 2 V row, half of it at 0.25 V
+    list [format %.4g [expr {[hand::density tb pfet tt 2 2.0 0.5] * 1e6}]] \
+         [format %.4g [expr {[hand::density tb pfet tt 2 2.0 0.25] * 1e6}]]
+} -result {9 4.5}
+
 test density-missing-entry {a corner the table lacks is an error} -body {
     fake_table tb {tt} {2} {1.0}
     hand::density tb pfet ss 2 2.0 5.0
@@ -205,6 +216,21 @@ test design-just-below {a finger just under the kit minimum is refused} -body {
     sizing::check_design [dict replace $design finger_w 0.41]
 } -returnCodes error -match glob -result "*outside*"
 
+test design-bias-l-lowest {a bias length at its lower limit of 0.15 um is accepted} -body {
+    set design [design_of [file join $root sizing design.tcl]]
+    dict get [sizing::check_design [dict replace $design bias_l 0.15]] bias_l
+} -result 0.15
+
+test design-bias-w-widest {a bias width at its upper limit of 100 um is accepted} -body {
+    set design [design_of [file join $root sizing design.tcl]]
+    dict get [sizing::check_design [dict replace $design bias_w 100.0]] bias_w
+} -result 100.0
+
+test design-margin-above {a full-scale margin of 1.01 is refused} -body {
+    set design [design_of [file join $root sizing design.tcl]]
+    sizing::check_design [dict replace $design fullscale_margin_up 1.01]
+} -returnCodes error -match glob -result "*fullscale_margin_up*outside*"
+
 test design-unknown-key {an unknown design key is refused} -body {
     set design [design_of [file join $root sizing design.tcl]]
     sizing::check_design [dict replace $design finger_length 2]
@@ -240,19 +266,134 @@ test divider-too-small {a divider below 4 pF is refused} -body {
     sizing::check_divider [sizing::divider $design]
 } -returnCodes error -match glob -result "*below*"
 
+# Equal moves of m and carries of c: the third N2 of a normal burst carries
+# q_N2 + (c + c^3)(q_P2 - q_P1), so its worst is (0.65 + 1.15 (c + c^3)) m.
+proc even_point {move carry} {
+    return [dict create moves [dict create P0 $move P1 $move N2 $move P2 $move N1 $move] \
+                carries [dict create P1 $carry N2 $carry P2 $carry N1 $carry]]
+}
+
+test quantization-even {equal carries give the normal burst's third N2 by hand calculation} -body {
+    set point [even_point 0.1 0.44]
+    set worst [sizing::quantization [dict get $point moves] [dict get $point carries] 0.15]
+    # (0.65 + 1.15 x (0.44 + 0.085184)) x 0.1 = 0.125396
+    list [format %.6f [dict get $worst size]] [dict get $worst step]
+} -result {0.125396 {normal N2, step 7}}
+
+# Carry 0.5 on P2 alone: only the inverted burst's first P2 starts away from
+# its calibration start, by q_N1 - q_N2, so it ends at q_P2 + 0.5 (q_N1 - q_N2),
+# worst 0.65 + 0.5 x 1.15 = 1.225 codes.
+test quantization-one-carry {a carry on one step only reaches the step that it moves} -body {
+    set worst [sizing::quantization {P0 1.0 P1 1.0 N2 1.0 P2 1.0 N1 1.0} {P1 0.0 N2 0.0 P2 0.5 N1 0.0} 0.15]
+    list [format %.4f [dict get $worst size]] [dict get $worst step]
+} -result {1.2250 {inverted P2, step 3}}
+
+test quantization-no-carry {without carries every step ends within its own interval} -body {
+    set worst [sizing::quantization {P0 0.2 P1 0.1 N2 0.1 P2 0.1 N1 0.1} {P1 0.0 N2 0.0 P2 0.0 N1 0.0} 0.15]
+    format %.3f [dict get $worst size]
+} -result 0.130
+
 test budget-does-not-close {a full LSB of DNL leaves nothing for the comparator} -body {
     set design [design_of [file join $root sizing design.tcl]]
     dict set design dnl_budget_lsb 1.0
-    sizing::budget $design 0.158 [sizing::divider $design]
+    sizing::budget $design [dict create tt [dict create 16 [even_point 0.158 0.4205]]] [sizing::divider $design]
 } -returnCodes error -match glob -result "*does not close*"
 
+# 0.3 - ((0.65 + 1.15 x (0.1 + 0.001)) x 0.15 + 0.01 x 9.0 + 0.03)
+#   = 0.3 - (0.114923 + 0.09 + 0.03) = 0.065077 V, 6.51 mV at r = 0.1
 test budget-offset {the offset share scales with the ratio} -body {
     set design [design_of [file join $root sizing design.tcl]]
     dict set design replay_share 0.030
-    set budget [sizing::budget $design 0.158 [dict create ratio 0.1 ratio_error 0.01]]
-    # 0.3 - (0.65 x 0.158 / (1 - 0.4205) + 0.09 + 0.03) = 0.00278 V, 0.28 mV at r = 0.1
+    set points [dict create tt [dict create 16 [even_point 0.15 0.1]]]
+    set budget [sizing::budget $design $points [dict create ratio 0.1 ratio_error 0.01]]
     format %.2f [dict get $budget offset_mv]
-} -result 0.28
+} -result 6.51
+
+# Level 1 (VH 5.25 V), moves 0.15, carry 0.1: 0.114923 + 0.0525 + 0.03 leaves 0.102577 V.
+# Level 16 (VH 9 V), moves 0.12, carry 0.4: (0.65 + 1.15 x 0.464) x 0.12 =
+# 0.14204, + 0.09 + 0.03 leaves 0.03796 V, 3.80 mV.
+test budget-least-room-second {the level with the least room sets the target, given second} -body {
+    set design [design_of [file join $root sizing design.tcl]]
+    dict set design replay_share 0.030
+    set points [dict create tt [dict create 1 [even_point 0.15 0.1] 16 [even_point 0.12 0.4]]]
+    set budget [sizing::budget $design $points [dict create ratio 0.1 ratio_error 0.01]]
+    list [dict get $budget level] [format %.2f [dict get $budget offset_mv]]
+} -result {16 3.80}
+
+test budget-least-room-first {the level with the least room sets the target, given first} -body {
+    set design [design_of [file join $root sizing design.tcl]]
+    dict set design replay_share 0.030
+    set points [dict create ss_cold [dict create 16 [even_point 0.12 0.4]] tt [dict create 1 [even_point 0.15 0.1]]]
+    set budget [sizing::budget $design $points [dict create ratio 0.1 ratio_error 0.01]]
+    list [dict get $budget level] [dict get $budget corner] [format %.2f [dict get $budget offset_mv]]
+} -result {16 ss_cold 3.80}
+
+test budget-carry-one {a carry of 1 never decays and is refused} -body {
+    set design [design_of [file join $root sizing design.tcl]]
+    sizing::budget $design [dict create tt [dict create 8 [even_point 0.14 1.0]]] [dict create ratio 0.1 ratio_error 0.01]
+} -returnCodes error -match glob -result "*does not decay*"
+
+test budget-empty {a budget without levels is refused} -body {
+    set design [design_of [file join $root sizing design.tcl]]
+    sizing::budget $design {} [dict create ratio 0.1 ratio_error 0.01]
+} -returnCodes error -match glob -result "*no level*"
+
+test worst-level-both-orders {the largest replay error picks the level, in both orders} -body {
+    list [sizing::worst_level {1 0.01 2 -0.03 3 0.02}] [sizing::worst_level {3 0.02 2 -0.03 1 0.01}]
+} -result {2 2}
+
+test worst-level-empty {no replay error is refused} -body {
+    sizing::worst_level {}
+} -returnCodes error -match glob -result "*no replay error*"
+
+# ------------------------------------------------------------------ coupled step model
+# Flat capacitances per um: cgg 2.0, cdg 0.5, cgd 0.25, cdd 0.4 fF. Each
+# mirror has a 10 um diode and a 30 um output, both devices off, so
+#   gate node  10 (2.0 + 0.4 - 0.25 - 0.5) + 30 x 2.0 = 76.5 fF
+#   to gate    30 x 0.25 = 7.5 fF,  to output 30 x 0.5 = 15 fF
+#   output     10 pF + 2 x 30 x 0.4 fF = 10.024 pF
+# With 1 mA drawn from the pull-up gate and 5 V on 4 kOhm,
+#   dV/dt  = (-1.25 mA - 15/76.5 x 1 mA) / (10.024 pF - 2 x 15 x 7.5 / 76.5 fF)
+#          = -1.44304e8 V/s
+#   pull-up drive rate  (1 mA - 7.5 fF x dV/dt) / 76.5 fF = 1.30860e10 V/s
+#   pull-down gate rate 7.5 fF x dV/dt / 76.5 fF          = -1.41474e7 V/s
+proc coupled_table {} {
+    upvar 1 tb tb
+    fake_table tb {tt} {2} {1.0}
+    foreach device {nfet pfet} {
+        foreach name {cgg cdg cgd cdd} value {2.0 0.5 0.25 0.4} {
+            set tb($name,$device,tt,2) [list [list $value $value] [list $value $value]]
+        }
+    }
+    array unset hand::caps
+}
+
+proc coupled_stage {} {
+    set mirror {length 2 w_diode 10.0 w_out 30.0 c_io 0.0 c_in 0.0 c_out 0.0}
+    return [dict create c_load 10e-12 r_load 4000.0 vhv 10.0 \
+                up [dict merge $mirror {device pfet}] down [dict merge $mirror {device nfet}]]
+}
+
+test coupled-rates {the three node rates match the hand solution} -body {
+    coupled_table
+    lassign [hand::derivatives tb [coupled_stage] tt {5.0 0.0 0.0} 1e-3 0.0 {}] rates
+    lassign $rates dv dup ddown
+    list [format %.5e $dv] [format %.5e $dup] [format %.5e $ddown]
+} -result {-1.44304e+08 1.30860e+10 -1.41474e+07}
+
+# Clamping the pull-down gate drops its row: (-1.25 mA - 15/76.5 x 1 mA) /
+# (10.024 pF - 15 x 7.5 / 76.5 fF) = -1.44283e8 V/s.
+test coupled-clamp {a clamped gate holds still and leaves the output's rate} -body {
+    coupled_table
+    lassign [hand::derivatives tb [coupled_stage] tt {5.0 0.0 0.0} 1e-3 0.0 down] rates
+    lassign $rates dv dup ddown
+    list [format %.5e $dv] $ddown
+} -result {-1.44283e+08 0.0}
+
+test coupled-clamp-with-input {a clamped mirror with input current is refused} -body {
+    coupled_table
+    hand::run_step tb [coupled_stage] tt [hand::rest_state] 0.0 1e-3 1e-9 down
+} -returnCodes error -match glob -result "*clamped but has input*"
 
 # ------------------------------------------------------------------ script
 proc run_sizing {args} {

@@ -20,7 +20,7 @@ proc hv_mirror::check {params} {
     prim::require_dict hv_mirror $params $keys {}
     prim::device hv_mirror $params {pfet_g5v0d10v5 nfet_g5v0d10v5}
     prim::size hv_mirror $params
-    prim::integer hv_mirror $params fingers     1 64
+    prim::integer hv_mirror $params fingers     1 128
     prim::integer hv_mirror $params ratio       1 64
     prim::integer hv_mirror $params row_fingers 2 200
     prim::integer hv_mirror $params guard       0 1

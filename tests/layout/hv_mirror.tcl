@@ -25,6 +25,11 @@ test hv_mirror-1.4 {guard 0 passes} -body {
     return ok
 } -result ok
 
+test hv_mirror-1.6 {fingers 128 pass} -body {
+    hv_mirror::check [with $base fingers 128]
+    return ok
+} -result ok
+
 test hv_mirror-1.5 {diode longer than a row passes} -body {
     hv_mirror::check [with $base fingers 57 ratio 3 row_fingers 24]
     return ok
@@ -54,11 +59,11 @@ test hv_mirror-3.2 {ratio 65} -body {
 
 test hv_mirror-3.3 {fingers 0} -body {
     hv_mirror::check [with $base fingers 0]
-} -returnCodes error -result {hv_mirror: fingers 0 is outside 1 to 64}
+} -returnCodes error -result {hv_mirror: fingers 0 is outside 1 to 128}
 
-test hv_mirror-3.4 {fingers 65} -body {
-    hv_mirror::check [with $base fingers 65]
-} -returnCodes error -result {hv_mirror: fingers 65 is outside 1 to 64}
+test hv_mirror-3.4 {fingers 129} -body {
+    hv_mirror::check [with $base fingers 129]
+} -returnCodes error -result {hv_mirror: fingers 129 is outside 1 to 128}
 
 test hv_mirror-3.5 {row_fingers 1} -body {
     hv_mirror::check [with $base row_fingers 1]

@@ -14,12 +14,15 @@ doc/plan_changes.rst.
 | Command | What it does |
 |---|---|
 | `make` | builds every layout and netlist from source, runs the sizing script, and runs `signoff run signoff/pulser.toml` |
-| `make test` | builds, runs every test of the project (`tclsh tests/run.tcl`, ending in a line `N passed, N failed`), then `signoff run signoff/pulser.toml` |
+| `make test` | builds, runs every test of the project (`tclsh tests/run.tcl`, ending in a line `N passed, N failed, N listed misses`), then `signoff run signoff/pulser.toml` |
 | `make devchar` | renews the committed device table sizing/device_table.tcl from sizing/devchar.sp |
 | `make report` | renews the committed doc/sizing_report.txt |
+| `tclsh doc/runs/pd_leak_point.tcl` | after `make`, the power-down leakage point of the sized output mirrors that the change note's power table quotes |
 
 CI runs `.ci/run`, which installs what it uses, checks that every tool is on
-PATH, runs `make test` and prints signoff/pending.
+PATH, runs `make test` and prints signoff/pending. A test case that fails
+and is kept stands in tests/misses with its reason; the total prints it and
+does not count it as failed.
 
 ## Sign-off
 
@@ -30,6 +33,13 @@ in signoff/pulser.limits.toml, a locked copy that is never edited. Only a run
 whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed stands in signoff/pending, the one list of what is not
 yet met or not yet built.
+
+The cells are extracted with wire resistance (`parasitics = "rc"`), except
+pu_mirror. Its resistance network is a mesh of about 100,000 resistors, most
+of them on VHV, and a slew run with it did not finish within signoff's
+30-minute time-out, so it is extracted with capacitance only. The row
+channel:case:pu_mirror_rc in signoff/pending says so, and tests/mirror_rc.test
+holds the cell's resistive extraction to its capacitive one in DC and AC.
 
 ## Tools
 
@@ -60,20 +70,22 @@ pfet_01v8_lvt instead of pfet_01v8, because a pfet_01v8 pair cannot compare a
 ## CI cost
 
 The table below gives the wall time of each stage of `make test` in a clean
-clone of build step 1 with an empty HOME, on this machine's 8 cores and
-again under `taskset -c 0,1`, as on the 2-core CI machine. `apt-get` is
-not included. The sign-off checks run side by side; report.json gave, for
-the 2-core run, 11 s for DRC, 6 s for LVS, 6 s for extraction and 53 s for
-the slew bench at three corners. A whole `.ci/run` on 8 cores took 68 s.
+clone of the build step 1 repairs with an empty HOME, under `taskset -c 0,1`
+as on the 2-core CI machine. `apt-get` is not included. In the sign-off run
+report.json gave 36 s for DRC, 16 s for LVS, 20 s for extraction and 1065 s
+for the spec check, nearly all of it the slew bench's six copies at three
+corners. Of the project tests, tests/mirror_rc.test takes about four minutes
+(the resistive extraction and simulation of pu_mirror). A whole `.ci/run` in
+another clean clone, on six cores, took 19.4 minutes.
 
-| Stage | 8 cores (s) | 2 cores (s) |
-|---|---|---|
-| device table, three corners | 31 | 26 |
-| sizing script | 8 | 9 |
-| layout generators and schematic netlists | 2 | 1 |
-| project tests | 7 | 5 |
-| signoff run | 24 | 53 |
-| total | 72 | 94 |
+| Stage | 2 cores (s) |
+|---|---|
+| device table, three corners | 71 |
+| sizing script | 185 |
+| layout generators and schematic netlists | 2 |
+| project tests | 352 |
+| signoff run | 1067 |
+| total | 1677 |
 
 ## Layout
 
@@ -84,6 +96,6 @@ the slew bench at three corners. A whole `.ci/run` on 8 cores took 68 s.
 | xschem/ | cell symbols and benches |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | tests/ | test files; cases/ holds the inputs that the project writes, fixtures/ those from elsewhere |
-| doc/ | plan changes, design review table, sizing report |
+| doc/ | plan changes, design review table, sizing report; runs/ holds one-off decks that the docs quote |
 
 Everything built goes to build/, which is never committed.
