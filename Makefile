@@ -17,7 +17,7 @@ LAYOUT_SOURCES := $(wildcard layout/prim/*.tcl layout/cells/*.tcl)
 CELLS          := bias_mirror pu_mirror pd_mirror
 BENCHES        := slew_tb
 
-.PHONY: all build devchar sizing layout netlists signoff test check clean
+.PHONY: all build devchar sizing layout netlists ringcheck signoff test check clean
 
 # ------------------------------------------------------------------ main job
 all: build signoff
@@ -48,6 +48,10 @@ layout: build/gds/.done
 build/gds/.done: $(LAYOUT_SOURCES) build/sizing/sizing.tcl
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/cells/cells.tcl < /dev/null
 	touch $@
+
+# Every HV device of every cell must sit in its guard ring.
+ringcheck: build/gds/.done
+	$(TCLSH) layout/check/ringcheck.tcl $(CELLS:%=build/gds/%.gds)
 
 # ------------------------------------------------------------------ schematics
 netlists: $(BENCHES:%=build/xschem/%.spice)

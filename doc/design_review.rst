@@ -220,7 +220,7 @@ its runs were read again, and what covers it now.
      - The mirrors drawn in build step 1 take 17,800 um2 and the divider, DAC units and input pair about 12,800 um2 more, so the tile is at risk against the 0.05 mm2 stretch row. Only 29 % of pu_mirror is gate.
      - medium
      - An area ledger from build step 2 on, the MIM array placed over other circuits under its grounded shield, and tighter HV arrays.
-     - Not built. Area ledger and its goal (build step 2); stretch row tile_area (build step 7).
+     - doc/area_ledger.rst and the goal drawn_area_um2 (at most 40,000 um2), which gates sign-off from build step 2a on. In that step's run pu_mirror went from 13,669 um2 to 8,747 um2 (gate from 27 % to 42 %) and pd_mirror from 1,766 um2 to 1,125 um2 (15 % to 24 %). The ledger's estimate is 39,277 um2 of blocks, with the MIM array the open risk. Stretch row tile_area (build step 7).
    * - T4
      - The 0.94 uA power-down leakage was run for 570 um of output PMOS; the sized device is 885 um.
      - low
@@ -298,3 +298,30 @@ below 53.6; the cascodes see at most 5.5 V; the mirror poles are 3.5 ns to
 4.9 ns; the replay figure with each corner's own codes peaks at 28.1 mV at
 fs and 125 C, and the kick's carry is linear within 3 % for start moves of
 45 mV to 220 mV; a Return leaves at most 0.33 mV after 4 clocks.
+
+7. Findings of build step 2a
+============================
+
+Redrawing the HV mirrors on the project's guard ring brought the findings
+below. Each comes from a run of this step and is covered as the table gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - Each row's gate strip is li1, about 2.5 kOhm end to end over a row of 24 fingers (12.8 ohm per square). With wire resistance the redrawn pu_mirror's small-signal response at 30 MHz was 7.05 % below that of its capacitance-only extraction, the one that the slew bench runs, so the bench was optimistic near the mirror pole.
+     - medium
+     - Every drain column ties the li1 strip to an m3 gate strap that runs to the IN trunk, in every row of every mirror.
+     - tests/mirror_rc.test: after the fix the two extractions differ by +0.17 % and +0.30 % in DC and +0.25 %, +0.22 % and +0.10 % at 1, 10 and 30 MHz, against limits of 0.5 % and 2 %.
+   * - G2
+     - Sign-off's wire-resistance extraction keeps every node. Build step 1's pu_mirror, whose rings and tap strips were contacted every 0.34 um, gave 57,008 resistors on VHV, and its slew run did not finish within 30 minutes.
+     - low
+     - Ring contacts 0.85 um apart, inside the ring rule, and body tap strips contacted every 1.02 um and tied to metal1 only under the source straps: 20,082 resistors in all. pu_mirror still runs the slew bench with capacitance only, because that is still more than three times slower (pending row).
+     - Pending row channel:case:pu_mirror_rc, with tests/mirror_rc.test standing in.
+

@@ -15,14 +15,14 @@ dict set design max_code          57
 
 # Wiring per finger of each mirror (diode and output fingers), in F: gate to
 # output, gate to the rails, output to the rails. Taken from the extraction
-# of build step 1's pu_mirror (236 fingers) and pd_mirror (36 fingers); the
-# slew bench reads the extracted cell itself.
-dict set design wire_io_up        0.687e-15
-dict set design wire_in_up        2.92e-15
-dict set design wire_out_up       1.23e-15
-dict set design wire_io_down      0.515e-15
-dict set design wire_in_down      1.90e-15
-dict set design wire_out_down     1.10e-15
+# of build step 2's pu_mirror (183 fingers, wire resistance included) and
+# pd_mirror (27 fingers); the slew bench reads the extracted cell itself.
+dict set design wire_io_up        0.617e-15
+dict set design wire_in_up        3.21e-15
+dict set design wire_out_up       0.717e-15
+dict set design wire_io_down      0.508e-15
+dict set design wire_in_down      2.44e-15
+dict set design wire_out_down     0.950e-15
 
 # ------------------------------------------------------------------ bias mirror
 dict set design bias_current      10.0e-6

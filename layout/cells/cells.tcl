@@ -10,8 +10,8 @@ source [file join $root layout prim hv_mirror.tcl]
 #   cell          primitive   default parameters
 set cells {
     bias_mirror   mirror      {device nfet_01v8       w 2.0  l 1.0  fingers 2  ratio 1   dummies 1}
-    pu_mirror     hv_mirror   {device pfet_g5v0d10v5  w 5.0  l 2.0  fingers 4  ratio 20  row_fingers 24  guard 1}
-    pd_mirror     hv_mirror   {device nfet_g5v0d10v5  w 5.0  l 2.0  fingers 2  ratio 20  row_fingers 24  guard 1}
+    pu_mirror     hv_mirror   {device pfet_g5v0d10v5  w 5.0  l 2.0  fingers 4  ratio 20  row_fingers 24  guard 1  well 10}
+    pd_mirror     hv_mirror   {device nfet_g5v0d10v5  w 5.0  l 2.0  fingers 2  ratio 20  row_fingers 24  guard 1  well 10}
 }
 
 # ------------------------------------------------------------------ sizing

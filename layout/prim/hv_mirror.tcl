@@ -4,7 +4,7 @@
 
 namespace eval hv_mirror {
     variable here [file dirname [file normalize [info script]]]
-    variable keys {device w l fingers ratio row_fingers guard}
+    variable keys {device w l fingers ratio row_fingers guard well}
 }
 
 source [file join $hv_mirror::here common.tcl]
@@ -12,7 +12,7 @@ source [file join $hv_mirror::here mosarray.tcl]
 
 # ------------------------------------------------------------------ parameters
 proc hv_mirror::defaults {} {
-    return {device pfet_g5v0d10v5 w 5.0 l 2.0 fingers 4 ratio 20 row_fingers 24 guard 1}
+    return {device pfet_g5v0d10v5 w 5.0 l 2.0 fingers 4 ratio 20 row_fingers 24 guard 1 well 10}
 }
 
 proc hv_mirror::check {params} {
@@ -24,6 +24,9 @@ proc hv_mirror::check {params} {
     prim::integer hv_mirror $params ratio       1 64
     prim::integer hv_mirror $params row_fingers 2 200
     prim::integer hv_mirror $params guard       0 1
+    if {[dict get $params well] ni {5 10}} {
+        prim::fail hv_mirror "well '[dict get $params well]' is not 5 or 10"
+    }
     return $params
 }
 
@@ -47,6 +50,7 @@ proc hv_mirror::draw {cell params} {
         rows    $rows \
         dummies 1 \
         guard   $guard \
+        well    [dict get $params well] \
         rail    [prim::rail $device] \
         ports   [prim::ports $device $guard]]
 }

@@ -77,12 +77,21 @@ test hv_mirror-3.8 {guard 2} -body {
     hv_mirror::check [with $base guard 2]
 } -returnCodes error -result {hv_mirror: guard 2 is outside 0 to 1}
 
+test hv_mirror-3.10 {well 5 passes} -body {
+    hv_mirror::check [with $base well 5]
+    return ok
+} -result ok
+
+test hv_mirror-3.11 {well 12} -body {
+    hv_mirror::check [with $base well 12]
+} -returnCodes error -result {hv_mirror: well '12' is not 5 or 10}
+
 test hv_mirror-3.9 {ratio with a decimal point} -body {
     hv_mirror::check [with $base ratio 20.0]
 } -returnCodes error -result {hv_mirror: ratio '20.0' is not a whole number}
 
 # ------------------------------------------------------------------ keys and values
-foreach key {device w l fingers ratio row_fingers guard} {
+foreach key {device w l fingers ratio row_fingers guard well} {
     test hv_mirror-4.$key "missing $key" -body {
         hv_mirror::check [with $base $key -]
     } -returnCodes error -result "hv_mirror: missing parameter '$key'"

@@ -1,0 +1,354 @@
+# ==============================================================================
+# guard_ring.tcl  Tap rings around 5 V and 10 V devices
+# ==============================================================================
+
+namespace eval guard_ring {
+    variable here [file dirname [file normalize [info script]]]
+    variable keys {device well box width pitch outer net outer_net metal label}
+
+    # ------------------------------------------------------------------ kit rules
+    # SkyWater SKY130 PDK design rules, periphery rules. Values in um.
+    #   width       ring tap width, a 0.17 licon (licon.1) with 0.06 of tap each
+    #               side (licon.5c); also the least HV diffusion width (hvdifftap.14)
+    #   pitch       least contact pitch, licon.1 plus licon.2
+    #   gap         largest space between neighbouring ring contacts, a project
+    #               rule that allows a pitch of up to three least pitches
+    #               (1.02 um), well inside the 15 um latch-up distance of the
+    #               kit's Magic deck (LU.2, LU.3)
+    #   enclosure   nwell over the n tap ring (hvdifftap.19)
+    #   ptap_well   p tap ring to the HV nwell (hvdifftap.20)
+    #   ndiff_ptap  HV n+ diffusion to a p tap ring (hvdifftap.15b)
+    #   pdiff_ntap  HV diffusion to a tap that it does not butt (difftap.3)
+    variable rules {
+        width       0.29
+        pitch       0.34
+        gap         0.85
+        enclosure   0.33
+        ptap_well   0.43
+        ndiff_ptap  0.37
+        pdiff_ntap  0.27
+    }
+
+    # Per well voltage. A well above 7.2 V carries the shv_nwell text (hv.X.6)
+    # and keeps 2.5 um to other wells (hv.nwell.1); a 5 V well keeps 2.0 um
+    # (hvnwell.8). The 10 V well of a PMOS gets an outer p ring on VSS.
+    variable wells {
+        5   {well_space 2.00  outer 0  tag {}}
+        10  {well_space 2.50  outer 1  tag shv_nwell}
+    }
+
+    # Magic layers by tap polarity
+    variable layers {
+        n  {tap mvnsd  contact mvnsc}
+        p  {tap mvpsd  contact mvpsc}
+    }
+}
+
+# ------------------------------------------------------------------ parameters
+proc guard_ring::defaults {} {
+    return {device pfet_g5v0d10v5 well 10 box {0 0 10 10} width 0.29 pitch 0.68
+            outer 1 net VHV outer_net VSS metal 1 label 1}
+}
+
+proc guard_ring::fail {message} {
+    error "guard_ring: $message"
+}
+
+proc guard_ring::check {params} {
+    variable keys
+    variable rules
+    variable wells
+    if {[catch {dict size $params}]} {
+        fail "parameters are not a key-value list"
+    }
+    foreach key $keys {
+        if {![dict exists $params $key]} {
+            fail "missing parameter '$key'"
+        }
+    }
+    foreach key [dict keys $params] {
+        if {$key ni $keys} {
+            fail "unknown parameter '$key'"
+        }
+    }
+
+    set device [dict get $params device]
+    if {$device ni {nfet_g5v0d10v5 pfet_g5v0d10v5}} {
+        fail "device '$device' is not nfet_g5v0d10v5 or pfet_g5v0d10v5"
+    }
+    set well [dict get $params well]
+    if {![dict exists $wells $well]} {
+        fail "well '$well' is not 5 or 10"
+    }
+
+    set box [dict get $params box]
+    if {[llength $box] != 4} {
+        fail "box '$box' is not four numbers"
+    }
+    foreach value $box {
+        if {![string is double -strict $value]} {
+            fail "box '$box' is not four numbers"
+        }
+        on_grid box $value
+    }
+    lassign $box x0 y0 x1 y1
+    if {$x1 - $x0 < 0.6 || $y1 - $y0 < 0.6} {
+        fail "box '$box' is smaller than 0.6 um on a side"
+    }
+
+    foreach key {width pitch} {
+        set value [dict get $params $key]
+        if {![string is double -strict $value] || $value <= 0} {
+            fail "$key '$value' is not a positive number"
+        }
+        on_grid $key $value
+    }
+    if {[dict get $params pitch] < [dict get $rules pitch] - 1e-9} {
+        fail "pitch [dict get $params pitch] is below the least contact pitch [dict get $rules pitch]"
+    }
+    if {[dict get $params width] < 0.17} {
+        fail "width [dict get $params width] cannot hold a 0.17 um contact"
+    }
+
+    foreach key {outer metal label} {
+        if {[dict get $params $key] ni {0 1}} {
+            fail "$key '[dict get $params $key]' is not 0 or 1"
+        }
+    }
+    if {[dict get $params outer] && $device ne "pfet_g5v0d10v5"} {
+        fail "an outer ring is drawn only around a PMOS well"
+    }
+    foreach key {net outer_net} {
+        if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} [dict get $params $key]]} {
+            fail "$key '[dict get $params $key]' is not a net name"
+        }
+    }
+    return $params
+}
+
+proc guard_ring::on_grid {key value} {
+    set steps [expr {$value / 0.005}]
+    if {abs($steps - round($steps)) > 1e-6} {
+        fail "$key $value is not on the 5 nm grid"
+    }
+}
+
+# Parameters for a well voltage: the kit's width and the outer ring where the
+# well asks for one.
+proc guard_ring::for_well {device well box net} {
+    variable rules
+    variable wells
+    set outer [expr {$device eq "pfet_g5v0d10v5" ? [dict get $wells $well outer] : 0}]
+    return [dict merge [defaults] [dict create device $device well $well box $box \
+        width [dict get $rules width] outer $outer net $net]]
+}
+
+# ------------------------------------------------------------------ geometry
+proc guard_ring::grow {box d} {
+    lassign $box x0 y0 x1 y1
+    return [lmap x [list [expr {$x0 - $d}] [expr {$y0 - $d}] [expr {$x1 + $d}] [expr {$y1 + $d}]] {
+        to_grid $x
+    }]
+}
+
+proc guard_ring::to_grid {x} {
+    return [expr {round($x * 200.0) / 200.0}]
+}
+
+# Contact centres along a loop, side by side. A side's first contact sits
+# 0.06 past its corner, so that the tap holds it by 0.12 in that direction
+# (licon.7), and its last one 0.34 short of the next corner, clear of the
+# next side's first. Between them the contacts are spread evenly on the
+# 5 nm grid, never more than one pitch apart, so a side whose span is a
+# whole number of pitches gets exactly that pitch.
+proc guard_ring::contacts {loop pitch} {
+    lassign $loop x0 y0 x1 y1
+    set corners [list [list $x0 $y0] [list $x1 $y0] [list $x1 $y1] [list $x0 $y1]]
+    set least [dict get $guard_ring::rules pitch]
+    set centres {}
+    for {set i 0} {$i < 4} {incr i} {
+        lassign [lindex $corners $i] ax ay
+        lassign [lindex $corners [expr {($i + 1) % 4}]] bx by
+        set length [expr {abs($bx - $ax) + abs($by - $ay)}]
+        set dx [expr {$bx > $ax ? 1 : ($bx < $ax ? -1 : 0)}]
+        set dy [expr {$by > $ay ? 1 : ($by < $ay ? -1 : 0)}]
+        set span [expr {round(($length - 0.40) * 200)}]
+        set step [expr {round($pitch * 200)}]
+        set count [expr {($span + $step - 1) / $step}]
+        while {$count > 1 && $span / $count < round($least * 200)} {
+            incr count -1
+        }
+        for {set k 0} {$k <= $count} {incr k} {
+            set t [expr {0.06 + ($count ? ($k * $span / $count) : 0) / 200.0}]
+            lappend centres [list [to_grid [expr {$ax + $dx * $t}]] \
+                                  [to_grid [expr {$ay + $dy * $t}]]]
+        }
+    }
+    return $centres
+}
+
+# Inner edge of a ring around a box of diffusion, at the kit's spacing from
+# diffusion to the ring's tap, on the 5 nm grid.
+proc guard_ring::around {device diffusion} {
+    variable rules
+    set space [dict get $rules [expr {$device eq "nfet_g5v0d10v5" ? "ndiff_ptap" : "pdiff_ntap"}]]
+    lassign $diffusion x0 y0 x1 y1
+    return [list [expr {floor(($x0 - $space) * 200 + 1e-6) / 200.0}] \
+                 [expr {floor(($y0 - $space) * 200 + 1e-6) / 200.0}] \
+                 [expr {ceil(($x1 + $space) * 200 - 1e-6) / 200.0}] \
+                 [expr {ceil(($y1 + $space) * 200 - 1e-6) / 200.0}]]
+}
+
+# Inner edge, tap loop and outer edge of each ring, the nwell, the bound of
+# what is drawn, and the keep-out, in um. Wells of other nets stay outside
+# the keep-out, half the well spacing past the nwell, so that two cells may
+# abut on it.
+proc guard_ring::plan {params} {
+    variable rules
+    check $params
+    set width [dict get $params width]
+    set half  [expr {floor($width / 0.01 + 1e-6) * 0.005}]
+    set inner [dict get $params box]
+    set type  [expr {[dict get $params device] eq "pfet_g5v0d10v5" ? "n" : "p"}]
+
+    set rings [list [dict create type $type net [dict get $params net] \
+        inner $inner outer [grow $inner $width] \
+        loop [grow $inner [to_grid $half]]]]
+    set nwell {}
+    set bound [grow $inner $width]
+    if {$type eq "n"} {
+        set nwell [grow $bound [dict get $rules enclosure]]
+        set bound $nwell
+    }
+    if {[dict get $params outer]} {
+        set start [grow $nwell [dict get $rules ptap_well]]
+        lappend rings [dict create type p net [dict get $params outer_net] \
+            inner $start outer [grow $start $width] \
+            loop [grow $start [to_grid $half]]]
+        set bound [grow $start $width]
+    }
+    set keepout $bound
+    if {$nwell ne {}} {
+        variable wells
+        set half_space [expr {[dict get $wells [dict get $params well] well_space] / 2.0}]
+        set keepout [grow $nwell $half_space]
+        lassign $keepout k0 k1 k2 k3
+        lassign $bound b0 b1 b2 b3
+        set keepout [list [expr {min($k0, $b0)}] [expr {min($k1, $b1)}] \
+                          [expr {max($k2, $b2)}] [expr {max($k3, $b3)}]]
+    }
+    return [dict create rings $rings nwell $nwell bound $bound keepout $keepout]
+}
+
+# ------------------------------------------------------------------ drawing
+proc guard_ring::iu {x} {
+    return [expr {int(round($x * 200.0))}]
+}
+
+proc guard_ring::rect {layer x0 y0 x1 y1} {
+    box values [iu $x0] [iu $y0] [iu $x1] [iu $y1]
+    paint $layer
+}
+
+proc guard_ring::draw_ring {ring pitch metal label} {
+    variable layers
+    set type [dict get $ring type]
+    set tap [dict get $layers $type tap]
+    set contact [dict get $layers $type contact]
+    lassign [dict get $ring inner] ix0 iy0 ix1 iy1
+    lassign [dict get $ring outer] ox0 oy0 ox1 oy1
+    lassign [dict get $ring loop] cx0 cy0 cx1 cy1
+
+    # tap sides, the corners held by the horizontal ones
+    rect $tap $ox0 $oy0 $ox1 $iy0
+    rect $tap $ox0 $iy1 $ox1 $oy1
+    rect $tap $ox0 $iy0 $ix0 $iy1
+    rect $tap $ix1 $iy0 $ox1 $iy1
+
+    # local interconnect on the centre line, past each corner contact by 0.08
+    set e 0.165
+    rect li [expr {$cx0 - $e}] [expr {$cy0 - 0.085}] [expr {$cx1 + $e}] [expr {$cy0 + 0.085}]
+    rect li [expr {$cx0 - $e}] [expr {$cy1 - 0.085}] [expr {$cx1 + $e}] [expr {$cy1 + 0.085}]
+    rect li [expr {$cx0 - 0.085}] [expr {$cy0 - $e}] [expr {$cx0 + 0.085}] [expr {$cy1 + $e}]
+    rect li [expr {$cx1 - 0.085}] [expr {$cy0 - $e}] [expr {$cx1 + 0.085}] [expr {$cy1 + $e}]
+
+    set centres [contacts [dict get $ring loop] $pitch]
+    foreach centre $centres {
+        lassign $centre x y
+        rect $contact [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    }
+
+    # metal1 strap, wide enough for a via1, with an mcon on every second contact
+    if {$metal} {
+        set m 0.2
+        rect m1 [expr {$cx0 - $m}] [expr {$cy0 - $m}] [expr {$cx1 + $m}] [expr {$cy0 + $m}]
+        rect m1 [expr {$cx0 - $m}] [expr {$cy1 - $m}] [expr {$cx1 + $m}] [expr {$cy1 + $m}]
+        rect m1 [expr {$cx0 - $m}] [expr {$cy0 - $m}] [expr {$cx0 + $m}] [expr {$cy1 + $m}]
+        rect m1 [expr {$cx1 - $m}] [expr {$cy0 - $m}] [expr {$cx1 + $m}] [expr {$cy1 + $m}]
+        set k 0
+        foreach centre $centres {
+            if {$k % 2 == 0} {
+                lassign $centre x y
+                rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+            }
+            incr k
+        }
+    }
+
+    if {$label} {
+        set layer [expr {$metal ? "metal1" : "li"}]
+        set xc [to_grid [expr {($cx0 + $cx1) / 2.0}]]
+        box values [iu [expr {$xc - 0.1}]] [iu [expr {$cy0 - 0.085}]] \
+                   [iu [expr {$xc + 0.1}]] [iu [expr {$cy0 + 0.085}]]
+        label [dict get $ring net] c $layer
+    }
+}
+
+# Draws into the cell, creating it where it does not exist, and returns the
+# plan with the bound of everything drawn.
+proc guard_ring::draw {cell params} {
+    variable wells
+    set plan [plan $params]
+    if {[cellname list exists $cell] eq 0} {
+        cellname create $cell
+    }
+    load $cell
+    units internal
+    snap internal
+
+    set nwell [dict get $plan nwell]
+    if {$nwell ne {}} {
+        rect nwell {*}$nwell
+        set tag [dict get $wells [dict get $params well] tag]
+        if {$tag ne {}} {
+            lassign $nwell x0 y0
+            box values [iu [expr {$x0 + 0.1}]] [iu [expr {$y0 + 0.1}]] \
+                       [iu [expr {$x0 + 0.2}]] [iu [expr {$y0 + 0.2}]]
+            label $tag c comment
+        }
+    }
+    foreach ring [dict get $plan rings] {
+        draw_ring $ring [dict get $params pitch] [dict get $params metal] [dict get $params label]
+    }
+    box values 0 0 0 0
+    return $plan
+}
+
+# ------------------------------------------------------------------ netlist
+# A ring holds no device. LVS takes its taps as wires, so the view is the
+# subcircuit with its nets as ports.
+proc guard_ring::spice {cell params {path {}}} {
+    check $params
+    set ports [list [dict get $params net]]
+    if {[dict get $params outer]} {
+        lappend ports [dict get $params outer_net]
+    }
+    set text ".subckt $cell [join $ports { }]\n.ends $cell\n"
+    if {$path ne {}} {
+        file mkdir [file dirname $path]
+        set f [open $path w]
+        puts -nonewline $f $text
+        close $f
+    }
+    return $text
+}

@@ -17,6 +17,7 @@ doc/plan_changes.rst.
 | `make test` | builds, runs every test of the project (`tclsh tests/run.tcl`, ending in a line `N passed, N failed, N listed misses`), then `signoff run signoff/pulser.toml` |
 | `make devchar` | renews the committed device table sizing/device_table.tcl from sizing/devchar.sp |
 | `make report` | renews the committed doc/sizing_report.txt |
+| `make ringcheck` | runs the guard-ring check on every built layout |
 | `tclsh doc/runs/pd_leak_point.tcl` | after `make`, the power-down leakage point of the sized output mirrors that the change note's power table quotes |
 
 CI runs `.ci/run`, which installs what it uses, checks that every tool is on
@@ -35,11 +36,26 @@ everything that failed stands in signoff/pending, the one list of what is not
 yet met or not yet built.
 
 The cells are extracted with wire resistance (`parasitics = "rc"`), except
-pu_mirror. Its resistance network is a mesh of about 100,000 resistors, most
-of them on VHV, and a slew run with it did not finish within signoff's
-30-minute time-out, so it is extracted with capacitance only. The row
-channel:case:pu_mirror_rc in signoff/pending says so, and tests/mirror_rc.test
-holds the cell's resistive extraction to its capacitive one in DC and AC.
+pu_mirror in the slew bench. Its resistance network still holds about 20,000
+resistors, most of them on its VHV and VSS rings, and a slew run with it is
+more than three times slower than with capacitance only, which CI cannot
+afford. The row channel:case:pu_mirror_rc in signoff/pending says so, and
+tests/mirror_rc.test holds the cell's resistive extraction to its capacitive
+one in DC and AC.
+
+## Guard rings
+
+Every g5v0d10v5 device sits inside a tap ring drawn by
+layout/prim/guard_ring.tcl: a p tap ring on VSS around NMOS, and around PMOS
+an n tap ring on the well's rail inside the nwell, with an outer p ring on
+VSS for a 10 V well. The ring rules (width, contact pitch, largest gap
+between contacts, well enclosure and spacing) are held once, in that file,
+with the kit rules that they come from. Extraction and LVS cannot see a
+missing ring, so layout/check/ringcheck.tcl reads each built GDS and fails
+where a ring is missing, open, too narrow, of the wrong type, too sparsely
+contacted or on the wrong net. `make test` runs it on every layout, and
+sign-off plants tests/faults/hv_guard_ring_deleted.patch in a copy of the
+project, which the check must catch.
 
 ## Tools
 
@@ -92,10 +108,10 @@ another clean clone, on six cores, took 19.4 minutes.
 | Folder | Contents |
 |---|---|
 | sizing/ | sizing script, hand model, device characterisation deck and table, slew bench post-processing |
-| layout/ | Magic Tcl primitives and cell generators |
+| layout/ | Magic Tcl primitives (prim/), cell generators (cells/) and the guard-ring check (check/) |
 | xschem/ | cell symbols and benches |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | tests/ | test files; cases/ holds the inputs that the project writes, fixtures/ those from elsewhere |
-| doc/ | plan changes, design review table, sizing report; runs/ holds one-off decks that the docs quote |
+| doc/ | plan changes, design review table, sizing report, area ledger; runs/ holds one-off decks that the docs quote |
 
 Everything built goes to build/, which is never committed.
