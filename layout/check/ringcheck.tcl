@@ -457,6 +457,24 @@ proc ringcheck::coverage {boxes x y} {
 }
 
 # ------------------------------------------------------------------ contacts
+# Widths of the ring's two sides that face each other across the hole, read
+# from the band through the hole's centre: bands run along one axis at
+# across, and the hole spans low to high along the other about centre.
+proc ringcheck::side_widths {bands across centre low high width} {
+    set before $width
+    set after $width
+    foreach band $bands {
+        lassign $band a b spans
+        if {$across < $a || $across >= $b} { continue }
+        foreach span $spans {
+            lassign $span sa sb
+            if {$sb <= $centre && $sb >= $low - 1e-9} { set before [expr {$sb - $sa}] }
+            if {$sa >= $centre && $sa <= $high + 1e-9 && $after == $width} { set after [expr {$sb - $sa}] }
+        }
+    }
+    return [list $before $after]
+}
+
 # Largest edge-to-edge distance between neighbouring cuts along the centre
 # line of the ring around a hole, the way round the corners included.
 # Returns {gap x y}, or {} without cuts.
@@ -466,28 +484,8 @@ proc ringcheck::largest_gap {loop hole cuts width} {
     set hy [expr {($hy0 + $hy1) / 2.0}]
 
     # side widths next to the hole, for the centre line
-    set left $width
-    set right $width
-    foreach band [dict get $loop bands] {
-        lassign $band ya yb spans
-        if {$hy < $ya || $hy >= $yb} { continue }
-        foreach span $spans {
-            lassign $span xa xb
-            if {$xb <= $hx && $xb >= $hx0 - 1e-9} { set left [expr {$xb - $xa}] }
-            if {$xa >= $hx && $xa <= $hx1 + 1e-9 && $right == $width} { set right [expr {$xb - $xa}] }
-        }
-    }
-    set bottom $width
-    set top $width
-    foreach band [dict get $loop columns] {
-        lassign $band xa xb spans
-        if {$hx < $xa || $hx >= $xb} { continue }
-        foreach span $spans {
-            lassign $span ya yb
-            if {$yb <= $hy && $yb >= $hy0 - 1e-9} { set bottom [expr {$yb - $ya}] }
-            if {$ya >= $hy && $ya <= $hy1 + 1e-9 && $top == $width} { set top [expr {$yb - $ya}] }
-        }
-    }
+    lassign [side_widths [dict get $loop bands] $hy $hx $hx0 $hx1 $width] left right
+    lassign [side_widths [dict get $loop columns] $hx $hy $hy0 $hy1 $width] bottom top
     set cx0 [expr {$hx0 - $left / 2.0}]
     set cy0 [expr {$hy0 - $bottom / 2.0}]
     set cx1 [expr {$hx1 + $right / 2.0}]

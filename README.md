@@ -86,22 +86,22 @@ pfet_01v8_lvt instead of pfet_01v8, because a pfet_01v8 pair cannot compare a
 ## CI cost
 
 The table below gives the wall time of each stage of `make test` in a clean
-clone of the build step 1 repairs with an empty HOME, under `taskset -c 0,1`
-as on the 2-core CI machine. `apt-get` is not included. In the sign-off run
-report.json gave 36 s for DRC, 16 s for LVS, 20 s for extraction and 1065 s
-for the spec check, nearly all of it the slew bench's six copies at three
-corners. Of the project tests, tests/mirror_rc.test takes about four minutes
-(the resistive extraction and simulation of pu_mirror). A whole `.ci/run` in
-another clean clone, on six cores, took 19.4 minutes.
+clone of build step 2a with an empty HOME, under `taskset -c 0,1` as on the
+2-core CI machine. `apt-get` is not included. In the sign-off run
+report.json gave 16 s for DRC, 10 s for LVS, 11 s for extraction, 12 s for
+the planted fault and 1413 s for the spec check, nearly all of it the slew
+bench's six copies at three corners, two corners at a time. Of the project
+tests, tests/mirror_rc.test takes about a minute and tests/ringcheck.test
+about five seconds.
 
 | Stage | 2 cores (s) |
 |---|---|
-| device table, three corners | 71 |
-| sizing script | 185 |
-| layout generators and schematic netlists | 2 |
-| project tests | 352 |
-| signoff run | 1067 |
-| total | 1677 |
+| device table, three corners | 63 |
+| sizing script | 198 |
+| layout generators and schematic netlists | 3 |
+| project tests | 142 |
+| signoff run | 1426 |
+| total | 1832 |
 
 ## Layout
 
