@@ -9,6 +9,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root layout prim mirror.tcl]
 source [file join $root layout prim hv_mirror.tcl]
+source [file join $root layout prim unit_array.tcl]
 
 configure -verbose {error}
 

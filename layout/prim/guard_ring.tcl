@@ -1,5 +1,5 @@
 # ==============================================================================
-# guard_ring.tcl  Tap rings around 5 V and 10 V devices
+# guard_ring.tcl  Tap rings around 1.8 V, 5 V and 10 V devices
 # ==============================================================================
 
 namespace eval guard_ring {
@@ -29,18 +29,51 @@ namespace eval guard_ring {
         pdiff_ntap  0.27
     }
 
-    # Per well voltage. A well above 7.2 V carries the shv_nwell text (hv.X.6)
-    # and keeps 2.5 um to other wells (hv.nwell.1); a 5 V well keeps 2.0 um
-    # (hvnwell.8). The 10 V well of a PMOS gets an outer p ring on VSS.
-    variable wells {
-        5   {well_space 2.00  outer 0  tag {}}
-        10  {well_space 2.50  outer 1  tag shv_nwell}
+    # The same keys for the 1.8 V devices, each value as the kit's Magic
+    # tech file sky130A.tech (its DRC section) and the KLayout deck
+    # sky130A.lydrc under $PDK_ROOT/sky130A/libs.tech state it.
+    #   width       a 0.17 licon (licon.1) with 0.06 of tap each side, as the
+    #               HV ring; a bare 0.15 tap (difftap.1) cannot hold a contact
+    #   pitch       licon.1 plus licon.2, 0.17 each
+    #   gap         the project rule above, well inside LU.2 and LU.3
+    #   enclosure   nwell over the n tap ring, 0.18 (difftap.10)
+    #   ptap_well   p tap to nwell, 0.13 (difftap.11)
+    #   ndiff_ptap  n+ diffusion to a p tap that it does not butt, the
+    #               difftap spacing 0.27 (difftap.3)
+    #   pdiff_ntap  p+ diffusion to an n tap that it does not butt, 0.27
+    #               (difftap.3)
+    variable lv_rules {
+        width       0.29
+        pitch       0.34
+        gap         0.85
+        enclosure   0.18
+        ptap_well   0.13
+        ndiff_ptap  0.27
+        pdiff_ntap  0.27
     }
 
-    # Magic layers by tap polarity
+    # Per well voltage. A well above 7.2 V carries the shv_nwell text (hv.X.6)
+    # and keeps 2.5 um to other wells (hv.nwell.1); a 5 V well keeps 2.0 um
+    # (hvnwell.8), a 1.8 V well 1.27 um (nwell.2a). The 10 V well of a PMOS
+    # gets an outer p ring on VSS.
+    variable wells {
+        1.8  {well_space 1.27  outer 0  tag {}         devices {nfet_01v8 pfet_01v8}}
+        5    {well_space 2.00  outer 0  tag {}         devices {nfet_g5v0d10v5 pfet_g5v0d10v5}}
+        10   {well_space 2.50  outer 1  tag shv_nwell  devices {nfet_g5v0d10v5 pfet_g5v0d10v5}}
+    }
+
+    # Magic layers by oxide and tap polarity
     variable layers {
-        n  {tap mvnsd  contact mvnsc}
-        p  {tap mvpsd  contact mvpsc}
+        hv  {n {tap mvnsd  contact mvnsc}  p {tap mvpsd  contact mvpsc}}
+        lv  {n {tap nsd    contact nsc}    p {tap psd    contact psc}}
+    }
+
+    # polarity and oxide of each device a ring may hold
+    variable devices {
+        nfet_g5v0d10v5  {type n  oxide hv}
+        pfet_g5v0d10v5  {type p  oxide hv}
+        nfet_01v8       {type n  oxide lv}
+        pfet_01v8       {type p  oxide lv}
     }
 }
 
@@ -56,8 +89,8 @@ proc guard_ring::fail {message} {
 
 proc guard_ring::check {params} {
     variable keys
-    variable rules
     variable wells
+    variable devices
     if {[catch {dict size $params}]} {
         fail "parameters are not a key-value list"
     }
@@ -72,13 +105,24 @@ proc guard_ring::check {params} {
         }
     }
 
+    # A known well names the devices it takes; a known device names its wells.
     set device [dict get $params device]
-    if {$device ni {nfet_g5v0d10v5 pfet_g5v0d10v5}} {
-        fail "device '$device' is not nfet_g5v0d10v5 or pfet_g5v0d10v5"
-    }
     set well [dict get $params well]
-    if {![dict exists $wells $well]} {
-        fail "well '$well' is not 5 or 10"
+    if {[dict exists $wells $well]} {
+        set allowed [dict get $wells $well devices]
+        if {$device ni $allowed} {
+            fail "device '$device' is not [join $allowed { or }]"
+        }
+    } elseif {[dict exists $devices $device]} {
+        set known {}
+        dict for {name well_info} $wells {
+            if {$device in [dict get $well_info devices]} {
+                lappend known $name
+            }
+        }
+        fail "well '$well' is not [join $known { or }]"
+    } else {
+        fail "device '$device' is not one of [join [dict keys $devices] {, }]"
     }
 
     set box [dict get $params box]
@@ -103,8 +147,9 @@ proc guard_ring::check {params} {
         }
         on_grid $key $value
     }
-    if {[dict get $params pitch] < [dict get $rules pitch] - 1e-9} {
-        fail "pitch [dict get $params pitch] is below the least contact pitch [dict get $rules pitch]"
+    set least [dict get [rules_of $device] pitch]
+    if {[dict get $params pitch] < $least - 1e-9} {
+        fail "pitch [dict get $params pitch] is below the least contact pitch $least"
     }
     if {[dict get $params width] < 0.17} {
         fail "width [dict get $params width] cannot hold a 0.17 um contact"
@@ -115,7 +160,7 @@ proc guard_ring::check {params} {
             fail "$key '[dict get $params $key]' is not 0 or 1"
         }
     }
-    if {[dict get $params outer] && $device ne "pfet_g5v0d10v5"} {
+    if {[dict get $params outer] && [dict get $devices $device type] ne "p"} {
         fail "an outer ring is drawn only around a PMOS well"
     }
     foreach key {net outer_net} {
@@ -136,11 +181,19 @@ proc guard_ring::on_grid {key value} {
 # Parameters for a well voltage: the kit's width and the outer ring where the
 # well asks for one.
 proc guard_ring::for_well {device well box net} {
-    variable rules
     variable wells
     set outer [expr {$device eq "pfet_g5v0d10v5" ? [dict get $wells $well outer] : 0}]
     return [dict merge [defaults] [dict create device $device well $well box $box \
-        width [dict get $rules width] outer $outer net $net]]
+        width [dict get [rules_of $device] width] outer $outer net $net]]
+}
+
+# Rules of a device's oxide
+proc guard_ring::rules_of {device} {
+    variable devices
+    if {[dict get $devices $device oxide] eq "hv"} {
+        return $guard_ring::rules
+    }
+    return $guard_ring::lv_rules
 }
 
 # ------------------------------------------------------------------ geometry
@@ -190,8 +243,9 @@ proc guard_ring::contacts {loop pitch} {
 # Inner edge of a ring around a box of diffusion, at the kit's spacing from
 # diffusion to the ring's tap, on the 5 nm grid.
 proc guard_ring::around {device diffusion} {
-    variable rules
-    set space [dict get $rules [expr {$device eq "nfet_g5v0d10v5" ? "ndiff_ptap" : "pdiff_ntap"}]]
+    variable devices
+    set rules [rules_of $device]
+    set space [dict get $rules [expr {[dict get $devices $device type] eq "n" ? "ndiff_ptap" : "pdiff_ntap"}]]
     lassign $diffusion x0 y0 x1 y1
     return [list [expr {floor(($x0 - $space) * 200 + 1e-6) / 200.0}] \
                  [expr {floor(($y0 - $space) * 200 + 1e-6) / 200.0}] \
@@ -204,16 +258,21 @@ proc guard_ring::around {device diffusion} {
 # the keep-out, half the well spacing past the nwell, so that two cells may
 # abut on it.
 proc guard_ring::plan {params} {
-    variable rules
+    variable devices
+    variable layers
     check $params
-    set width [dict get $params width]
-    set half  [expr {floor($width / 0.01 + 1e-6) * 0.005}]
-    set inner [dict get $params box]
-    set type  [expr {[dict get $params device] eq "pfet_g5v0d10v5" ? "n" : "p"}]
+    set device [dict get $params device]
+    set rules  [rules_of $device]
+    set oxide  [dict get $devices $device oxide]
+    set width  [dict get $params width]
+    set half   [expr {floor($width / 0.01 + 1e-6) * 0.005}]
+    set inner  [dict get $params box]
+    set type   [expr {[dict get $devices $device type] eq "p" ? "n" : "p"}]
 
-    set rings [list [dict create type $type net [dict get $params net] \
+    set rings [list [dict merge [dict get $layers $oxide $type] [dict create \
+        type $type net [dict get $params net] \
         inner $inner outer [grow $inner $width] \
-        loop [grow $inner [to_grid $half]]]]
+        loop [grow $inner [to_grid $half]]]]]
     set nwell {}
     set bound [grow $inner $width]
     if {$type eq "n"} {
@@ -222,9 +281,10 @@ proc guard_ring::plan {params} {
     }
     if {[dict get $params outer]} {
         set start [grow $nwell [dict get $rules ptap_well]]
-        lappend rings [dict create type p net [dict get $params outer_net] \
+        lappend rings [dict merge [dict get $layers $oxide p] [dict create \
+            type p net [dict get $params outer_net] \
             inner $start outer [grow $start $width] \
-            loop [grow $start [to_grid $half]]]
+            loop [grow $start [to_grid $half]]]]
         set bound [grow $start $width]
     }
     set keepout $bound
@@ -251,10 +311,8 @@ proc guard_ring::rect {layer x0 y0 x1 y1} {
 }
 
 proc guard_ring::draw_ring {ring pitch metal label} {
-    variable layers
-    set type [dict get $ring type]
-    set tap [dict get $layers $type tap]
-    set contact [dict get $layers $type contact]
+    set tap [dict get $ring tap]
+    set contact [dict get $ring contact]
     lassign [dict get $ring inner] ix0 iy0 ix1 iy1
     lassign [dict get $ring outer] ox0 oy0 ox1 oy1
     lassign [dict get $ring loop] cx0 cy0 cx1 cy1

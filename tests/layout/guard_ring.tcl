@@ -169,3 +169,93 @@ test guard_ring-6.1 {view of a PMOS ring with its outer ring} -body {
 test guard_ring-6.2 {view of an NMOS ring} -body {
     guard_ring::spice ring_test [with $ring device nfet_g5v0d10v5 outer 0 net VSS]
 } -result ".subckt ring_test VSS\n.ends ring_test\n"
+
+# ------------------------------------------------------------------ 1.8 V rings
+set lv_ring [with $ring device nfet_01v8 well 1.8 outer 0 net VSS]
+
+test guard_ring-7.1 {1.8 V NMOS ring passes} -body {
+    guard_ring::check $lv_ring
+} -result $lv_ring
+
+test guard_ring-7.2 {1.8 V PMOS ring passes} -body {
+    guard_ring::check [with $lv_ring device pfet_01v8 net VDD]
+    return ok
+} -result ok
+
+test guard_ring-7.3 {1.8 V PMOS ring with an outer ring passes} -body {
+    guard_ring::check [with $lv_ring device pfet_01v8 net VDD outer 1]
+    return ok
+} -result ok
+
+test guard_ring-7.4 {1.8 V ring at the least pitch passes} -body {
+    guard_ring::check [with $lv_ring pitch 0.34 width 0.17]
+    return ok
+} -result ok
+
+test guard_ring-8.1 {1.8 V pitch one grid step under the least pitch} -body {
+    guard_ring::check [with $lv_ring pitch 0.335]
+} -returnCodes error -result {guard_ring: pitch 0.335 is below the least contact pitch 0.34}
+
+test guard_ring-8.2 {1.8 V width one grid step under a contact} -body {
+    guard_ring::check [with $lv_ring width 0.165]
+} -returnCodes error -result {guard_ring: width 0.165 cannot hold a 0.17 um contact}
+
+test guard_ring-8.3 {outer ring around a 1.8 V NMOS} -body {
+    guard_ring::check [with $lv_ring outer 1]
+} -returnCodes error -result {guard_ring: an outer ring is drawn only around a PMOS well}
+
+test guard_ring-8.4 {1.8 V device in a 5 V well} -body {
+    guard_ring::check [with $lv_ring well 5]
+} -returnCodes error -result {guard_ring: device 'nfet_01v8' is not nfet_g5v0d10v5 or pfet_g5v0d10v5}
+
+test guard_ring-8.5 {5 V device in a 1.8 V well} -body {
+    guard_ring::check [with $lv_ring device nfet_g5v0d10v5]
+} -returnCodes error -result {guard_ring: device 'nfet_g5v0d10v5' is not nfet_01v8 or pfet_01v8}
+
+test guard_ring-8.6 {low-threshold device in a 1.8 V well} -body {
+    guard_ring::check [with $lv_ring device nfet_01v8_lvt]
+} -returnCodes error -result {guard_ring: device 'nfet_01v8_lvt' is not nfet_01v8 or pfet_01v8}
+
+test guard_ring-8.7 {1.8 V device with well 3.3} -body {
+    guard_ring::check [with $lv_ring well 3.3]
+} -returnCodes error -result {guard_ring: well '3.3' is not 1.8}
+
+test guard_ring-8.8 {unknown device and well} -body {
+    guard_ring::check [with $lv_ring device nfet_01v8_lvt well 3.3]
+} -returnCodes error -result {guard_ring: device 'nfet_01v8_lvt' is not one of nfet_g5v0d10v5, pfet_g5v0d10v5, nfet_01v8, pfet_01v8}
+
+# Box 0..10: ring tap out to 0.29, nwell 0.18 further (difftap.10) at -0.47,
+# keep-out half of 1.27 um (nwell.2a) past it at -1.105. An outer p ring
+# starts 0.13 past the nwell (difftap.11) at -0.60 and ends at -0.89.
+test guard_ring-9.1 {1.8 V PMOS ring and nwell against a hand calculation} -body {
+    set plan [guard_ring::plan [with $lv_ring device pfet_01v8 net VDD box {0 0 10 10}]]
+    set inner [lindex [dict get $plan rings] 0]
+    list [dict get $inner type] [dict get $inner tap] [dict get $inner outer] \
+         [dict get $plan nwell] [dict get $plan keepout]
+} -result {n nsd {-0.29 -0.29 10.29 10.29} {-0.47 -0.47 10.47 10.47} {-1.105 -1.105 11.105 11.105}}
+
+test guard_ring-9.2 {1.8 V PMOS outer ring against a hand calculation} -body {
+    set plan [guard_ring::plan [with $lv_ring device pfet_01v8 net VDD outer 1 box {0 0 10 10}]]
+    set outer [lindex [dict get $plan rings] 1]
+    list [dict get $outer type] [dict get $outer tap] [dict get $outer inner] [dict get $plan bound]
+} -result {p psd {-0.6 -0.6 10.6 10.6} {-0.89 -0.89 10.89 10.89}}
+
+test guard_ring-9.3 {1.8 V NMOS ring has no nwell and takes the 1.8 V tap} -body {
+    set plan [guard_ring::plan [with $lv_ring box {0 0 10 10}]]
+    set inner [lindex [dict get $plan rings] 0]
+    list [dict get $inner tap] [dict get $inner contact] [dict get $plan nwell] [dict get $plan bound]
+} -result {psd psc {} {-0.29 -0.29 10.29 10.29}}
+
+test guard_ring-9.4 {HV rings keep the HV tap} -body {
+    set plan [guard_ring::plan [with $ring box {0 0 10 10}]]
+    lmap item [dict get $plan rings] {dict get $item tap}
+} -result {mvnsd mvpsd}
+
+# Diffusion 1..3 by 1..2, 0.27 um (difftap.3) to either ring.
+test guard_ring-9.5 {1.8 V ring inner edge around diffusion} -body {
+    list [guard_ring::around nfet_01v8 {1 1 3 2}] [guard_ring::around pfet_01v8 {1 1 3 2}]
+} -result {{0.73 0.73 3.27 2.27} {0.73 0.73 3.27 2.27}}
+
+test guard_ring-9.6 {view of a 1.8 V NMOS ring} -body {
+    guard_ring::spice ring_test $lv_ring
+} -result ".subckt ring_test VSS\n.ends ring_test\n"

@@ -57,6 +57,33 @@ contacted or on the wrong net. `make test` runs it on every layout, and
 sign-off plants tests/faults/hv_guard_ring_deleted.patch in a copy of the
 project, which the check must catch.
 
+The same primitive draws the 1.8 V rings, with the 1.8 V taps and their own
+rules held beside the HV ones: a p tap ring on VSS for nfet_01v8 and an n tap
+ring inside its nwell for pfet_01v8. The DAC unit arrays (dac_up_array and
+dac_down_array, from layout/prim/unit_array.tcl) sit in such a p tap ring.
+The ring check reads only the HV rules and passes a cell that holds no HV
+device.
+
+## DAC unit arrays
+
+layout/prim/unit_array.tcl draws the matched current sources of a
+binary-weighted DAC, 2^b - 1 nfet_01v8 units that share one gate and one
+source. The units sit on a computed common-centroid grid (9 rows of 7 for six
+bits) with bit 0 at the centre and every other bit in pairs mirrored through
+it, inside a ring of dummy units and a p tap ring. The ports are listed in the
+table below.
+
+| Port | Use |
+|---|---|
+| G | gate of every unit, no DC current |
+| D0 to D(b-1) | drains of the 2^i units of bit i |
+| VSS | sources, bodies, dummies and tap ring |
+
+Facing rows share either a tap strip under a met1 VSS bus, which reaches
+met2 VSS trunks at both ends, or an li1 gate band fed at both ends from met2
+gate trunks. Each unit's drain jogs on met1 to its bit's met2 track above its
+own column, and the tracks meet met1 bit buses above the array.
+
 ## Tools
 
 | Tool | Version | Use |
