@@ -12,17 +12,18 @@ SIGNOFF  ?= signoff
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 SIZING_SOURCES := sizing/sizing.tcl sizing/sizing_lib.tcl sizing/hand.tcl \
-                  sizing/spec.tcl sizing/design.tcl sizing/device_table.tcl
+                  sizing/spec.tcl sizing/design.tcl sizing/device_table.tcl \
+                  sizing/unit_table.tcl
 LAYOUT_SOURCES := $(wildcard layout/prim/*.tcl layout/cells/*.tcl)
 CELLS          := bias_mirror pu_mirror pd_mirror dac_up_array dac_down_array
 BENCHES        := slew_tb
 
-.PHONY: all build devchar sizing layout netlists ringcheck signoff test check clean
+.PHONY: all build devchar unitchar sizing unitmc layout netlists ringcheck signoff test check clean
 
 # ------------------------------------------------------------------ main job
 all: build signoff
 
-build: build/devchar/device_table.tcl sizing layout netlists
+build: build/devchar/device_table.tcl build/unitchar/unit_table.tcl sizing build/sizing/unit_mc.txt layout netlists
 
 # ------------------------------------------------------------------ device table
 # The committed table is renewed with 'make devchar'; every build remakes a
@@ -33,6 +34,15 @@ build/devchar/device_table.tcl: sizing/devchar.sp sizing/devchar.tcl
 devchar: build/devchar/device_table.tcl
 	cp build/devchar/device_table.tcl sizing/device_table.tcl
 
+# ------------------------------------------------------------------ unit table
+# DAC unit candidates and the MIM unit, renewed with 'make unitchar' like the
+# device table.
+build/unitchar/unit_table.tcl: sizing/unitchar.tcl sizing/design.tcl sizing/hand.tcl
+	$(TCLSH) sizing/unitchar.tcl sizing/design.tcl build/unitchar $@
+
+unitchar: build/unitchar/unit_table.tcl
+	cp build/unitchar/unit_table.tcl sizing/unit_table.tcl
+
 # ------------------------------------------------------------------ sizing
 sizing: build/sizing/sizing.tcl
 
@@ -41,6 +51,14 @@ build/sizing/sizing.tcl: $(SIZING_SOURCES)
 
 report: build/sizing/sizing.tcl
 	cp build/sizing/report.txt doc/sizing_report.txt
+
+# The sizing's DAC units must meet their mismatch target in a fixed-seed
+# Monte Carlo of one unit pair; 'make unitmc' renews the committed report.
+build/sizing/unit_mc.txt: build/sizing/sizing.tcl sizing/unitmc.tcl
+	$(TCLSH) sizing/unitmc.tcl build/sizing/sizing.tcl build/unitmc $@
+
+unitmc: build/sizing/unit_mc.txt
+	cp build/sizing/unit_mc.txt doc/unit_mc.txt
 
 # ------------------------------------------------------------------ layout
 layout: build/gds/.done

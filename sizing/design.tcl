@@ -30,21 +30,40 @@ dict set design bias_w            2.0
 dict set design bias_l            1.0
 dict set design bias_fingers      2
 
+# ------------------------------------------------------------------ DAC units
+# nfet_01v8 current sources, both DACs. The level shifters hold the DAC node
+# at dac_node_v or above at ss_cold with full scale (finding W6), so every
+# unit must still be a current source there: its current at that node
+# voltage over its current 0.2 V higher is at least unit_sat_min at every
+# corner. A step of 0.2 V is about the node's swing over the codes, and a
+# 2.5 % change across it leaves about 0.5 LSB of INL. Candidate lengths and
+# widths of the unit table.
+dict set design dac_node_v        0.35
+dict set design unit_sat_min      0.975
+
+# The hand mismatch leaves a fifth of the target for the spread of the
+# 40-run estimate that the unit array bench makes (about 11 % at 1 sigma).
+dict set design unit_sigma_margin 0.8
+dict set design unit_fingers      2
+dict set design unit_lengths      {2 2.5 3 4}
+dict set design unit_widths       {8 10 12 14 16 20 24}
+
 # ------------------------------------------------------------------ divider
 # cap_mim_m3_1 units. C1 is two equal halves in series, c1_units each. The
-# comparator gate and its change over the compared levels are estimates
-# until the comparator is drawn.
+# unit capacitor at each MIM corner comes from the unit table. The comparator
+# gate and its change over the compared levels are estimates until the
+# comparator is drawn. c_par_div and c_par_mid are the wiring capacitance of
+# the divider node and of C1's middle node to ground, from the extraction
+# of the divider array.
 dict set design mim_unit_w        10.0
 dict set design mim_unit_l        10.0
-dict set design mim_area_cap      2.0e-15
-dict set design mim_dw            0.15
-dict set design mim_corner        0.115
 dict set design c1_units          16
 dict set design c2_units          68
 dict set design c_hold_units      1
 dict set design c_gate            0.25e-12
 dict set design c_gate_swing      0.04e-12
-dict set design c_par_per_unit    3.0e-15
+dict set design c_par_div         0.252e-12
+dict set design c_par_mid         0.0
 
 # ------------------------------------------------------------------ budget
 dict set design dnl_budget_lsb    0.15

@@ -10,9 +10,10 @@ source [file join $here sizing_lib.tcl]
 # ------------------------------------------------------------------ arguments
 set options [dict create -design [file join $here design.tcl] \
                          -table  [file join $here device_table.tcl] \
+                         -units  [file join $here unit_table.tcl] \
                          -out    build/sizing]
 if {[llength $argv] % 2 != 0} {
-    puts stderr "usage: sizing.tcl ?-design FILE? ?-table FILE? ?-out FOLDER?"
+    puts stderr "usage: sizing.tcl ?-design FILE? ?-table FILE? ?-units FILE? ?-out FOLDER?"
     exit 2
 }
 foreach {key value} $argv {
@@ -29,6 +30,11 @@ proc read_input {path what} {
 }
 
 proc format_current {i} { return [format %.4f [expr {$i * 1e3}]] }
+
+proc prim_value {x} {
+    set text [format %.3f $x]
+    return [string trimright [string trimright $text 0] .]
+}
 
 # ------------------------------------------------------------------ sizing
 proc size_channel {options} {
@@ -47,6 +53,12 @@ proc size_channel {options} {
         hand::fail "device table was made at finger width $tb(finger_w) um, design asks [dict get $design finger_w] um"
     }
     if {"tt" ni $tb(corners)} { hand::fail "device table has no tt corner" }
+    array set ut {}
+    if {[catch {namespace eval :: [list source [read_input [dict get $options -units] "unit table"]]} message]} {
+        hand::fail "unit table cannot be read: $message"
+    }
+    array set ut [array get ::unittable]
+    sizing::check_unit_table ut $design
 
     # ideal step currents
     set steps {}
@@ -86,7 +98,7 @@ proc size_channel {options} {
     set lsb_v_down [expr {$lsb_down * $::spec(r_load) * (1.0 - exp(-$t4 / ($::spec(r_load) * $::spec(c_load))))}]
 
     # divider
-    set divider [sizing::divider $design]
+    set divider [sizing::divider $design [dict create typical $ut(mim,typical) high $ut(mim,high) low $ut(mim,low)]]
     sizing::check_divider $divider
 
     # mirror gain: the largest that meets the pole, full-scale and replay limits
@@ -135,6 +147,15 @@ proc size_channel {options} {
     set dac_up [expr {$lsb_up / $gain}]
     set dac_down [expr {$lsb_down / $gain}]
 
+    # DAC units
+    set sigma_target [sizing::unit_sigma_target [dict get $design dnl_budget_lsb] $::spec(dac_bits)]
+    set sigma_design [expr {$sigma_target * [dict get $design unit_sigma_margin]}]
+    set units [dict create]
+    foreach side {up down} current [list $dac_up $dac_down] {
+        dict set units $side [sizing::unit ut $current $sigma_design \
+            [dict get $design unit_sat_min] [dict get $design unit_fingers]]
+    }
+
     # bias mirror of the DACs: unit current from the bias input
     set bias [dict create device nfet_01v8 w [dict get $design bias_w] l [dict get $design bias_l] \
                   fingers [dict get $design bias_fingers] ratio 1 dummies 1]
@@ -147,6 +168,7 @@ proc size_channel {options} {
                 dac_up $dac_up dac_down $dac_down divider $divider budget $budget model $model context $context \
                 points [dict get $evaluation points] \
                 worst_level $worst_level \
+                units $units sigma_target $sigma_target sigma_design $sigma_design \
                 bias $bias]
 }
 
@@ -165,11 +187,22 @@ proc write_outputs {result folder} {
     puts $f "dict set sizing bias_mirror {[dict get $result bias]}"
     puts $f "dict set sizing pu_mirror {device pfet_g5v0d10v5 w $wf l [dict get $up length] fingers [dict get $up fingers] ratio [dict get $up gain] row_fingers 24 guard 1}"
     puts $f "dict set sizing pd_mirror {device nfet_g5v0d10v5 w $wf l [dict get $down length] fingers [dict get $down fingers] ratio [dict get $down gain] row_fingers 24 guard 1}"
+    set fingers [dict get $design unit_fingers]
+    foreach side {up down} {
+        set unit [dict get $result units $side chosen]
+        puts $f "dict set sizing dac_${side}_array {device nfet_01v8 w [dict get $unit w] l [dict get $unit l] fingers $fingers bits $::spec(dac_bits) ring 1}"
+    }
+    set divider [dict get $result divider]
+    puts $f "dict set sizing divider_array {unit_w [dict get $design mim_unit_w] unit_l [dict get $design mim_unit_l] c1_units [dict get $design c1_units] c2_units [dict get $design c2_units] hold_units [dict get $design c_hold_units] ring 1 shield 1}"
     puts $f "dict set sizing gain [dict get $result gain]"
     puts $f "dict set sizing dac_lsb_up [format %.6g [dict get $result dac_up]]"
     puts $f "dict set sizing dac_lsb_down [format %.6g [dict get $result dac_down]]"
     puts $f "dict set sizing ratio [format %.6g [dict get $result divider ratio]]"
     puts $f "dict set sizing divider_load [format %.6g [dict get $result divider load]]"
+    puts $f "dict set sizing dac_node_v [dict get $design dac_node_v]"
+    puts $f "dict set sizing unit_sigma_target [format %.6g [dict get $result sigma_target]]"
+    puts $f "dict set sizing unit_sigma {up [format %.6g [dict get $result units up chosen sigma]] down [format %.6g [dict get $result units down chosen sigma]]}"
+    puts $f "dict set sizing divider {[dict filter $divider key unit units c1 c2 c_hold c_gate c_par c_mid total ratio ratios corner_error level_error]}"
     puts $f "dict set sizing offset_target_mv [format %.4g [dict get $result budget offset_target_mv]]"
     puts $f "dict set sizing small_up [format %.6g [dict get $result small_up]]"
     puts $f "dict set sizing small_down [format %.6g [dict get $result small_down]]"
@@ -187,6 +220,20 @@ proc write_outputs {result folder} {
     puts $f "dict set sizing worst_level [dict get $result worst_level]"
     close $f
 
+    # reference units of the unit array bench, sizes written out as numbers
+    set f [open [file join $folder unit_ref.spice] w]
+    puts $f "* Generated by sizing/sizing.tcl; rerun 'make sizing', never edit."
+    foreach side {up down} {
+        set unit [dict get $result units $side chosen]
+        set wf [prim_value [expr {[dict get $unit w] / double($fingers)}]]
+        puts $f ".subckt unit_ref_$side d g s b"
+        for {set k 1} {$k <= $fingers} {incr k} {
+            puts $f "X$k d g s b sky130_fd_pr__nfet_01v8 w=$wf l=[dict get $unit l]"
+        }
+        puts $f ".ends unit_ref_$side"
+    }
+    close $f
+
     # bench parameters: DAC currents of the tt codes
     set f [open [file join $folder sizing.spice] w]
     puts $f "* Generated by sizing/sizing.tcl; rerun 'make sizing', never edit."
@@ -194,6 +241,11 @@ proc write_outputs {result folder} {
     puts $f ".param dac_lsb_up=[format %.6g [dict get $result dac_up]] dac_lsb_down=[format %.6g [dict get $result dac_down]]"
     puts $f ".param ratio=[format %.6g [dict get $result divider ratio]]"
     puts $f ".param c_divider=[format %.6g [dict get $result divider load]]"
+    puts $f ".param dac_node_v=[dict get $design dac_node_v] c_gate=[format %.6g [dict get $design c_gate]]"
+    foreach side {up down} lsb [list [dict get $result dac_up] [dict get $result dac_down]] {
+        set unit [dict get $result units $side chosen]
+        puts $f ".param unit_i_$side=[format %.6g $lsb]"
+    }
     set worst [dict get $result worst_level]
     foreach k [lsort -integer [dict keys [dict get $model tt]]] {
         set entry [dict get $model tt $k]
@@ -297,18 +349,25 @@ proc report {result} {
     lappend lines ""
     lappend lines "4. Divider"
     lappend lines ""
-    lappend lines [format "%-34s %12s" "unit capacitor (fF)" [format %.1f [expr {[dict get $divider unit] * 1e15}]]]
+    lappend lines [format "%-34s %12s" "unit capacitor, typical (fF)" [format %.1f [expr {[dict get $divider unit] * 1e15}]]]
+    lappend lines [format "%-34s %12s" "unit capacitor, MIM high (fF)" [format %.1f [expr {[dict get $divider units high] * 1e15}]]]
+    lappend lines [format "%-34s %12s" "unit capacitor, MIM low (fF)" [format %.1f [expr {[dict get $divider units low] * 1e15}]]]
     lappend lines [format "%-34s %12s" "C1, two strings in series (pF)" [format %.3f [expr {[dict get $divider c1] * 1e12}]]]
     lappend lines [format "%-34s %12s" "C2 (pF)" [format %.3f [expr {[dict get $divider c2] * 1e12}]]]
     lappend lines [format "%-34s %12s" "hold capacitor (pF)" [format %.3f [expr {[dict get $divider c_hold] * 1e12}]]]
     lappend lines [format "%-34s %12s" "comparator gate (pF)" [format %.3f [expr {[dict get $divider c_gate] * 1e12}]]]
-    lappend lines [format "%-34s %12s" "C_par (pF)" [format %.3f [expr {[dict get $divider c_par] * 1e12}]]]
+    lappend lines [format "%-34s %12s" "C_par, divider node (pF)" [format %.3f [expr {[dict get $divider c_par] * 1e12}]]]
+    lappend lines [format "%-34s %12s" "C_par, C1 middle node (pF)" [format %.3f [expr {[dict get $divider c_mid] * 1e12}]]]
     lappend lines [format "%-34s %12s" "total (pF)" [format %.3f [expr {[dict get $divider total] * 1e12}]]]
     lappend lines [format "%-34s %12s" "ratio" [format %.4f [dict get $divider ratio]]]
     lappend lines [format "%-34s %12s" "10 V maps to (V)" [format %.3f [expr {10.0 * [dict get $divider ratio]}]]]
     lappend lines [format "%-34s %12s" "ratio shift at MIM corners (%)" [format %.2f [expr {100 * [dict get $divider corner_error]}]]]
     lappend lines [format "%-34s %12s" "ratio shift over levels (%)" [format %.2f [expr {100 * [dict get $divider level_error]}]]]
     lappend lines [format "%-34s %12s" "load on the output (pF)" [format %.3f [expr {[dict get $divider load] * 1e12}]]]
+    lappend lines ""
+    lappend lines "The unit capacitors come from sizing/unit_table.tcl, the kit's model at the"
+    lappend lines "typical, high and low MIM corners. C_par is the divider array's extracted"
+    lappend lines "wiring to ground (design inputs c_par_div and c_par_mid)."
     lappend lines ""
     lappend lines "5. Amplitude budget (V, output referred)"
     lappend lines ""
@@ -348,6 +407,32 @@ proc report {result} {
             append line [format "  %6.3f %6.3f" [dict get $row quantization] [dict get $row offset_share]]
             lappend lines $line
         }
+    }
+    lappend lines ""
+    lappend lines "6. DAC units"
+    lappend lines ""
+    lappend lines "The unit mismatch may be at most the DNL allowance over 3 sqrt(63), since at"
+    lappend lines "mid-scale every unit changes sides: [format %.3f [expr {100 * [dict get $result sigma_target]}]] %. The sizing holds the hand figure"
+    lappend lines "to [dict get $design unit_sigma_margin] of that, [format %.3f [expr {100 * [dict get $result sigma_design]}]] %. The hand figure is gm/id times the kit's"
+    lappend lines "threshold constant of nfet_01v8 over sqrt(W L), with gm/id of the unit at tt from"
+    lappend lines "sizing/unit_table.tcl. Saturation is the unit's current at the DAC node of"
+    lappend lines "[dict get $design dac_node_v] V over its current 0.2 V higher, least over the corners, at least"
+    lappend lines "[dict get $design unit_sat_min]. The chosen unit has the least gate area of those that pass."
+    lappend lines ""
+    lappend lines [format "%-10s %6s %6s %8s %7s %9s %7s %5s" DAC "L (um)" "W (um)" "WL (um2)" gm/id "sigma (%)" sat pass]
+    foreach side {up down} name {pull-up pull-down} {
+        set entry [dict get $result units $side]
+        foreach c [dict get $entry candidates] {
+            lappend lines [format "%-10s %6s %6s %8.1f %7.2f %9.3f %7.4f %5s" $name [dict get $c l] [dict get $c w] \
+                [dict get $c area] [dict get $c gm_id] [expr {100 * [dict get $c sigma]}] [dict get $c sat] \
+                [expr {[dict get $c fits] ? "yes" : "no"}]]
+        }
+    }
+    lappend lines ""
+    foreach side {up down} name {pull-up pull-down} {
+        set unit [dict get $result units $side chosen]
+        lappend lines [format "%s unit: W %s um, L %s um, %s fingers, %.3f %% at [format %.2f [expr {[dict get $result units $side current] * 1e6}]] uA" \
+            $name [dict get $unit w] [dict get $unit l] [dict get $design unit_fingers] [expr {100 * [dict get $unit sigma]}]]
     }
     return [join $lines "\n"]
 }

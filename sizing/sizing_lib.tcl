@@ -27,16 +27,20 @@ namespace eval sizing {
         bias_fingers       integer 1       64
         mim_unit_w         number  2.0     30.0
         mim_unit_l         number  2.0     30.0
-        mim_area_cap       number  1e-16   1e-14
-        mim_dw             number  0.0     1.0
-        mim_corner         number  0.0     0.5
         c1_units           integer 1       400
         c2_units           integer 1       2000
         c_hold_units       integer 0       20
         c_gate             number  0.0     1e-11
         c_gate_swing       number  0.0     1e-12
         max_code           integer 32      63
-        c_par_per_unit     number  0.0     1e-13
+        c_par_div          number  0.0     5e-12
+        c_par_mid          number  0.0     5e-12
+        dac_node_v         number  0.1     1.0
+        unit_sat_min       number  0.5     1.0
+        unit_sigma_margin  number  0.1     1.0
+        unit_fingers       integer 1       8
+        unit_lengths       list    0.5     8.0
+        unit_widths        list    0.42    40.0
         dnl_budget_lsb     number  0.0     1.0
         replay_share       number  0.0     0.3
         replay_target      number  0.0     0.3
@@ -56,7 +60,14 @@ proc sizing::check_design {design} {
     foreach {key kind low high} $design_keys {
         if {![dict exists $design $key]} { hand::fail "design input has no $key" }
         set value [dict get $design $key]
-        if {$kind eq "integer"} {
+        if {$kind eq "list"} {
+            if {[catch {llength $value} count] || $count == 0} { hand::fail "design $key is not a list of numbers: '$value'" }
+            foreach x $value {
+                hand::require_number "design $key" $x
+                if {$x < $low || $x > $high} { hand::fail "design $key holds $x, outside $low to $high" }
+            }
+            continue
+        } elseif {$kind eq "integer"} {
             if {![string is integer -strict $value]} { hand::fail "design $key is not an integer: '$value'" }
         } else {
             hand::require_number "design $key" $value
@@ -226,31 +237,57 @@ proc sizing::mirror {device length wf gain w_min wire} {
 # The hold capacitor is a MIM unit and follows the MIM corners with C1 and
 # C2. The comparator gate and the wiring do not, and the gate also changes
 # with the compared level, which one fixed ratio cannot follow.
-proc sizing::divider {design} {
-    set unit [expr {[dict get $design mim_area_cap] * \
-                    ([dict get $design mim_unit_w] + [dict get $design mim_dw]) * \
-                    ([dict get $design mim_unit_l] + [dict get $design mim_dw])}]
+
+# Divider output over the output step, for C1's halves a (to OUT) and b (to
+# the divider node), the middle node's capacitance m to ground, everything
+# on the divider node to ground, and the coupling from OUT straight to the
+# divider node. Both inner nodes start at 0 V.
+proc sizing::divider_ratio {a b m bottom {coupling 0.0}} {
+    foreach {name value} [list a $a b $b m $m bottom $bottom coupling $coupling] {
+        hand::require_number "divider $name" $value
+        if {$value < 0} { hand::fail "divider $name is negative: $value" }
+    }
+    if {$a <= 0 || $b <= 0} { hand::fail "divider C1 halves must be positive" }
+    set mid [expr {$a + $b + $m}]
+    return [expr {($a * $b + $coupling * $mid) / (($b + $bottom + $coupling) * $mid - $b * $b)}]
+}
+
+# units: the unit capacitor at the typical, high and low MIM corners.
+proc sizing::divider {design units} {
+    foreach corner {typical high low} {
+        if {![dict exists $units $corner]} { hand::fail "MIM unit has no $corner corner" }
+        hand::require_number "MIM unit $corner" [dict get $units $corner]
+    }
+    set unit [dict get $units typical]
     set n1 [dict get $design c1_units]
     set n2 [dict get $design c2_units]
-    set c1 [expr {$n1 * $unit / 2.0}]
-    set c2 [expr {$n2 * $unit}]
-    set c_hold [expr {[dict get $design c_hold_units] * $unit}]
-
-    # only the lower half of C1 and C2 touch the divider node
-    set c_par [expr {($n1 + $n2) * [dict get $design c_par_per_unit]}]
+    set nh [dict get $design c_hold_units]
+    set c_par [dict get $design c_par_div]
+    set c_mid [dict get $design c_par_mid]
     set c_fixed [expr {[dict get $design c_gate] + $c_par}]
-    set total [expr {$c1 + $c2 + $c_hold + $c_fixed}]
-    set ratio [expr {$c1 / $total}]
+
+    set ratios {}
+    foreach corner {typical high low} {
+        set u [dict get $units $corner]
+        dict set ratios $corner [divider_ratio [expr {$n1 * $u}] [expr {$n1 * $u}] $c_mid \
+            [expr {($n2 + $nh) * $u + $c_fixed}]]
+    }
+    set ratio [dict get $ratios typical]
     set shifts {}
-    foreach k [list [expr {1.0 - [dict get $design mim_corner]}] [expr {1.0 + [dict get $design mim_corner]}]] {
-        set r [expr {$k * $c1 / ($k * ($c1 + $c2 + $c_hold) + $c_fixed)}]
-        lappend shifts [expr {abs($r / $ratio - 1.0)}]
+    foreach corner {high low} {
+        lappend shifts [expr {abs([dict get $ratios $corner] / $ratio - 1.0)}]
     }
     set corner_error [hand::largest $shifts]
+
+    set c1 [expr {$n1 * $unit / 2.0}]
+    set c2 [expr {$n2 * $unit}]
+    set c_hold [expr {$nh * $unit}]
+    set total [expr {$c1 + $c2 + $c_hold + $c_fixed}]
     set level_error [expr {[dict get $design c_gate_swing] / $total}]
-    set load [expr {$c1 * ($total - $c1) / $total}]
-    return [dict create unit $unit c1 $c1 c2 $c2 c_hold $c_hold c_gate [dict get $design c_gate] \
-                c_par $c_par total $total ratio $ratio corner_error $corner_error \
+    set a [expr {$n1 * $unit}]
+    set load [expr {$a * (1.0 - ($a + $a * $ratio) / (2.0 * $a + $c_mid))}]
+    return [dict create unit $unit units $units c1 $c1 c2 $c2 c_hold $c_hold c_gate [dict get $design c_gate] \
+                c_par $c_par c_mid $c_mid total $total ratio $ratio ratios $ratios corner_error $corner_error \
                 level_error $level_error ratio_error [expr {$corner_error + $level_error}] load $load]
 }
 
@@ -444,4 +481,97 @@ proc sizing::worst_level {errors} {
     }
     if {$worst eq {}} { hand::fail "no replay error to pick a level from" }
     return $worst
+}
+
+# ------------------------------------------------------------------ DAC units
+# The unit table must have been made for this design's candidates, DAC node
+# voltage and MIM unit.
+proc sizing::check_unit_table {table design} {
+    upvar 1 $table ut
+    foreach key {corners lengths widths currents dac_node_v mim_unit avt mim,typical mim,high mim,low} {
+        if {![info exists ut($key)]} { hand::fail "unit table has no $key" }
+    }
+    foreach {key name} {unit_lengths lengths unit_widths widths} {
+        if {[lsort -real [dict get $design $key]] ne [lsort -real $ut($name)]} {
+            hand::fail "unit table was made for $name {$ut($name)}, design asks {[dict get $design $key]}; run make unitchar"
+        }
+    }
+    if {abs($ut(dac_node_v) - [dict get $design dac_node_v]) > 1e-9} {
+        hand::fail "unit table was made at a DAC node of $ut(dac_node_v) V, design asks [dict get $design dac_node_v] V; run make unitchar"
+    }
+    lassign $ut(mim_unit) w l
+    if {abs($w - [dict get $design mim_unit_w]) > 1e-9 || abs($l - [dict get $design mim_unit_l]) > 1e-9} {
+        hand::fail "unit table was made for a $w by $l um MIM unit; run make unitchar"
+    }
+    if {"tt" ni $ut(corners)} { hand::fail "unit table has no tt corner" }
+    foreach key {avt mim,typical mim,high mim,low} {
+        hand::require_number "unit table $key" $ut($key)
+        if {$ut($key) <= 0} { hand::fail "unit table $key is not positive" }
+    }
+}
+
+# Largest unit mismatch the DNL allowance leaves: at the mid-scale code all
+# 2^bits - 1 units change sides, so the step's error has sigma_u sqrt(2^bits - 1)
+# LSB, and its 3 sigma must stay within the allowance.
+proc sizing::unit_sigma_target {dnl bits} {
+    return [expr {$dnl / (3.0 * sqrt(2 ** $bits - 1))}]
+}
+
+# Unit current mismatch, relative, from the kit's threshold constant (V um)
+# and the unit's gm/id.
+proc sizing::unit_sigma {avt gm_id w l} {
+    return [expr {$gm_id * $avt / sqrt($w * $l)}]
+}
+
+# Linear interpolation of a unit table entry over the table currents.
+proc sizing::unit_point {table corner l w current key} {
+    upvar 1 $table ut
+    set grid $ut(currents)
+    set x [expr {$current * 1e6}]
+    if {$x < [lindex $grid 0] - 1e-9 || $x > [lindex $grid end] + 1e-9} {
+        hand::fail "unit current [format %.4g $x] uA is outside the unit table's [lindex $grid 0] to [lindex $grid end] uA"
+    }
+    lassign [hand::locate $grid $x] k fraction
+    set x0 [lindex $grid $k]
+    set x1 [lindex $grid [expr {$k + 1}]]
+    foreach name {y0 y1} point [list $x0 $x1] {
+        set index "$corner,$l,$w,$point"
+        if {![info exists ut($index)] || ![dict exists $ut($index) $key]} {
+            hand::fail "unit table has no $key at $index"
+        }
+        set $name [dict get $ut($index) $key]
+    }
+    return [expr {$y0 + ($y1 - $y0) * $fraction}]
+}
+
+# Every candidate of the table at the unit current, and the chosen one: the
+# least gate area whose mismatch at tt meets the target and which stays a
+# current source at the DAC node voltage at every corner.
+proc sizing::unit {table current target sat_min fingers} {
+    upvar 1 $table ut
+    set candidates {}
+    set best {}
+    foreach l $ut(lengths) {
+        foreach w $ut(widths) {
+            set gm_id [unit_point ut tt $l $w $current gm_id]
+            set sigma [unit_sigma $ut(avt) $gm_id $w $l]
+            set sat 1.0
+            foreach corner $ut(corners) {
+                set sat [expr {min($sat, [unit_point ut $corner $l $w $current sat])}]
+            }
+            set finger [expr {$w / $fingers}]
+            set fits [expr {$sigma <= $target && $sat >= $sat_min &&
+                            $finger >= 0.42 - 1e-9 && abs($finger * 100 - round($finger * 100)) < 1e-6}]
+            set entry [dict create l $l w $w area [expr {$w * $l}] gm_id $gm_id sigma $sigma sat $sat fits $fits]
+            lappend candidates $entry
+            if {$fits && ($best eq {} || [dict get $entry area] < [dict get $best area] - 1e-9 ||
+                          (abs([dict get $entry area] - [dict get $best area]) < 1e-9 && $sigma < [dict get $best sigma]))} {
+                set best $entry
+            }
+        }
+    }
+    if {$best eq {}} {
+        hand::fail "no unit of the table meets [format %.3f [expr {$target * 100}]] % mismatch and saturation $sat_min at [format %.4g [expr {$current * 1e6}]] uA"
+    }
+    return [dict create chosen $best candidates $candidates target $target current $current]
 }

@@ -237,33 +237,163 @@ test design-unknown-key {an unknown design key is refused} -body {
 } -returnCodes error -match glob -result "*unknown key*"
 
 # ------------------------------------------------------------------ divider and budget
-test divider-hand {16 and 68 units of 10 um give the ratio of the hand calculation} -body {
+# Kit unit capacitors of the sizing's MIM unit at the typical, high and low
+# corners (unit table), round figures for the hand calculations below.
+set mim_units {typical 206e-15 high 234e-15 low 180e-15}
+
+test divider-hand {16 and 68 units of 206 fF give the ratio of the hand calculation} -body {
     set design [design_of [file join $root sizing design.tcl]]
-    set divider [sizing::divider $design]
-    # unit 2 fF/um2 x 10.15 um x 10.15 um = 206.045 fF; C1 = 8 units, C2 = 68,
-    # hold 1 unit; 84 units of wiring on the divider node
-    set unit 206.045e-15
-    set c1 [expr {8 * $unit}]
-    set total [expr {$c1 + 69 * $unit + [dict get $design c_gate] + 84 * [dict get $design c_par_per_unit]}]
-    list [near [dict get $divider ratio] [expr {$c1 / $total}] 1e-6] \
-         [near [dict get $divider load] [expr {$c1 * ($total - $c1) / $total}] 1e-6]
-} -result {1 1}
+    dict set design c_par_div 0.252e-12
+    dict set design c_par_mid 0.0
+    set divider [sizing::divider $design $mim_units]
+    # C1 = 16 x 206 / 2 = 1648 fF; below it 69 x 206 + 250 + 252 = 14716 fF;
+    # ratio 1648 / 16364 = 0.1007089; load on OUT 1648 x (1 - 0.1007089) = 1482.03 fF
+    list [format %.6f [dict get $divider ratio]] [format %.2f [expr {[dict get $divider load] * 1e15}]]
+} -result {0.100709 1482.03}
+
+test divider-corners {the MIM corners move the ratio as the fixed capacitance sets} -body {
+    set design [design_of [file join $root sizing design.tcl]]
+    dict set design c_par_div 0.252e-12
+    dict set design c_par_mid 0.0
+    set divider [sizing::divider $design $mim_units]
+    # typical 1648 / 16364 = 0.1007089
+    # low: 1440 / (1440 + 69 x 180 + 502) = 1440 / 14362 = 0.1002646, 0.4412 % below
+    # high: 1872 / (1872 + 69 x 234 + 502) = 1872 / 18520 = 0.1010799, 0.3684 % above
+    format %.4f [expr {100 * [dict get $divider corner_error]}]
+} -result 0.4412
+
+test divider-ratio-middle-node {capacitance on C1's middle node lowers the ratio} -body {
+    # a = b = 2 pF, m = 1 pF, bottom 10 pF: (2 x 2) / ((2 + 10) x 5 - 4) = 4 / 56
+    format %.6f [sizing::divider_ratio 2e-12 2e-12 1e-12 10e-12]
+} -result 0.071429
+
+test divider-ratio-coupling {coupling from OUT to the divider node raises the ratio} -body {
+    # a = b = 2 pF, m = 0, bottom 10 pF, coupling 0.5 pF:
+    # (4 + 0.5 x 4) / ((2 + 10 + 0.5) x 4 - 4) = 6 / 46
+    format %.6f [sizing::divider_ratio 2e-12 2e-12 0 10e-12 0.5e-12]
+} -result 0.130435
+
+test divider-ratio-negative {a negative capacitance is refused} -body {
+    sizing::divider_ratio 2e-12 2e-12 -1e-15 10e-12
+} -returnCodes error -match glob -result "*negative*"
+
+test divider-missing-corner {a unit without its low corner is refused} -body {
+    set design [design_of [file join $root sizing design.tcl]]
+    sizing::divider $design {typical 206e-15 high 234e-15}
+} -returnCodes error -match glob -result "*no low corner*"
 
 test divider-level-error {the gate's change over levels is a share of the total} -body {
     set design [design_of [file join $root sizing design.tcl]]
-    set divider [sizing::divider $design]
+    set divider [sizing::divider $design $mim_units]
     near [dict get $divider level_error] [expr {[dict get $design c_gate_swing] / [dict get $divider total]}] 1e-9
 } -result 1
+
+# ------------------------------------------------------------------ DAC units
+test unit-sigma-target {0.15 LSB at 3 sigma over 63 units} -body {
+    # 0.15 / (3 x sqrt(63)) = 0.15 / 23.8118 = 0.0062994
+    format %.7f [sizing::unit_sigma_target 0.15 6]
+} -result 0.0062994
+
+test unit-sigma-hand {gm/id 10 and 3.356 mV um over 40 um2} -body {
+    # 10 x 3.356e-3 / sqrt(40) = 0.033560 / 6.32456 = 0.0053063
+    format %.7f [sizing::unit_sigma 3.356e-3 10.0 20 2]
+} -result 0.0053063
+
+# A unit table of two lengths and two widths at one corner, gm/id and
+# saturation given per size, flat over the current.
+proc fake_units {name entries {corners tt}} {
+    upvar 1 $name ut
+    array unset ut
+    set ut(corners) $corners
+    set ut(lengths) {2 4}
+    set ut(widths) {10 20}
+    set ut(currents) {25 35 45}
+    set ut(avt) 3.356e-3
+    foreach corner $corners {
+        foreach {size gm_id sat} $entries {
+            lassign $size l w
+            foreach i $ut(currents) {
+                set ut($corner,$l,$w,$i) [dict create vgs 0.8 gm_id $gm_id id [expr {$i * 1e-6}] sat $sat]
+            }
+        }
+    }
+}
+
+# sigma at gm/id 10: 2 x 10 gives 0.33560 / sqrt(20) = 0.7504 %, 2 x 20 gives
+# 0.5306 %, 4 x 10 gives 0.5306 %, 4 x 20 gives 0.3752 %.
+test unit-least-area {the least area that meets mismatch and saturation is chosen} -body {
+    fake_units ut {{2 10} 10 0.99 {2 20} 10 0.99 {4 10} 10 0.99 {4 20} 10 0.99}
+    set chosen [dict get [sizing::unit ut 30e-6 0.006 0.975 2] chosen]
+    list [dict get $chosen l] [dict get $chosen w]
+} -result {2 20}
+
+test unit-saturation-decides {a unit below the saturation limit is passed over} -body {
+    fake_units ut {{2 10} 10 0.99 {2 20} 10 0.974 {4 10} 10 0.976 {4 20} 10 0.99}
+    set chosen [dict get [sizing::unit ut 30e-6 0.006 0.975 2] chosen]
+    list [dict get $chosen l] [dict get $chosen w]
+} -result {4 10}
+
+test unit-tie-both-orders {on equal area the smaller mismatch wins, in either table order} -body {
+    # 2 x 20 and 4 x 10 are both 40 um2; gm/id 9 against 10 on the other
+    fake_units ut {{2 10} 10 0.99 {2 20} 9 0.99 {4 10} 10 0.99 {4 20} 10 0.99}
+    set first [dict get [sizing::unit ut 30e-6 0.006 0.975 2] chosen]
+    fake_units ut {{2 10} 10 0.99 {2 20} 10 0.99 {4 10} 9 0.99 {4 20} 10 0.99}
+    set second [dict get [sizing::unit ut 30e-6 0.006 0.975 2] chosen]
+    list [dict get $first l] [dict get $first w] [dict get $second l] [dict get $second w]
+} -result {2 20 4 10}
+
+test unit-worst-corner {the saturation of the worst corner counts} -body {
+    fake_units ut {{2 10} 10 0.99 {2 20} 10 0.99 {4 10} 10 0.99 {4 20} 10 0.99} {tt ff_hot}
+    set ut(ff_hot,2,20,25) [dict replace $ut(ff_hot,2,20,25) sat 0.90]
+    set ut(ff_hot,2,20,35) [dict replace $ut(ff_hot,2,20,35) sat 0.90]
+    set chosen [dict get [sizing::unit ut 30e-6 0.006 0.975 2] chosen]
+    list [dict get $chosen l] [dict get $chosen w]
+} -result {4 10}
+
+test unit-none-fits {a target no unit meets is an error} -body {
+    fake_units ut {{2 10} 10 0.99 {2 20} 10 0.99 {4 10} 10 0.99 {4 20} 10 0.99}
+    sizing::unit ut 30e-6 0.003 0.975 2
+} -returnCodes error -match glob -result "*no unit of the table*"
+
+test unit-current-off-table {a current outside the table is an error} -body {
+    fake_units ut {{2 10} 10 0.99 {2 20} 10 0.99 {4 10} 10 0.99 {4 20} 10 0.99}
+    sizing::unit ut 50e-6 0.006 0.975 2
+} -returnCodes error -match glob -result "*outside the unit table*"
+
+test unit-interpolation {gm/id between two table currents is interpolated} -body {
+    fake_units ut {{2 10} 10 0.99 {2 20} 10 0.99 {4 10} 10 0.99 {4 20} 10 0.99}
+    set ut(tt,2,10,35) [dict replace $ut(tt,2,10,35) gm_id 12.0]
+    # 30 uA lies halfway from 25 uA (gm/id 10) to 35 uA (12)
+    sizing::unit_point ut tt 2 10 30e-6 gm_id
+} -result 11.0
+
+test unit-table-other-node {a unit table made at another DAC node voltage is refused} -body {
+    set design [design_of [file join $root sizing design.tcl]]
+    source [file join $root sizing unit_table.tcl]
+    array set ut [array get unittable]
+    set ut(dac_node_v) 0.40
+    sizing::check_unit_table ut $design
+} -returnCodes error -match glob -result "*DAC node*"
+
+test unit-table-missing-key {a unit table without its MIM corners is refused} -body {
+    set design [design_of [file join $root sizing design.tcl]]
+    source [file join $root sizing unit_table.tcl]
+    array set ut [array get unittable]
+    unset ut(mim,low)
+    sizing::check_unit_table ut $design
+} -returnCodes error -match glob -result "*no mim,low*"
 
 test code-above-headroom {code 57.5 is refused under a headroom limit of 57} -body {
     sizing::check_code N2 57.5e-6 1e-6 57
 } -returnCodes error -match glob -result "*headroom*"
 
+# 4 / 2 x 206 + 14 x 206 + 502 = 3798 fF, ratio 412 / 3798 = 0.108
 test divider-too-small {a divider below 4 pF is refused} -body {
     set design [design_of [file join $root sizing design.tcl]]
+    dict set design c_par_div 0.252e-12
     dict set design c1_units 4
-    dict set design c2_units 14
-    sizing::check_divider [sizing::divider $design]
+    dict set design c2_units 13
+    sizing::check_divider [sizing::divider $design $mim_units]
 } -returnCodes error -match glob -result "*below*"
 
 # Equal moves of m and carries of c: the third N2 of a normal burst carries
@@ -296,7 +426,7 @@ test quantization-no-carry {without carries every step ends within its own inter
 test budget-does-not-close {a full LSB of DNL leaves nothing for the comparator} -body {
     set design [design_of [file join $root sizing design.tcl]]
     dict set design dnl_budget_lsb 1.0
-    sizing::budget $design [dict create tt [dict create 16 [even_point 0.158 0.4205]]] [sizing::divider $design]
+    sizing::budget $design [dict create tt [dict create 16 [even_point 0.158 0.4205]]] [sizing::divider $design $mim_units]
 } -returnCodes error -match glob -result "*does not close*"
 
 # 0.3 - ((0.65 + 1.15 x (0.1 + 0.001)) x 0.15 + 0.01 x 9.0 + 0.03)

@@ -49,6 +49,10 @@ proc build_cell {root cell primitive params} {
         [expr {$width * $height}] $params]
 }
 
+# Magic's interactive DRC rechecks every painted area and made the unit
+# arrays take minutes; sign-off runs the full decks on the GDS instead.
+drc off
+
 set status 0
 foreach {cell primitive defaults} $cells {
     set params $defaults
