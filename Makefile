@@ -14,7 +14,7 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIZING_SOURCES := sizing/sizing.tcl sizing/sizing_lib.tcl sizing/hand.tcl \
                   sizing/spec.tcl sizing/design.tcl sizing/device_table.tcl
 LAYOUT_SOURCES := $(wildcard layout/prim/*.tcl layout/cells/*.tcl)
-CELLS          := bias_mirror pu_mirror pd_mirror
+CELLS          := bias_mirror pu_mirror pd_mirror divider_array
 BENCHES        := slew_tb
 
 .PHONY: all build devchar sizing layout netlists ringcheck signoff test check clean

@@ -8,6 +8,7 @@ namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root layout prim mirror.tcl]
+source [file join $root layout prim mim_array.tcl]
 source [file join $root layout prim hv_mirror.tcl]
 
 configure -verbose {error}

@@ -182,6 +182,9 @@ dict set cases pmos_10v_outer_net [list \
 # layouts without a ring to judge
 dict set cases ring_only [list [ring $n $box_open $rule_width $relaxed]]
 dict set cases thin_oxide [list [device nfet_01v8 2.5 2.5]]
+dict set cases mim_only [list {case::fill m3 0 0 4 4} {case::fill mimcap 0.5 0.5 3.5 3.5}]
+dict set cases mim_and_tap [list {case::fill m3 0 0 4 4} {case::fill mimcap 0.5 0.5 3.5 3.5} \
+    {case::fill mvpsd 6 0 7 4}]
 
 # ------------------------------------------------------------------ drawing
 # One Magic run draws every case into its own GDS file.
@@ -378,6 +381,19 @@ test ringcheck-thin-oxide {a layout with only 1.8 V devices passes with a note} 
     if {!$noted} { ringcheck::report $result }
     list [outcome $result $expect] $noted
 } -result [list $expect 1]
+
+set expect {pass - - {}}
+test ringcheck-mim-only {a layout of MIM capacitors alone passes with a note} -body {
+    set result [result_of mim_only]
+    set noted [string match "*MIM capacitors only*" [dict get $result notes]]
+    if {!$noted} { ringcheck::report $result }
+    list [outcome $result $expect] $noted
+} -result [list $expect 1]
+
+set expect {fail - - device}
+test ringcheck-mim-and-tap {a MIM capacitor beside a tap and no device fails} -body {
+    judge mim_and_tap $expect
+} -result $expect
 
 # ------------------------------------------------------------------ unreadable files
 proc read_fault {path} {

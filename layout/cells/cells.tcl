@@ -1,17 +1,19 @@
 # ==============================================================================
-# cells.tcl  Builds the pulser mirror cells into build/
+# cells.tcl  Builds the pulser mirror and capacitor cells into build/
 # ==============================================================================
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root layout prim mirror.tcl]
 source [file join $root layout prim hv_mirror.tcl]
+source [file join $root layout prim mim_array.tcl]
 
 # ------------------------------------------------------------------ cells
-#   cell          primitive   default parameters
+#   cell            primitive   default parameters
 set cells {
-    bias_mirror   mirror      {device nfet_01v8       w 2.0  l 1.0  fingers 2  ratio 1   dummies 1}
-    pu_mirror     hv_mirror   {device pfet_g5v0d10v5  w 5.0  l 2.0  fingers 4  ratio 20  row_fingers 24  guard 1  well 10}
-    pd_mirror     hv_mirror   {device nfet_g5v0d10v5  w 5.0  l 2.0  fingers 2  ratio 20  row_fingers 24  guard 1  well 10}
+    bias_mirror     mirror      {device nfet_01v8       w 2.0  l 1.0  fingers 2  ratio 1   dummies 1}
+    pu_mirror       hv_mirror   {device pfet_g5v0d10v5  w 5.0  l 2.0  fingers 4  ratio 20  row_fingers 24  guard 1  well 10}
+    pd_mirror       hv_mirror   {device nfet_g5v0d10v5  w 5.0  l 2.0  fingers 2  ratio 20  row_fingers 24  guard 1  well 10}
+    divider_array   mim_array   {unit_w 10.0  unit_l 10.0  c1_units 16  c2_units 68  hold_units 1  ring 1  shield 1}
 }
 
 # ------------------------------------------------------------------ sizing
@@ -42,7 +44,7 @@ proc build_cell {root cell primitive params} {
     file mkdir [file join $root build gds]
     gds write [file join $root build gds $cell.gds]
     ${primitive}::spice $cell $params [file join $root build spice $cell.spice]
-    puts [format "%-12s %8.2f x %7.2f um  %9.1f um2  %s" $cell $width $height \
+    puts [format "%-14s %8.2f x %7.2f um  %9.1f um2  %s" $cell $width $height \
         [expr {$width * $height}] $params]
 }
 

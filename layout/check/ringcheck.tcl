@@ -12,7 +12,7 @@ namespace eval ringcheck {
         nwell  64/20  diff  65/20  tap   65/44  poly  66/20  licon 66/44
         li     67/20  mcon  67/44  met1  68/20  via   68/44  met2  69/20
         via2   69/44  met3  70/20  via3  70/44  met4  71/20  hvi   75/20
-        nsdm   93/44  psdm  94/20
+        nsdm   93/44  psdm  94/20  capm  89/44
     }
 
     # conductors, and the two layers each cut joins
@@ -749,6 +749,13 @@ proc ringcheck::check_layout {layout rules} {
     set diff [boxes $layout diff]
     set diff_pieces [pieces $diff]
     set all [devices $layout $diff_pieces]
+    # A MIM capacitor array has no diffusion, tap or poly at all; a layout
+    # with any of them and no device still fails, as a misread file would.
+    if {[llength $all] == 0 && [llength $diff] == 0 && [llength [boxes $layout tap]] == 0 &&
+        [llength [boxes $layout poly]] == 0 && [llength [boxes $layout capm]] > 0} {
+        dict lappend result notes "$cell: MIM capacitors only, no MOS device"
+        return $result
+    }
     if {[llength $all] == 0} {
         dict lappend result faults [dict create rule device text "$cell: no MOS device (no poly over diffusion)"]
         return $result
