@@ -15,7 +15,7 @@ SIZING_SOURCES := sizing/sizing.tcl sizing/sizing_lib.tcl sizing/hand.tcl \
                   sizing/spec.tcl sizing/design.tcl sizing/device_table.tcl \
                   sizing/unit_table.tcl
 LAYOUT_SOURCES := $(wildcard layout/prim/*.tcl layout/cells/*.tcl)
-CELLS          := bias_mirror pu_mirror pd_mirror dac_up_array dac_down_array
+CELLS          := bias_mirror pu_mirror pd_mirror dac_up_array dac_down_array divider_array
 BENCHES        := slew_tb
 
 .PHONY: all build devchar unitchar sizing unitmc layout netlists ringcheck signoff test check clean

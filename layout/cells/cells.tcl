@@ -6,6 +6,7 @@ set root [file dirname [file dirname [file dirname [file normalize [info script]
 source [file join $root layout prim mirror.tcl]
 source [file join $root layout prim hv_mirror.tcl]
 source [file join $root layout prim unit_array.tcl]
+source [file join $root layout prim mim_array.tcl]
 
 # ------------------------------------------------------------------ cells
 #   cell            primitive   default parameters
@@ -15,6 +16,7 @@ set cells {
     pd_mirror       hv_mirror   {device nfet_g5v0d10v5  w 5.0  l 2.0  fingers 2  ratio 20  row_fingers 24  guard 1  well 10}
     dac_up_array    unit_array  {device nfet_01v8       w 8.0  l 4.0  fingers 2  bits 6    ring 1}
     dac_down_array  unit_array  {device nfet_01v8       w 8.0  l 4.0  fingers 2  bits 6    ring 1}
+    divider_array   mim_array   {unit_w 10.0  unit_l 10.0  c1_units 16  c2_units 68  hold_units 1  ring 1  shield 1}
 }
 
 # ------------------------------------------------------------------ sizing
