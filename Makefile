@@ -18,7 +18,10 @@ LAYOUT_SOURCES := $(wildcard layout/prim/*.tcl layout/cells/*.tcl)
 CELLS          := bias_mirror pu_mirror pd_mirror dac_up_array dac_down_array divider_array
 BENCHES        := slew_tb
 
-.PHONY: all build devchar unitchar sizing unitmc layout netlists ringcheck signoff test check clean
+# Cells that the floorplan places under the MIM array's met2 shield
+UNDER_SHIELD   := dac_up_array dac_down_array
+
+.PHONY: all build devchar unitchar sizing unitmc layout netlists ringcheck shieldcheck signoff test check clean
 
 # ------------------------------------------------------------------ main job
 all: build signoff
@@ -70,6 +73,10 @@ build/gds/.done: $(LAYOUT_SOURCES) build/sizing/sizing.tcl
 # Every HV device of every cell must sit in its guard ring.
 ringcheck: build/gds/.done
 	$(TCLSH) layout/check/ringcheck.tcl $(CELLS:%=build/gds/%.gds)
+
+# Cells under the MIM array's shield may use li1 and met1 only.
+shieldcheck: build/gds/.done
+	$(TCLSH) layout/check/shieldcheck.tcl $(UNDER_SHIELD:%=build/gds/%.gds)
 
 # ------------------------------------------------------------------ schematics
 netlists: $(BENCHES:%=build/xschem/%.spice)

@@ -52,9 +52,9 @@ dict set design unit_widths       {8 10 12 14 16 20 24}
 # cap_mim_m3_1 units. C1 is two equal halves in series, c1_units each. The
 # unit capacitor at each MIM corner comes from the unit table. The comparator
 # gate and its change over the compared levels are estimates until the
-# comparator is drawn. c_par_div and c_par_mid are the wiring capacitance of
-# the divider node and of C1's middle node to ground, from the extraction
-# of the divider array.
+# comparator is drawn. The c_par values are the extracted wiring of the
+# divider array: the divider node and C1's middle node to ground, across
+# C1's upper and lower halves, and from OUT straight to the divider node.
 dict set design mim_unit_w        10.0
 dict set design mim_unit_l        10.0
 dict set design c1_units          16
@@ -62,8 +62,11 @@ dict set design c2_units          68
 dict set design c_hold_units      1
 dict set design c_gate            0.25e-12
 dict set design c_gate_swing      0.04e-12
-dict set design c_par_div         0.252e-12
-dict set design c_par_mid         0.0
+dict set design c_par_div         0.749e-12
+dict set design c_par_mid         0.416e-12
+dict set design c_par_c1a         0.215e-12
+dict set design c_par_c1b         0.178e-12
+dict set design c_par_out_div     0.005e-12
 
 # ------------------------------------------------------------------ budget
 dict set design dnl_budget_lsb    0.15

@@ -62,14 +62,12 @@ proc divider_post::read_netlist {path cell} {
     set text [read $f]
     close $f
 
-    # join continuation lines
+    # the subcircuit's lines, continuation lines joined
     regsub -all {\n\+} $text { } text
     set inside 0
     set found 0
+    set lines {}
     set names {}
-    set units {}
-    set wires {}
-    set size {}
     foreach line [split $text "\n"] {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "*"} continue
@@ -78,8 +76,7 @@ proc divider_post::read_netlist {path cell} {
         if {$head eq ".subckt" && [lindex $words 1] eq $cell} {
             set inside 1
             set found 1
-            set order [lrange $words 2 end]
-            foreach port $order {
+            foreach port [lrange $words 2 end] {
                 if {[string toupper $port] ni $ports} { hand::fail "$cell has an unknown port $port" }
                 dict set names $port [string toupper $port]
             }
@@ -90,7 +87,34 @@ proc divider_post::read_netlist {path cell} {
         }
         if {!$inside} continue
         if {$head eq ".ends"} { set inside 0; continue }
-        switch -glob -- $head {
+        lappend lines $words
+    }
+    if {!$found} { hand::fail "cell netlist $path has no subcircuit $cell" }
+
+    # The extraction ties its substrate net to ground through a milliohm and
+    # leaves a teraohm on floating nets: a resistor below 1 ohm joins its
+    # nets, one of 1 Tohm or more is open, any other is an error.
+    set aliases {}
+    foreach words $lines {
+        if {[string tolower [string index [lindex $words 0] 0]] ne "r"} continue
+        if {[llength $words] < 4} { hand::fail "cannot read resistor: [join $words]" }
+        lassign [lrange $words 1 3] a b value
+        set value [spice_number $value]
+        if {$value < 1.0} {
+            foreach {from to} [list $a $b $b $a] {
+                if {[string toupper $to] in {0 GND VSS} || [dict exists $names $to]} { dict set aliases $from $to }
+            }
+        } elseif {$value < 1e12} {
+            hand::fail "$cell holds a resistor of [join $words]; the divider array is extracted without wire resistance"
+        }
+    }
+
+    set units {}
+    set wires {}
+    set size {}
+    foreach words $lines {
+        set line [join $words]
+        switch -glob -- [string tolower [lindex $words 0]] {
             x* {
                 set model [lindex [lsearch -inline -all -not -regexp [lrange $words 1 end] {=}] end]
                 if {![string match *cap_mim_m3_1 $model]} { hand::fail "$cell holds an unexpected instance: $line" }
@@ -105,28 +129,29 @@ proc divider_post::read_netlist {path cell} {
                 if {abs([lindex $this 0] - [lindex $size 0]) > 1e-6 || abs([lindex $this 1] - [lindex $size 1]) > 1e-6} {
                     hand::fail "MIM units of two sizes, $size and $this"
                 }
-                dict incr units [pair [net $names $top] [net $names $bottom]]
+                dict incr units [pair [net $names $aliases $top] [net $names $aliases $bottom]]
             }
             c* {
                 if {[llength $words] < 4} { hand::fail "cannot read capacitor: $line" }
                 lassign [lrange $words 1 3] a b value
                 set value [spice_number $value]
-                set key [pair [net $names $a] [net $names $b]]
+                set key [pair [net $names $aliases $a] [net $names $aliases $b]]
                 dict set wires $key [expr {[dict exists $wires $key] ? [dict get $wires $key] + $value : $value}]
             }
+            r* {}
             default {
                 hand::fail "$cell holds an unexpected element: $line"
             }
         }
     }
-    if {!$found} { hand::fail "cell netlist $path has no subcircuit $cell" }
     if {[dict size $units] == 0} { hand::fail "$cell holds no MIM unit" }
     return [dict create units $units wires $wires size $size]
 }
 
 # Port names as the bench sees them, HOLD as DIV; every other net is an
 # error, since a floating piece would make the hand model wrong.
-proc divider_post::net {names name} {
+proc divider_post::net {names aliases name} {
+    if {[dict exists $aliases $name]} { set name [dict get $aliases $name] }
     set upper [string toupper $name]
     if {$upper in {0 GND}} { set upper VSS }
     if {![dict exists $names $name] && $upper ni {OUT MID DIV HOLD VSS}} {

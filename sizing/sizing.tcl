@@ -242,6 +242,7 @@ proc write_outputs {result folder} {
     puts $f ".param ratio=[format %.6g [dict get $result divider ratio]]"
     puts $f ".param c_divider=[format %.6g [dict get $result divider load]]"
     puts $f ".param dac_node_v=[dict get $design dac_node_v] c_gate=[format %.6g [dict get $design c_gate]]"
+    puts $f ".param mim_w=[dict get $design mim_unit_w] mim_l=[dict get $design mim_unit_l]"
     foreach side {up down} lsb [list [dict get $result dac_up] [dict get $result dac_down]] {
         set unit [dict get $result units $side chosen]
         puts $f ".param unit_i_$side=[format %.6g $lsb]"

@@ -35,6 +35,9 @@ namespace eval sizing {
         max_code           integer 32      63
         c_par_div          number  0.0     5e-12
         c_par_mid          number  0.0     5e-12
+        c_par_c1a          number  0.0     5e-12
+        c_par_c1b          number  0.0     5e-12
+        c_par_out_div      number  0.0     1e-12
         dac_node_v         number  0.1     1.0
         unit_sat_min       number  0.5     1.0
         unit_sigma_margin  number  0.1     1.0
@@ -264,13 +267,16 @@ proc sizing::divider {design units} {
     set nh [dict get $design c_hold_units]
     set c_par [dict get $design c_par_div]
     set c_mid [dict get $design c_par_mid]
+    set c_c1a [dict get $design c_par_c1a]
+    set c_c1b [dict get $design c_par_c1b]
+    set c_od  [dict get $design c_par_out_div]
     set c_fixed [expr {[dict get $design c_gate] + $c_par}]
 
     set ratios {}
     foreach corner {typical high low} {
         set u [dict get $units $corner]
-        dict set ratios $corner [divider_ratio [expr {$n1 * $u}] [expr {$n1 * $u}] $c_mid \
-            [expr {($n2 + $nh) * $u + $c_fixed}]]
+        dict set ratios $corner [divider_ratio [expr {$n1 * $u + $c_c1a}] [expr {$n1 * $u + $c_c1b}] $c_mid \
+            [expr {($n2 + $nh) * $u + $c_fixed}] $c_od]
     }
     set ratio [dict get $ratios typical]
     set shifts {}
@@ -284,10 +290,11 @@ proc sizing::divider {design units} {
     set c_hold [expr {$nh * $unit}]
     set total [expr {$c1 + $c2 + $c_hold + $c_fixed}]
     set level_error [expr {[dict get $design c_gate_swing] / $total}]
-    set a [expr {$n1 * $unit}]
-    set load [expr {$a * (1.0 - ($a + $a * $ratio) / (2.0 * $a + $c_mid))}]
+    set a [expr {$n1 * $unit + $c_c1a}]
+    set b [expr {$n1 * $unit + $c_c1b}]
+    set load [expr {$a * (1.0 - ($a + $b * $ratio) / ($a + $b + $c_mid)) + $c_od * (1.0 - $ratio)}]
     return [dict create unit $unit units $units c1 $c1 c2 $c2 c_hold $c_hold c_gate [dict get $design c_gate] \
-                c_par $c_par c_mid $c_mid total $total ratio $ratio ratios $ratios corner_error $corner_error \
+                c_par $c_par c_mid $c_mid c_c1a $c_c1a c_c1b $c_c1b c_out_div $c_od total $total ratio $ratio ratios $ratios corner_error $corner_error \
                 level_error $level_error ratio_error [expr {$corner_error + $level_error}] load $load]
 }
 

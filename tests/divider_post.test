@@ -40,6 +40,16 @@ test units-counted {units are counted per pair of plates, dummies apart} -body {
     lmap pair {MID,OUT DIV,MID DIV,VSS VSS,VSS} {dict get $netlist units $pair}
 } -result {4 4 11 2}
 
+# 15 + 5 fF to VSS, HOLD's 2 fF and 4 fF to the substrate net: 26 fF
+test netlist-substrate {the substrate net tied to ground counts as VSS} -body {
+    set netlist [divider_post::read_netlist [case substrate.spice] divider_array]
+    format %.1f [expr {[dict get $netlist wires DIV,VSS] * 1e15}]
+} -result 26.0
+
+test netlist-resistor {a wire resistor fails} -body {
+    divider_post::read_netlist [case resistor.spice] divider_array
+} -returnCodes error -match glob -result "*holds a resistor*"
+
 test netlist-two-sizes {units of two sizes fail} -body {
     divider_post::read_netlist [case two_sizes.spice] divider_array
 } -returnCodes error -match glob -result "*two sizes*"

@@ -282,6 +282,19 @@ test divider-missing-corner {a unit without its low corner is refused} -body {
     sizing::divider $design {typical 206e-15 high 234e-15}
 } -returnCodes error -match glob -result "*no low corner*"
 
+# The case array of the divider bench's tests in sizing terms: units 200 fF,
+# halves of 4, C2 10 and hold 1, gate 250 fF, wiring 22 fF on the divider
+# node, 5 fF on the middle node, 1 fF from OUT to the divider node; its ratio
+# by hand is 0.1390813 (tests/divider_post.test).
+test divider-wiring {extracted wiring enters the sizing's ratio} -body {
+    set design [design_of [file join $root sizing design.tcl]]
+    foreach {key value} {c1_units 4 c2_units 10 c_hold_units 1 c_gate 250e-15 c_par_div 22e-15
+                         c_par_mid 5e-15 c_par_c1a 0 c_par_c1b 0 c_par_out_div 1e-15} {
+        dict set design $key $value
+    }
+    format %.7f [dict get [sizing::divider $design {typical 200e-15 high 230e-15 low 180e-15}] ratio]
+} -result 0.1390813
+
 test divider-level-error {the gate's change over levels is a share of the total} -body {
     set design [design_of [file join $root sizing design.tcl]]
     set divider [sizing::divider $design $mim_units]
