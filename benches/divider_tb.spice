@@ -3,19 +3,20 @@
 * The output steps from 0 V to each compared level (5 V, VH and VL of levels
 * 1, 8 and 16) and to 10 V, with the divider node and C1's middle node reset
 * at 0 V before each step. HOLD tracks the divider node, and the comparator
-* gate is the sizing's fixed capacitance. A lone kit MIM unit gives the unit
+* gate is the sizing's fixed capacitance. The reset control swings to the
+* corner's 1.8 V supply, as the logic that drives the reset switches does. A lone kit MIM unit gives the unit
 * capacitor of the run's corner to the hand model.
 .include build/sizing/sizing.spice
 
 vss vss 0 0
 vout out 0 pwl(0 0 25n 0 45n 5.0 92n 5.0 96n 0 125n 0 145n 5.25 192n 5.25 196n 0 225n 0 245n 4.75 292n 4.75 296n 0 325n 0 345n 7.0 392n 7.0 396n 0 425n 0 445n 3.0 492n 3.0 496n 0 525n 0 545n 9.0 592n 9.0 596n 0 625n 0 645n 1.0 692n 1.0 696n 0 725n 0 745n 10.0 792n 10.0 796n 0)
-vreset reset 0 pwl(0 1.8 20n 1.8 21n 0 97n 0 98n 1.8 120n 1.8 121n 0 197n 0 198n 1.8 220n 1.8 221n 0 297n 0 298n 1.8 320n 1.8 321n 0 397n 0 398n 1.8 420n 1.8 421n 0 497n 0 498n 1.8 520n 1.8 521n 0 597n 0 598n 1.8 620n 1.8 621n 0 697n 0 698n 1.8 720n 1.8 721n 0 797n 0 798n 1.8)
+vreset reset 0 pwl(0 {vdd} 20n {vdd} 21n 0 97n 0 98n {vdd} 120n {vdd} 121n 0 197n 0 198n {vdd} 220n {vdd} 221n 0 297n 0 298n {vdd} 320n {vdd} 321n 0 397n 0 398n {vdd} 420n {vdd} 421n 0 497n 0 498n {vdd} 520n {vdd} 521n 0 597n 0 598n {vdd} 620n {vdd} 621n 0 697n 0 698n {vdd} 720n {vdd} 721n 0 797n 0 798n {vdd})
 xdivider out mid div hold vss divider_array
 vhold div hold 0
 cgate div vss {c_gate}
 sdiv div vss reset 0 reset_switch
 smid mid vss reset 0 reset_switch
-.model reset_switch sw vt=0.9 vh=0.1 ron=1 roff=1e15
+.model reset_switch sw vt=0.7 vh=0.1 ron=1 roff=1e15
 
 * unit capacitor of this corner: charge of one unit ramped to 1 V
 vunit unit 0 pwl(0 0 10n 1)

@@ -44,6 +44,10 @@ dict set design unit_sat_min      0.975
 # The hand mismatch leaves a fifth of the target for the spread of the
 # 40-run estimate that the unit array bench makes (about 11 % at 1 sigma).
 dict set design unit_sigma_margin 0.8
+
+# Draws and seed of the sizing's Monte Carlo of the DNL figure's spread.
+dict set design dnl_samples       20000
+dict set design dnl_seed          2024
 dict set design unit_fingers      2
 dict set design unit_lengths      {2 2.5 3 4}
 dict set design unit_widths       {8 10 12 14 16 20 24}

@@ -148,7 +148,8 @@ proc size_channel {options} {
     set dac_down [expr {$lsb_down / $gain}]
 
     # DAC units
-    set sigma_target [sizing::unit_sigma_target [dict get $design dnl_budget_lsb] $::spec(dac_bits)]
+    set dnl_factor [sizing::dnl_factor $::spec(dac_bits) [dict get $design dnl_samples] [dict get $design dnl_seed]]
+    set sigma_target [sizing::unit_sigma_target [dict get $design dnl_budget_lsb] $dnl_factor]
     set sigma_design [expr {$sigma_target * [dict get $design unit_sigma_margin]}]
     set units [dict create]
     foreach side {up down} current [list $dac_up $dac_down] {
@@ -168,7 +169,7 @@ proc size_channel {options} {
                 dac_up $dac_up dac_down $dac_down divider $divider budget $budget model $model context $context \
                 points [dict get $evaluation points] \
                 worst_level $worst_level \
-                units $units sigma_target $sigma_target sigma_design $sigma_design \
+                units $units dnl_factor $dnl_factor sigma_target $sigma_target sigma_design $sigma_design \
                 bias $bias]
 }
 
@@ -412,8 +413,11 @@ proc report {result} {
     lappend lines ""
     lappend lines "6. DAC units"
     lappend lines ""
-    lappend lines "The unit mismatch may be at most the DNL allowance over 3 sqrt(63), since at"
-    lappend lines "mid-scale every unit changes sides: [format %.3f [expr {100 * [dict get $result sigma_target]}]] %. The sizing holds the hand figure"
+    lappend lines "The unit array bench takes, in each mismatch run, the signed step error of"
+    lappend lines "largest magnitude over all codes. A Monte Carlo of [dict get $design dnl_samples] draws of small unit"
+    lappend lines "errors (seed [dict get $design dnl_seed]) gives its spread as [format %.3f [dict get $result dnl_factor]] unit mismatches, where the"
+    lappend lines "mid-scale step alone gives sqrt(63) = 7.937. The unit mismatch may be at most"
+    lappend lines "the DNL allowance over 3 times that: [format %.3f [expr {100 * [dict get $result sigma_target]}]] %. The sizing holds the hand figure"
     lappend lines "to [dict get $design unit_sigma_margin] of that, [format %.3f [expr {100 * [dict get $result sigma_design]}]] %. The hand figure is gm/id times the kit's"
     lappend lines "threshold constant of nfet_01v8 over sqrt(W L), with gm/id of the unit at tt from"
     lappend lines "sizing/unit_table.tcl. Saturation is the unit's current at the DAC node of"

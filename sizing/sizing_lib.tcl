@@ -41,6 +41,8 @@ namespace eval sizing {
         dac_node_v         number  0.1     1.0
         unit_sat_min       number  0.5     1.0
         unit_sigma_margin  number  0.1     1.0
+        dnl_samples        integer 100     1000000
+        dnl_seed           integer 1       2147483647
         unit_fingers       integer 1       8
         unit_lengths       list    0.5     8.0
         unit_widths        list    0.42    40.0
@@ -517,11 +519,59 @@ proc sizing::check_unit_table {table design} {
     }
 }
 
-# Largest unit mismatch the DNL allowance leaves: at the mid-scale code all
-# 2^bits - 1 units change sides, so the step's error has sigma_u sqrt(2^bits - 1)
-# LSB, and its 3 sigma must stay within the allowance.
-proc sizing::unit_sigma_target {dnl bits} {
-    return [expr {$dnl / (3.0 * sqrt(2 ** $bits - 1))}]
+# Spread of the DNL figure that the unit array bench takes, the signed step
+# error of largest magnitude over all codes with the LSB from the end points,
+# in units of the unit mismatch. At mid-scale alone every unit changes sides,
+# sqrt(2^bits - 1); the worst over all codes spreads wider. A fixed-seed
+# Monte Carlo of small independent unit errors, each bit the sum of its
+# units, gives the figure's standard deviation over sigma_u.
+proc sizing::dnl_factor {bits samples seed} {
+    foreach {name value low} [list bits $bits 2 samples $samples 100 seed $seed 1] {
+        if {![string is integer -strict $value] || $value < $low} {
+            hand::fail "dnl_factor $name '$value' is not a whole number of at least $low"
+        }
+    }
+    set su 1e-3
+    set units [expr {(1 << $bits) - 1}]
+    expr {srand($seed)}
+    set sum 0.0
+    set sum2 0.0
+    for {set n 0} {$n < $samples} {incr n} {
+        # bit currents, unit weight 1 with Box-Muller errors
+        set currents {}
+        for {set b 0} {$b < $bits} {incr b} {
+            set i [expr {double(1 << $b)}]
+            for {set k 0} {$k < (1 << $b)} {incr k} {
+                set i [expr {$i + $su * sqrt(-2.0 * log(1.0 - rand())) * cos(6.283185307179586 * rand())}]
+            }
+            lappend currents $i
+        }
+        set lsb [expr {[tcl::mathop::+ {*}$currents] / $units}]
+        set worst 0.0
+        set previous 0.0
+        for {set code 1} {$code <= $units} {incr code} {
+            set now 0.0
+            for {set b 0} {$b < $bits} {incr b} {
+                if {($code >> $b) & 1} { set now [expr {$now + [lindex $currents $b]}] }
+            }
+            set step [expr {($now - $previous) / $lsb - 1.0}]
+            if {abs($step) > abs($worst)} { set worst $step }
+            set previous $now
+        }
+        set sum [expr {$sum + $worst}]
+        set sum2 [expr {$sum2 + $worst * $worst}]
+    }
+    set mean [expr {$sum / $samples}]
+    return [expr {sqrt(max(0.0, $sum2 / $samples - $mean * $mean)) / $su}]
+}
+
+# Largest unit mismatch the DNL allowance leaves: 3 times the DNL figure's
+# spread, factor sigma_u, within the allowance.
+proc sizing::unit_sigma_target {dnl factor} {
+    hand::require_number "DNL allowance" $dnl
+    hand::require_number "DNL factor" $factor
+    if {$dnl <= 0 || $factor <= 0} { hand::fail "DNL allowance and factor must be positive" }
+    return [expr {$dnl / (3.0 * $factor)}]
 }
 
 # Unit current mismatch, relative, from the kit's threshold constant (V um)

@@ -245,6 +245,9 @@ test divider-hand {16 and 68 units of 206 fF give the ratio of the hand calculat
     set design [design_of [file join $root sizing design.tcl]]
     dict set design c_par_div 0.252e-12
     dict set design c_par_mid 0.0
+    dict set design c_par_c1a 0.0
+    dict set design c_par_c1b 0.0
+    dict set design c_par_out_div 0.0
     set divider [sizing::divider $design $mim_units]
     # C1 = 16 x 206 / 2 = 1648 fF; below it 69 x 206 + 250 + 252 = 14716 fF;
     # ratio 1648 / 16364 = 0.1007089; load on OUT 1648 x (1 - 0.1007089) = 1482.03 fF
@@ -255,6 +258,9 @@ test divider-corners {the MIM corners move the ratio as the fixed capacitance se
     set design [design_of [file join $root sizing design.tcl]]
     dict set design c_par_div 0.252e-12
     dict set design c_par_mid 0.0
+    dict set design c_par_c1a 0.0
+    dict set design c_par_c1b 0.0
+    dict set design c_par_out_div 0.0
     set divider [sizing::divider $design $mim_units]
     # typical 1648 / 16364 = 0.1007089
     # low: 1440 / (1440 + 69 x 180 + 502) = 1440 / 14362 = 0.1002646, 0.4412 % below
@@ -302,10 +308,41 @@ test divider-level-error {the gate's change over levels is a share of the total}
 } -result 1
 
 # ------------------------------------------------------------------ DAC units
-test unit-sigma-target {0.15 LSB at 3 sigma over 63 units} -body {
+test unit-sigma-target {0.15 LSB at 3 sigma with the mid-scale factor sqrt(63)} -body {
     # 0.15 / (3 x sqrt(63)) = 0.15 / 23.8118 = 0.0062994
-    format %.7f [sizing::unit_sigma_target 0.15 6]
+    format %.7f [sizing::unit_sigma_target 0.15 [expr {sqrt(63)}]]
 } -result 0.0062994
+
+test unit-sigma-target-negative {a negative DNL allowance is refused} -body {
+    sizing::unit_sigma_target -0.15 9.0
+} -returnCodes error -match glob -result "*must be positive*"
+
+test unit-sigma-target-garbled {a DNL factor that is not a number is refused} -body {
+    sizing::unit_sigma_target 0.15 nine
+} -returnCodes error -match glob -result "*DNL factor*"
+
+# Two bits, units 1 + a and 2 + b with var(a) = 1 and var(b) = 2: to first
+# order the steps are (2a - b)/3, (2b - 4a)/3 and (2a - b)/3 LSB, so the
+# middle one is always the largest, with sigma sqrt((16 + 8) / 9) = 1.633.
+test dnl-factor-two-bits {two bits give the hand spread of their middle step} -body {
+    set f [sizing::dnl_factor 2 20000 2024]
+    expr {abs($f / 1.633 - 1.0) < 0.02}
+} -result 1
+
+# tests/cases/sizing/dnl_factor.py, a NumPy Monte Carlo of 200,000 draws,
+# printed 9.097 for six bits.
+test dnl-factor-six-bits {six bits agree with the NumPy simulation within 2 %} -body {
+    set f [sizing::dnl_factor 6 20000 2024]
+    list [expr {abs($f / 9.097 - 1.0) < 0.02}] [expr {$f > sqrt(63)}]
+} -result {1 1}
+
+test dnl-factor-garbled {a count of draws that is not a whole number is refused} -body {
+    sizing::dnl_factor 6 many 2024
+} -returnCodes error -match glob -result "*samples*"
+
+test dnl-factor-one-bit {one bit has no step to judge and is refused} -body {
+    sizing::dnl_factor 1 1000 2024
+} -returnCodes error -match glob -result "*bits*"
 
 test unit-sigma-hand {gm/id 10 and 3.356 mV um over 40 um2} -body {
     # 10 x 3.356e-3 / sqrt(40) = 0.033560 / 6.32456 = 0.0053063

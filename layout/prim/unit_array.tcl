@@ -8,22 +8,27 @@ namespace eval unit_array {
     variable optional {placement}
 
     # ------------------------------------------------------------------ drawing values
-    # Offsets in um from a row's diffusion edge, on its drain side (jog) or
-    # tap side (bus), and spacings of the wiring around the array.
-    variable jog_low      0.15
-    variable jog_high     0.47
+    # Spacings in um. A drain gap holds, from each row's diffusion edge, a
+    # jog zone and a margin, then the tracks; the fan-out outside the ring
+    # turns its tracks at a pitch, lands them on li1 bridges of a landing
+    # length and brings them to risers between the widest and the least
+    # width, the widest for the most significant bit.
     variable bus_clear    0.15
-    variable pad_offset   0.50
     variable ring_offset  0.95
-    variable track_pitch  0.50
+    variable ring_right   1.10
+    variable track_narrow 0.30
+    variable track_wide   0.50
     variable track_space  0.16
-    variable track_widest 2.00
-    variable gate_width   0.60
-    variable gate_space   0.60
+    variable jog_zone     0.45
+    variable track_margin 0.20
+    variable top_gap      0.60
     variable rail_space   0.40
-    variable rail_width   3.00
-    variable bus_space    0.30
-    variable ring_pitch   0.85
+    variable rail_width   4.00
+    variable fan_pitch    0.80
+    variable land         0.60
+    variable riser_space  0.30
+    variable riser_widest 2.00
+    variable riser_least  0.40
 
     # Limit of the placement search, in passes over every couple of pairs.
     variable passes       8
@@ -40,13 +45,14 @@ proc unit_array::defaults {} {
 proc unit_array::check {params} {
     variable keys
     variable optional
-    variable track_pitch
     prim::require_dict unit_array $params $keys $optional
     prim::device unit_array $params {nfet_01v8}
     prim::size unit_array $params
     set fingers [prim::integer unit_array $params fingers 2 8]
     set bits    [prim::integer unit_array $params bits    2 8]
-    prim::integer unit_array $params ring 0 2
+    # Rows pair up across drain gaps, and every grid has an odd count of
+    # rows, so a dummy row must take the last one.
+    prim::integer unit_array $params ring 1 2
     if {$fingers % 2} {
         prim::fail unit_array "fingers $fingers is odd; a unit must end on source contacts"
     }
@@ -58,13 +64,6 @@ proc unit_array::check {params} {
         prim::fail unit_array "finger width [prim::format_value $w] is below the minimum of $wmin um"
     }
     prim::on_grid unit_array "finger width" $w
-
-    # Every unit column carries one drain track of each bit.
-    set unit [expr {$fingers * ([dict get $params l] + 0.29)}]
-    set need [expr {$bits * $track_pitch}]
-    if {$unit < $need - 1e-9} {
-        prim::fail unit_array "a unit [prim::format_value $unit] um wide cannot carry $bits drain tracks; it needs [prim::format_value $need] um"
-    }
 
     if {[dict exists $params placement]} {
         check_placement [dict get $params placement] $bits
@@ -377,8 +376,8 @@ proc unit_array::sites {params} {
 }
 
 # ------------------------------------------------------------------ netlist
-# Active fingers by bit, then every dummy finger with all four terminals
-# on VSS.
+# Active fingers by bit, then every dummy finger with its gate on G and its
+# other terminals on VSS.
 proc unit_array::spice {cell params {path {}}} {
     set sites   [sites $params]
     set device  [dict get $params device]
@@ -402,7 +401,7 @@ proc unit_array::spice {cell params {path {}}} {
     }
     lappend ports VSS
     lappend lines {*}[prim::fingers DUMMY [expr {[dict get $counts x] * $fingers}] \
-        $device VSS VSS VSS VSS $w $l]
+        $device VSS G VSS VSS $w $l]
 
     set text [prim::subckt $cell $ports $lines]
     if {$path ne {}} {
@@ -412,26 +411,47 @@ proc unit_array::spice {cell params {path {}}} {
 }
 
 # ------------------------------------------------------------------ drawing
+# The array is wired in li1 and met1 only, so that the floorplan can place it
+# under the MIM array's met2 shield.
+#
 # Rows of units share their diffusion, unit to unit, through the source
 # contacts at unit boundaries. Rows alternate in orientation, so that two
-# rows face each other across either a p tap strip, under a met1 VSS bus, or
-# a drain gap, where an li1 gate band joins the gates of both rows and each
-# unit's drain jogs on met1 to its bit's met2 track above its own column.
-# Dummies have their gate contacts on the tap side, tied down to the strip.
+# rows face each other across either a tap gap or a drain gap. A tap gap
+# holds both rows' gate contacts, each row's li1 gate band over them, and
+# between the bands a p tap strip under a met1 VSS bus that every source
+# reaches on met1. A drain gap holds one met1 track for each bit present in
+# its two rows; each drain leaves its diffusion on li1, steps aside on an
+# li1 jog (left for the lower row, right for the upper, so the two rows
+# never meet) and rises under the tracks to its own bit's track.
+#
+# Off the right end of the rows, inside the ring, an li1 gate trunk joins
+# every gate band; it leaves the ring on met1 below the first row. The
+# ring's met1 runs on its left, top and bottom sides only, so that the
+# tracks and the gate cross its right side over li1. Outside the ring each
+# gap's tracks fan out over the height of its two rows and run to one met1
+# riser per bit, the most significant bit nearest; a track that passes the
+# risers of higher bits does so under them on a wide li1 bridge. The VSS
+# buses run left, through the ring's met1, to a met1 trunk.
+#
+# Dummy units have their drains on the VSS bus and their gates on the gate
+# band, like the active ones.
 proc unit_array::draw {cell params} {
-    variable jog_low
-    variable jog_high
     variable bus_clear
-    variable pad_offset
     variable ring_offset
+    variable ring_right
     variable track_space
-    variable track_widest
-    variable gate_width
-    variable gate_space
+    variable track_narrow
+    variable track_wide
+    variable jog_zone
+    variable track_margin
+    variable top_gap
     variable rail_space
     variable rail_width
-    variable bus_space
-    variable ring_pitch
+    variable fan_pitch
+    variable land
+    variable riser_space
+    variable riser_widest
+    variable riser_least
 
     set sites   [sites $params]
     set device  [dict get $params device]
@@ -454,15 +474,32 @@ proc unit_array::draw {cell params} {
     box values 0 0 0 0
     set mosarray::made {}
 
+    # ------------------------------------------------------------------ tracks
+    # Bottom to top in every drain gap, the most significant bit first.
+    set track_order {}
+    for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} {
+        lappend track_order $bit
+    }
+    set widths [dict create]
+    foreach bit $track_order {
+        dict set widths $bit [expr {$bit >= $bits - 2 ? $track_wide : $track_narrow}]
+    }
+    set offsets [dict create]
+    set y [expr {$jog_zone + $track_margin}]
+    foreach bit $track_order {
+        dict set offsets $bit [expr {$y + [dict get $widths $bit] / 2.0}]
+        set y [expr {$y + [dict get $widths $bit] + $track_space}]
+    }
+    set drain_gap [expr {ceil(($y - $track_space + $track_margin + $jog_zone) * 20 - 1e-6) / 20.0}]
+
     # ------------------------------------------------------------------ pitches
-    # A drain gap holds the poly heads of both rows 0.21 apart (poly.2) and
-    # both rows' jogs; a tap gap holds the strip at the kit generator's
-    # spacing from the dummy gate heads, as in mosarray.tcl.
+    # A tap gap holds the poly heads and gate bands of both rows and the
+    # strip at the kit generator's spacing from the gate heads, as in
+    # mosarray.tcl.
     set hw        [expr {$w / 2.0}]
     set pitch     [expr {$l + 0.29}]
     set unit      [expr {$fingers * $pitch}]
     set head      [expr {$gtp + 0.165}]
-    set drain_gap [expr {ceil(max(2 * $head + 0.21, 2 * $jog_high + 0.14) * 20 - 1e-6) / 20.0}]
     set tap_at    [expr {$head + $dgs + 0.085}]
     set tap_gap   [expr {2 * $tap_at}]
     set bus_half  [expr {$tap_at - $bus_clear}]
@@ -470,6 +507,7 @@ proc unit_array::draw {cell params} {
     set nrows     [llength $sites]
     set ncolumns  [llength [lindex $sites 0]]
     set last      [expr {$ncolumns * $fingers * $pitch}]
+    set dx        [mosarray::to_grid [expr {$pitch / 2.0}]]
 
     # ------------------------------------------------------------------ rows
     # Even rows have their drain side up, odd rows down.
@@ -478,50 +516,66 @@ proc unit_array::draw {cell params} {
         set step [expr {$r % 2 ? $w + $drain_gap : $w + $tap_gap}]
         lappend centres [expr {[lindex $centres end] + $step}]
     }
-    set active_rows {}
-    for {set r 0} {$r < $nrows} {incr r} {
-        if {[llength [lsearch -all -not [lindex $sites $r] x]] > 0} {
-            lappend active_rows $r
+
+    # drain gaps that hold an active row: lower row, present bits
+    set gaps {}
+    for {set r 0} {$r + 1 < $nrows} {incr r 2} {
+        set present {}
+        foreach site [concat [lindex $sites $r] [lindex $sites [expr {$r + 1}]]] {
+            if {$site ne "x" && $site ni $present} {
+                lappend present $site
+            }
         }
+        if {$present ne {}} {
+            lappend gaps [list $r [lsort -integer $present]]
+        }
+    }
+    if {$nrows % 2 && [llength [lsearch -all -not [lindex $sites end] x]] > 0} {
+        prim::fail unit_array "the last of an odd count of rows holds active units and has no drain gap"
+    }
+    set top_edge [expr {[lindex $centres end] + $hw + $top_gap}]
+    if {$nrows % 2 == 0} {
+        set top_edge [expr {[lindex $centres end] + $hw + $tap_gap}]
     }
 
     # ------------------------------------------------------------------ columns
     set x_ring0  [expr {-$ring_offset}]
-    set x_ring1  [expr {$last + $ring_offset}]
+    set x_ring1  [expr {$last + $ring_right}]
     set y_ring0  [expr {[lindex $centres 0] - $hw - $tap_gap}]
-    set y_ring1  [expr {[lindex $centres end] + $hw + $drain_gap}]
-    set x_gate0  [list [expr {$x_ring0 - $gate_space - $gate_width}] [expr {$x_ring0 - $gate_space}]]
-    set x_gate1  [list [expr {$x_ring1 + $gate_space}] [expr {$x_ring1 + $gate_space + $gate_width}]]
-    set x_rail0  [list [expr {[lindex $x_gate0 0] - $rail_space - $rail_width}] [expr {[lindex $x_gate0 0] - $rail_space}]]
-    set x_rail1  [list [expr {[lindex $x_gate1 1] + $rail_space}] [expr {[lindex $x_gate1 1] + $rail_space + $rail_width}]]
-    set x_pad0   [expr {-$pad_offset}]
-    set x_pad1   [expr {$last + $pad_offset}]
-
-    # drain tracks, one per bit over every active column
-    set track_step  [expr {$unit / $bits}]
-    set track_width [expr {min($track_widest, floor(($track_step - $track_space) * 100 + 1e-6) / 100.0)}]
-    set tracks {}
-    for {set column $ring} {$column < $ncolumns - $ring} {incr column} {
-        set line {}
-        for {set bit 0} {$bit < $bits} {incr bit} {
-            lappend line [mosarray::to_grid [expr {$column * $unit + ($bit + 0.5) * $track_step}]]
-        }
-        lappend tracks $line
-    }
+    set y_ring1  $top_edge
+    set ring_w   [dict get $guard_ring::lv_rules width]
+    set x_gt0    [expr {$last + 0.45}]
+    set x_gt1    [expr {$last + 0.75}]
+    set x_rail0  [list [expr {$x_ring0 - $ring_w - $rail_space - $rail_width}] [expr {$x_ring0 - $ring_w - $rail_space}]]
 
     # ------------------------------------------------------------------ ring
-    guard_ring::draw $cell [dict create device $device well 1.8 \
+    # li1 only from the primitive; met1 and its contacts on three sides here.
+    set plan [guard_ring::draw $cell [dict create device $device well 1.8 \
         box [list $x_ring0 $y_ring0 $x_ring1 $y_ring1] \
-        width [dict get $guard_ring::lv_rules width] pitch $ring_pitch \
-        outer 0 net VSS outer_net VSS metal 1 label 0]
+        width $ring_w pitch [dict get $guard_ring::lv_rules pitch] \
+        outer 0 net VSS outer_net VSS metal 0 label 0]]
+    set loop [dict get [lindex [dict get $plan rings] 0] loop]
+    lassign $loop cx0 cy0 cx1 cy1
+    set m 0.2
+    mosarray::rect m1 [expr {$cx0 - $m}] [expr {$cy0 - $m}] [expr {$cx1 + $m}] [expr {$cy0 + $m}]
+    mosarray::rect m1 [expr {$cx0 - $m}] [expr {$cy1 - $m}] [expr {$cx1 + $m}] [expr {$cy1 + $m}]
+    mosarray::rect m1 [expr {$cx0 - $m}] [expr {$cy0 - $m}] [expr {$cx0 + $m}] [expr {$cy1 + $m}]
+    set k 0
+    foreach centre [guard_ring::contacts $loop [dict get $guard_ring::lv_rules pitch]] {
+        lassign $centre x y
+        if {$x < $cx1 - 0.5 && $k % 2 == 0} {
+            mosarray::rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+        }
+        incr k
+    }
 
     # ------------------------------------------------------------------ devices and straps
-    set jogs {}
-    set pads {}
+    set bands {}
     for {set r 0} {$r < $nrows} {incr r} {
-        set row [lindex $sites $r]
-        set yc  [lindex $centres $r]
-        set s   [expr {$r % 2 ? -1 : 1}]
+        set row  [lindex $sites $r]
+        set yc   [lindex $centres $r]
+        set s    [expr {$r % 2 ? -1 : 1}]
+        set side [expr {$s > 0 ? "below" : "above"}]
 
         # blocks of active and of dummy units
         set c 0
@@ -533,19 +587,15 @@ proc unit_array::draw {cell params} {
             }
             set x0 [expr {$c * $unit}]
             set x1 [expr {$end * $unit}]
-            set on_drain_side [expr {!$dummy}]
-            set side [expr {($s > 0) == $on_drain_side ? "above" : "below"}]
             set name [mosarray::device_cell $cell $device $w $l [expr {($end - $c) * $fingers}] $side]
             set y [expr {$side eq "above" ? $yc + $shift : $yc - $shift}]
             mosarray::place $name [expr {($x0 + $x1) / 2.0}] $y
-
-            # dummy gates down to the tap strip
-            if {$dummy} {
-                mosarray::orect $yc $s li [expr {$x0 + 0.145}] [expr {-($hw + $tap_at - 0.085)}] \
-                                [expr {$x1 - 0.145}] [expr {-($hw + $gtp - 0.085)}]
-            }
             set c $end
         }
+
+        # gate band over the gate contacts, out to the gate trunk
+        mosarray::orect $yc $s li 0.145 [expr {-($hw + $gtp + 0.085)}] $x_gt1 [expr {-($hw + $gtp - 0.085)}]
+        lappend bands [expr {$yc - $s * ($hw + $gtp)}]
 
         # sources and dummy drains down to the VSS bus
         for {set j 0} {$j <= $ncolumns * $fingers} {incr j} {
@@ -556,51 +606,68 @@ proc unit_array::draw {cell params} {
                                 [expr {$x + 0.18}] [expr {-$hw + 0.1}]
             }
         }
+    }
 
-        # drains of active units up to their jog and track
-        for {set c 0} {$c < $ncolumns} {incr c} {
-            set bit [lindex $row $c]
-            if {$bit eq "x"} continue
-            set xt [lindex $tracks [expr {$c - $ring}] $bit]
-            set left  [expr {$xt - 0.13}]
-            set right [expr {$xt + 0.13}]
-            for {set j 1} {$j < $fingers} {incr j 2} {
-                set x [expr {($c * $fingers + $j) * $pitch}]
-                mosarray::orect $yc $s m1 [expr {$x - 0.115}] [expr {$hw - 0.1}] [expr {$x + 0.115}] [expr {$hw + $jog_high}]
-                set left  [expr {min($left, $x - 0.115)}]
-                set right [expr {max($right, $x + 0.115)}]
-            }
-            mosarray::orect $yc $s m1 $left [expr {$hw + $jog_low}] $right [expr {$hw + $jog_high}]
-            set yv [expr {$yc + $s * ($hw + ($jog_low + $jog_high) / 2.0)}]
-            mosarray::rect via1 [expr {$xt - 0.13}] [expr {$yv - 0.13}] [expr {$xt + 0.13}] [expr {$yv + 0.13}]
-            lappend jogs [expr {$yv - 0.16}]
+    # ------------------------------------------------------------------ drains
+    # Each active drain: li1 out of the diffusion, a jog aside, a rise to its
+    # bit's track and a contact.
+    set track_right [expr {$x_ring1 + $ring_w + 0.3}]
+    foreach gap $gaps {
+        lassign $gap r present
+        set e0 [expr {[lindex $centres $r] + $hw}]
+        set e1 [expr {$e0 + $drain_gap}]
+        foreach bit $present {
+            set yt [expr {$e0 + [dict get $offsets $bit]}]
+            set half [expr {[dict get $widths $bit] / 2.0}]
+            mosarray::rect m1 0.0 [expr {$yt - $half}] $track_right [expr {$yt + $half}]
         }
-
-        # Gate band across the drain gap, fed at both row ends. The band is
-        # drawn once for the two rows that share a gap.
-        if {$s > 0 && ($r in $active_rows || ($r + 1 < $nrows && ($r + 1) in $active_rows))} {
-            set y0 [expr {$yc + $hw + $gtp - 0.085}]
-            set y1 [expr {$yc + $hw + $drain_gap - $gtp + 0.085}]
-            mosarray::rect li [expr {$x_pad0 - 0.2}] $y0 [expr {$x_pad1 + 0.2}] $y1
-            set yp [expr {$yc + $hw + $drain_gap / 2.0}]
-            foreach x [list $x_pad0 $x_pad1] {
-                mosarray::mcon [expr {$x - 0.085}] [expr {$yp - 0.085}] [expr {$x + 0.085}] [expr {$yp + 0.085}] vert
-                mosarray::rect m1 [expr {$x - 0.18}] [expr {$yp - 0.16}] [expr {$x + 0.18}] [expr {$yp + 0.16}]
-                mosarray::rect via1 [expr {$x - 0.13}] [expr {$yp - 0.13}] [expr {$x + 0.13}] [expr {$yp + 0.13}]
+        foreach rr [list $r [expr {$r + 1}]] lower {1 0} {
+            set row [lindex $sites $rr]
+            for {set c 0} {$c < $ncolumns} {incr c} {
+                set bit [lindex $row $c]
+                if {$bit eq "x"} continue
+                set yt [expr {$e0 + [dict get $offsets $bit]}]
+                set xs {}
+                for {set j 1} {$j < $fingers} {incr j 2} {
+                    lappend xs [expr {($c * $fingers + $j) * $pitch}]
+                }
+                if {$lower} {
+                    set xr [expr {[lindex $xs 0] - $dx}]
+                    set ya [expr {$e0 - 0.3}]
+                    set yj0 [expr {$e0 + $jog_zone - 0.2}]
+                    set yj1 [expr {$e0 + $jog_zone}]
+                    foreach x $xs {
+                        mosarray::rect li [expr {$x - 0.085}] $ya [expr {$x + 0.085}] $yj1
+                    }
+                    mosarray::rect li [expr {$xr - 0.085}] $yj0 [expr {[lindex $xs end] + 0.085}] $yj1
+                    mosarray::rect li [expr {$xr - 0.085}] $yj0 [expr {$xr + 0.085}] [expr {$yt + 0.085}]
+                } else {
+                    set xr [expr {[lindex $xs end] + $dx}]
+                    set ya [expr {$e1 + 0.3}]
+                    set yj0 [expr {$e1 - $jog_zone}]
+                    set yj1 [expr {$e1 - $jog_zone + 0.2}]
+                    foreach x $xs {
+                        mosarray::rect li [expr {$x - 0.085}] $yj0 [expr {$x + 0.085}] $ya
+                    }
+                    mosarray::rect li [expr {[lindex $xs 0] - 0.085}] $yj0 [expr {$xr + 0.085}] $yj1
+                    mosarray::rect li [expr {$xr - 0.085}] [expr {$yt - 0.085}] [expr {$xr + 0.085}] $yj1
+                }
+                mosarray::mcon [expr {$xr - 0.085}] [expr {$yt - 0.085}] [expr {$xr + 0.085}] [expr {$yt + 0.085}] vert
             }
-            mosarray::rect m2 [lindex $x_gate0 0] [expr {$yp - 0.18}] [expr {$x_pad0 + 0.13}] [expr {$yp + 0.18}]
-            mosarray::rect m2 [expr {$x_pad1 - 0.13}] [expr {$yp - 0.18}] [lindex $x_gate1 1] [expr {$yp + 0.18}]
-            lappend pads $yp
         }
     }
 
     # ------------------------------------------------------------------ tap strips
     # One strip below the first row and one between each pair of rows that
     # face with their tap sides, contacted at every unit boundary. The
-    # bottom bus reaches down into the ring's metal.
+    # bottom bus reaches down into the ring's metal; every bus runs left to
+    # the VSS trunk.
     set strips [list [expr {[lindex $centres 0] - $hw - $tap_at}]]
     for {set r 1} {$r + 1 < $nrows} {incr r 2} {
         lappend strips [expr {[lindex $centres $r] + $hw + $tap_at}]
+    }
+    if {$nrows % 2 == 0} {
+        lappend strips [expr {[lindex $centres end] + $hw + $tap_at}]
     }
     set buses {}
     set first 1
@@ -618,72 +685,116 @@ proc unit_array::draw {cell params} {
             set y0 $y_ring0
             set first 0
         }
-        mosarray::rect m1 [lindex $x_rail0 0] $y0 [lindex $x_rail1 1] $y1
-        foreach span [list $x_rail0 $x_rail1] {
-            mosarray::rect via1 [expr {[lindex $span 0] + 0.1}] [expr {$yt - $bus_half + 0.05}] \
-                                [expr {[lindex $span 1] - 0.1}] [expr {$y1 - 0.05}]
-        }
+        mosarray::rect m1 [lindex $x_rail0 0] $y0 [expr {$last + 0.25}] $y1
         lappend buses $y1
     }
+    set y_low0 [expr {$y_ring0 - $ring_w - $rail_space - $rail_width}]
+    mosarray::rect m1 [lindex $x_rail0 0] $y_low0 [lindex $x_rail0 1] [expr {$y_ring1 + $ring_w}]
+    set rail_bus [list [lindex $x_rail0 0] $y_low0 [lindex $x_rail0 1] [expr {$y_ring1 + $ring_w}]]
 
-    # ------------------------------------------------------------------ bit buses
-    # Above the ring, the most significant bit nearest, each track joined to
-    # its own bus. Bus width grows with the bit's current.
-    set y [expr {$y_ring1 + [dict get $guard_ring::lv_rules width] + 0.055 + $bus_space}]
-    set x_bus0 [expr {[lindex $tracks 0 0] - $track_width / 2.0}]
-    set x_bus1 [expr {[lindex $tracks end end] + $track_width / 2.0}]
-    set bit_buses [dict create]
-    for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} {
-        set width [expr {floor((0.5 + 1.5 * (1 << $bit) / double(1 << ($bits - 1))) * 100 + 1e-6) / 100.0}]
-        dict set bit_buses $bit [list $x_bus0 $y $x_bus1 [expr {$y + $width}]]
-        set y [expr {$y + $width + $bus_space}]
-    }
-    set y_track0 [expr {[tcl::mathfunc::min {*}$jogs] - 0.05}]
-    dict for {bit area} $bit_buses {
-        mosarray::rect m1 {*}$area
-    }
-    foreach line $tracks {
-        for {set bit 0} {$bit < $bits} {incr bit} {
-            set xt [lindex $line $bit]
-            lassign [dict get $bit_buses $bit] b0 b1 b2 b3
-            set half [expr {$track_width / 2.0}]
-            mosarray::rect m2 [expr {$xt - $half}] $y_track0 [expr {$xt + $half}] $b3
-            mosarray::rect via1 [expr {$xt - $half + 0.03}] [expr {$b1 + 0.03}] \
-                                [expr {$xt + $half - 0.03}] [expr {$b3 - 0.03}]
+    # ------------------------------------------------------------------ gate trunk
+    set y_g0 [tcl::mathfunc::min {*}$bands]
+    set y_g1 [tcl::mathfunc::max {*}$bands]
+    mosarray::rect li $x_gt0 [expr {$y_g0 - 0.085}] $x_gt1 [expr {$y_g1 + 0.085}]
+    set xg [expr {($x_gt0 + $x_gt1) / 2.0}]
+    mosarray::mcon [expr {$xg - 0.085}] [expr {$y_g0 - 0.085}] [expr {$xg + 0.085}] [expr {$y_g0 + 0.085}] horiz
+
+    # ------------------------------------------------------------------ fan-out
+    # Every gap's tracks spread over the height of its two rows, one slot a
+    # bit in the tracks' order; those below the gap's centre turn down first
+    # from the bottom, those above turn up first from the top.
+    set x_fan [expr {$track_right}]
+    set nslot [llength $track_order]
+    set region_half [expr {($drain_gap + 3 * $hw) / 2.0}]
+    set slot_h [expr {2 * $region_half / $nslot}]
+    set band_h [expr {floor(($slot_h - $riser_space) * 20 + 1e-6) / 20.0}]
+    set x_wide [expr {$x_fan + ($nslot / 2 + 1) * $fan_pitch + 0.3}]
+    set slots [dict create]
+    foreach gap $gaps {
+        lassign $gap r present
+        set e0 [expr {[lindex $centres $r] + $hw}]
+        set ym [expr {$e0 + $drain_gap / 2.0}]
+        set index 0
+        foreach bit $track_order {
+            set ys [mosarray::to_grid [expr {$ym - $region_half + ($index + 0.5) * $slot_h}]]
+            set yt [expr {$e0 + [dict get $offsets $bit]}]
+            set half [expr {[dict get $widths $bit] / 2.0}]
+            if {$index < $nslot / 2} {
+                set k $index
+            } else {
+                set k [expr {$nslot - 1 - $index}]
+            }
+            set xj [expr {$x_fan + $k * $fan_pitch}]
+            if {$bit in $present} {
+                mosarray::rect m1 [expr {$x_fan - 0.1}] [expr {$yt - $half}] [expr {$xj + $half}] [expr {$yt + $half}]
+                mosarray::rect m1 [expr {$xj - $half}] [expr {min($yt, $ys) - $half}] [expr {$xj + $half}] [expr {max($yt, $ys) + $half}]
+                mosarray::rect m1 [expr {$xj - $half}] [expr {$ys - $half}] $x_wide [expr {$ys + $half}]
+                dict lappend slots $bit $ys
+            }
+            incr index
         }
     }
 
-    # ------------------------------------------------------------------ trunks
-    # Gate trunks outside the ring, joined above the bit buses; VSS trunks
-    # outside those, joined below the ring.
-    set y_gate0 [expr {$y + $bus_space}]
-    set y_gate1 [expr {$y_gate0 + $gate_width}]
-    set y_pad0  [expr {[tcl::mathfunc::min {*}$pads] - 0.18}]
-    foreach span [list $x_gate0 $x_gate1] {
-        mosarray::rect m2 [lindex $span 0] $y_pad0 [lindex $span 1] $y_gate1
+    # ------------------------------------------------------------------ risers and bridges
+    set x [expr {$x_wide + $land + $riser_space}]
+    set risers [dict create]
+    foreach bit $track_order {
+        set width [expr {max($riser_least, floor($riser_widest * (1 << $bit) / double(1 << ($bits - 1)) * 20 + 1e-6) / 20.0)}]
+        dict set risers $bit [list $x [expr {$x + $width}]]
+        set x [expr {$x + $width + $riser_space + $land + $riser_space}]
     }
-    set gate_bus [list [lindex $x_gate0 0] $y_gate0 [lindex $x_gate1 1] $y_gate1]
-    mosarray::rect m2 {*}$gate_bus
+    set x_end [expr {[lindex [dict get $risers 0] 1]}]
+    set ports [dict create]
+    set top_bit [lindex $track_order 0]
+    foreach bit $track_order {
+        if {![dict exists $slots $bit]} continue
+        lassign [dict get $risers $bit] r0 r1
+        set hb [expr {$band_h / 2.0}]
+        foreach ys [dict get $slots $bit] {
+            if {$bit == $top_bit} {
+                mosarray::rect m1 $x_wide [expr {$ys - $hb}] $r1 [expr {$ys + $hb}]
+                continue
+            }
+            # wide band to the left landing, li1 under the higher risers,
+            # right landing and band on to its own riser
+            set l0 $x_wide
+            set l1 [expr {$x_wide + $land}]
+            lassign [dict get $risers [expr {$bit + 1}]] q0 q1
+            set m0 [expr {$q1 + $riser_space}]
+            set m1x [expr {$m0 + $land}]
+            mosarray::rect m1 [expr {$x_wide - 0.1}] [expr {$ys - $hb}] $l1 [expr {$ys + $hb}]
+            mosarray::rect li $l0 [expr {$ys - $hb}] $m1x [expr {$ys + $hb}]
+            mosarray::rect mcon [expr {$l0 + 0.06}] [expr {$ys - $hb + 0.06}] [expr {$l1 - 0.06}] [expr {$ys + $hb - 0.06}]
+            mosarray::rect mcon [expr {$m0 + 0.06}] [expr {$ys - $hb + 0.06}] [expr {$m1x - 0.06}] [expr {$ys + $hb - 0.06}]
+            mosarray::rect m1 $m0 [expr {$ys - $hb}] $r1 [expr {$ys + $hb}]
+        }
+        set ylo [tcl::mathfunc::min {*}[dict get $slots $bit]]
+        set yhi [tcl::mathfunc::max {*}[dict get $slots $bit]]
+        mosarray::rect m1 $r0 [expr {$ylo - $hb}] $r1 [expr {$yhi + $hb}]
+        dict set ports $bit [list $r0 [expr {$ylo - $hb}] $r1 [expr {$yhi + $hb}]]
+    }
 
-    set y_low1 [expr {$y_ring0 - [dict get $guard_ring::lv_rules width] - 0.055 - $bus_space}]
-    set y_low0 [expr {$y_low1 - $rail_width}]
-    foreach span [list $x_rail0 $x_rail1] {
-        mosarray::rect m2 [lindex $span 0] $y_low0 [lindex $span 1] [tcl::mathfunc::max {*}$buses]
-    }
-    set rail_bus [list [lindex $x_rail0 0] $y_low0 [lindex $x_rail1 1] $y_low1]
-    mosarray::rect m2 {*}$rail_bus
+    # gate out through the ring below the first row, to the right edge
+    set gate_bus [list [expr {$xg - 0.145}] [expr {$y_g0 - 0.2}] $x_end [expr {$y_g0 + 0.2}]]
+    mosarray::rect m1 {*}$gate_bus
 
     # ------------------------------------------------------------------ ports
-    set labels [list G $gate_bus metal2]
+    set labels [list G $gate_bus metal1]
     for {set bit 0} {$bit < $bits} {incr bit} {
-        lappend labels D$bit [dict get $bit_buses $bit] metal1
+        if {[dict exists $ports $bit]} {
+            lappend labels D$bit [dict get $ports $bit] metal1
+        }
     }
-    lappend labels VSS $rail_bus metal2
+    lappend labels VSS $rail_bus metal1
     set index 1
     foreach {port area layer} $labels {
         lassign $area x0 y0 x1 y1
+        set yc [mosarray::to_grid [expr {($y0 + $y1) / 2.0}]]
         set xc [mosarray::to_grid [expr {($x0 + $x1) / 2.0}]]
-        mosarray::rect $layer [expr {$xc - 0.1}] $y0 [expr {$xc + 0.1}] $y1
+        if {$port eq "G"} {
+            set xc [mosarray::to_grid [expr {$x1 - 0.3}]]
+        }
+        mosarray::rect $layer [expr {$xc - 0.1}] [expr {max($y0, $yc - 0.1)}] [expr {$xc + 0.1}] [expr {min($y1, $yc + 0.1)}]
         label $port c $layer
         port make $index
         incr index

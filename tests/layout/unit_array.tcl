@@ -43,20 +43,13 @@ test unit_array-1.2 {upper limits pass} -body {
 } -result ok
 
 test unit_array-1.3 {lower limits pass} -body {
-    unit_array::check [with $array bits 2 ring 0]
+    unit_array::check [with $array bits 2 ring 1]
     return ok
 } -result ok
 
 # 0.84 um over two fingers is the kit's 0.42 um a finger.
 test unit_array-1.4 {least finger width passes} -body {
     unit_array::check [with $array w 0.84]
-    return ok
-} -result ok
-
-# Two fingers of 1.21 um make a unit 2 x (1.21 + 0.29) = 3.00 um wide, the
-# 6 x 0.50 um that six drain tracks need.
-test unit_array-1.5 {narrowest unit for six tracks passes} -body {
-    unit_array::check [with $array l 1.21]
     return ok
 } -result ok
 
@@ -71,7 +64,11 @@ test unit_array-2.2 {bits 9} -body {
 
 test unit_array-2.3 {ring 3} -body {
     unit_array::check [with $array ring 3]
-} -returnCodes error -result {unit_array: ring 3 is outside 0 to 2}
+} -returnCodes error -result {unit_array: ring 3 is outside 1 to 2}
+
+test unit_array-2.3b {ring 0, which leaves the last row without a drain gap} -body {
+    unit_array::check [with $array ring 0]
+} -returnCodes error -result {unit_array: ring 0 is outside 1 to 2}
 
 test unit_array-2.4 {fingers 0} -body {
     unit_array::check [with $array fingers 0]
@@ -109,11 +106,6 @@ test unit_array-3.5 {l just under the kit minimum} -body {
 test unit_array-3.6 {w just over the widest device} -body {
     unit_array::check [with $array w 20.02]
 } -returnCodes error -match glob -result {unit_array: w 20.02 is above 20.0 um*}
-
-# 2 x (1.20 + 0.29) = 2.98 um against 3.00 um
-test unit_array-3.7 {unit just too narrow for six tracks} -body {
-    unit_array::check [with $array l 1.2]
-} -returnCodes error -result {unit_array: a unit 2.98 um wide cannot carry 6 drain tracks; it needs 3 um}
 
 # ------------------------------------------------------------------ keys and values
 foreach key {device w l fingers bits ring} {
@@ -244,14 +236,15 @@ test unit_array-6.8 {empty placement} -body {
 
 # ------------------------------------------------------------------ netlist
 # Six bits, ring 1, two fingers: 2^i x 2 fingers on D<i>, 63 x 2 = 126
-# active fingers, and (9 x 11 - 63) x 2 = 72 dummy fingers.
+# active fingers, and (9 x 11 - 63) x 2 = 72 dummy fingers with their
+# gates on G.
 test unit_array-7.1 {instances per net of the default array} -body {
     set text [unit_array::spice dac $array]
     set counts {}
     for {set bit 0} {$bit < 6} {incr bit} {
         lappend counts [instances $text [list D$bit G VSS VSS]]
     }
-    lappend counts [instances $text {VSS VSS VSS VSS}]
+    lappend counts [instances $text {VSS G VSS VSS}]
     lappend counts [llength [regexp -all -inline -line {^X} $text]]
 } -result {2 4 8 16 32 64 72 198}
 
@@ -268,13 +261,15 @@ test unit_array-7.2 {ports and sizes of the default array} -body {
 # units of four 2 um fingers each, 128 dummy fingers, 124 active.
 test unit_array-7.3 {spares count as dummies} -body {
     set text [unit_array::spice dac [with $array bits 5 fingers 4]]
-    list [instances $text {VSS VSS VSS VSS}] [expr {[llength [regexp -all -inline -line {^X} $text]] - 128}] \
+    list [instances $text {VSS G VSS VSS}] [expr {[llength [regexp -all -inline -line {^X} $text]] - 128}] \
          [lsort -unique [regexp -all -inline {w=\S+} $text]]
 } -result {128 124 w=2}
 
-test unit_array-7.4 {no ring, no dummies} -body {
-    instances [unit_array::spice dac [with $array ring 0]] {VSS VSS VSS VSS}
-} -result 0
+# Ring 2 around the 9 x 7 grid of six bits: 13 x 11 = 143 sites, 80 dummy
+# units of two fingers.
+test unit_array-7.4 {a ring two units wide} -body {
+    instances [unit_array::spice dac [with $array ring 2]] {VSS G VSS VSS}
+} -result 160
 
 test unit_array-7.5 {netlist refuses bad parameters} -body {
     unit_array::spice dac [with $array bits 9]
