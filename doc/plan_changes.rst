@@ -320,3 +320,59 @@ stay at or above 0.35 V at ss_cold with that current, which sets the width
 of the lower pull-up cascode (about 160 um at L = 0.5 um in the review's
 run, finding W6).
 
+
+11. DAC units, divider wiring and the floorplan under the MIM array
+===================================================================
+
+Build step 2b drew both matched arrays and measured them after extraction.
+Three of its findings change the plan. The runs named below are ``signoff
+sim`` runs of this step's benches on the extracted cells (``unit_array`` and
+``divider``), the sizing script (``make sizing``, report in
+doc/sizing_report.txt) and the unit pair Monte Carlo (``make unitmc``,
+doc/unit_mc.txt).
+
+**DAC units.** Revision 2 sizes a unit from the DNL allowance alone, about
+19 um2 of gate for 0.15 LSB at 3 sigma. Two rules now join it. First, the
+unit must stay a current source at the 1.8 V DAC node's lowest voltage,
+0.35 V (section 10): its current at 0.35 V must be at least 0.975 of its
+current at 0.55 V at every CI corner. Short units at the DAC's 30 uA to
+37 uA fail this, which rules out L = 2 um. Second, the DNL that the unit
+array bench judges in each mismatch run is the signed step error of largest
+magnitude over all 63 codes, not the mid-scale step alone. Its spread is
+9.04 unit mismatches in a Monte Carlo of 20,000 draws (seed 2024), where
+the mid-scale step gives sqrt(63) = 7.94. The first sizing of this step used
+sqrt(63) and chose W 14 um L 2.5 um and W 12 um L 3 um; the bench's 40-run
+figure at tt then read 0.169 LSB and 0.152 LSB against 0.15. The unit
+mismatch target is now 0.553 %, with the hand figure held to 0.8 of it for
+the spread of a 40-run estimate. The sizing picks W 14 um L 3 um (42 um2)
+for the pull-up DAC and W 14 um L 4 um (56 um2) for the pull-down DAC. The
+unit pair Monte Carlo gives 0.421 % and 0.322 %, and the unit array bench
+0.134 LSB and 0.097 LSB of DNL at 3 sigma at tt, with every bit within
+0.009 LSB of its weight at tt, ss_cold and ff_hot without mismatch.
+
+**Floorplan.** The MIM array keeps its grounded met2 shield, and the DAC
+arrays are drawn in li1 and met1 only, so that they lie under it. Beneath
+the shield only li1, met1 and the device layers are free; via1 and every
+layer from met2 up are not, which the project's shield check holds for the
+cells that the floorplan places there. The two DAC arrays take 9,213 um2
+and 11,244 um2, together 20,457 um2 inside the MIM array's 26,116 um2, which
+leaves 5,659 um2 under the shield for the switches, the comparator and the
+bias. The area goal counts the larger of the MIM array and the DAC arrays
+together.
+
+**Divider wiring.** The extracted MIM array adds 0.749 pF from the divider
+node to ground, 0.416 pF from C1's middle node to ground and 0.215 pF and
+0.178 pF across C1's halves. The sizing now takes these, and the ratio is
+0.0969, so that 10 V maps to 0.969 V. With the comparator gate, about
+1.0 pF on the divider node does not follow the MIM corners, twice the
+0.50 pF of section 6, and the ratio moves 0.91 % at the MIM corners in the
+hand model (sizing report, section 4) and +0.78 % and -0.90 % in the
+divider bench at ss_cold and ff_hot, against the 0.40 % share of section 6.
+The budget then leaves 2.07 mV for the comparator in place of 4.40 mV. An
+input pair for 2.07 mV needs about 4.5 times the area of section 10, and
+its gate would add to the fixed capacitance, so the budget does not close
+by the comparator. The divider's wiring must come down instead: the 0.40 %
+share stands as the row divider_corner_shift, which stays pending with its
+best figure until a layout of the MIM array meets it, and the comparator's
+target stays 4.40 mV. The attempts on the array's wiring and their figures
+are in Design Review Findings, section 8.
