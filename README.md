@@ -17,7 +17,10 @@ doc/plan_changes.rst.
 | `make test` | builds, runs every test of the project (`tclsh tests/run.tcl`, ending in a line `N passed, N failed, N listed misses`), then `signoff run signoff/pulser.toml` |
 | `make devchar` | renews the committed device table sizing/device_table.tcl from sizing/devchar.sp |
 | `make report` | renews the committed doc/sizing_report.txt |
+| `make unitchar` | renews the committed unit table sizing/unit_table.tcl: DAC unit candidates and the MIM unit capacitor at three corners |
+| `make unitmc` | renews the committed doc/unit_mc.txt, a fixed-seed Monte Carlo of one unit pair of each DAC at the sizing's units |
 | `make ringcheck` | runs the guard-ring check on every built layout |
+| `make shieldcheck` | runs the shield check on the cells that the floorplan places under the MIM array (li1 and met1 only) |
 | `tclsh doc/runs/pd_leak_point.tcl` | after `make`, the power-down leakage point of the sized output mirrors that the change note's power table quotes |
 
 CI runs `.ci/run`, which installs what it uses, checks that every tool is on
@@ -79,10 +82,46 @@ table below.
 | D0 to D(b-1) | drains of the 2^i units of bit i |
 | VSS | sources, bodies, dummies and tap ring |
 
-Facing rows share either a tap strip under a met1 VSS bus, which reaches
-met2 VSS trunks at both ends, or an li1 gate band fed at both ends from met2
-gate trunks. Each unit's drain jogs on met1 to its bit's met2 track above its
-own column, and the tracks meet met1 bit buses above the array.
+The unit size comes from the sizing script (doc/sizing_report.txt, section
+6): the least gate area whose hand mismatch meets the DNL allowance of 0.15
+LSB at 3 sigma, with the spread of the bench's worst-step figure, and whose
+current at the 0.35 V DAC node is at least 0.975 of its current at 0.55 V at
+every corner. doc/unit_mc.txt checks the chosen units by a Monte Carlo of
+one unit pair.
+
+The arrays are wired in li1 and met1 only, so that the floorplan can place
+them under the MIM array's met2 shield. Facing rows share either a tap gap,
+with both rows' gate contacts under li1 gate bands and a tap strip under a
+met1 VSS bus, or a drain gap, with one met1 track for each bit of the two
+rows; every drain reaches its track on li1. An li1 trunk inside the ring
+joins the gate bands, and G leaves on met1 below the first row. Outside the
+ring each gap's tracks fan out to one met1 riser per bit, the D ports,
+passing under the higher bits' risers on li1 bridges; the VSS buses run
+left to a met1 trunk. layout/check/shieldcheck.tcl fails a cell that holds
+via1 or any layer from met2 up, and sign-off plants
+tests/faults/unit_array_met2.patch, which the check must catch.
+
+The unit_array bench (benches/unit_array_tb.spice, post-processing
+sizing/unit_post.tcl) holds every drain at the DAC node voltage and the gate
+on a reference unit, and gives each bit's error against its weight at every
+CI corner, the DNL of a 40-run mismatch run at tt, and the MSB current
+against the unit table.
+
+## MIM divider array
+
+layout/prim/mim_array.tcl draws the divider's cap_mim_m3_1 units in a
+common-centroid grid with a ring of dummy units over a grounded met2 shield:
+C1 as two equal strings in series (C1a between OUT and MID, C1b between MID
+and DIV), C2 between DIV and VSS and the hold unit between HOLD and VSS. The
+divider bench (benches/divider_tb.spice, post-processing
+sizing/divider_post.tcl) steps the output to the levels that calibration
+compares, with the divider node and C1's middle node reset at 0 V, and
+holds the extracted array's output to the sizing's hand model, the ratio's
+shift over the MIM corners and over the levels to their shares of the
+amplitude budget, and every plate voltage to the MIM model's 5 V. The hand
+model takes the array's extracted wiring as design inputs (sizing/design.tcl,
+c_par_*). Beneath the shield only li1, met1 and the device layers stay free
+for other blocks.
 
 ## Tools
 
@@ -134,8 +173,9 @@ about five seconds.
 
 | Folder | Contents |
 |---|---|
-| sizing/ | sizing script, hand model, device characterisation deck and table, slew bench post-processing |
-| layout/ | Magic Tcl primitives (prim/), cell generators (cells/) and the guard-ring check (check/) |
+| sizing/ | sizing script, hand model, device and unit characterisation with their tables, unit pair Monte Carlo, bench post-processing |
+| benches/ | SPICE decks of the unit array and divider benches |
+| layout/ | Magic Tcl primitives (prim/), cell generators (cells/), the guard-ring and shield checks (check/) |
 | xschem/ | cell symbols and benches |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | tests/ | test files; cases/ holds the inputs that the project writes, fixtures/ those from elsewhere |
