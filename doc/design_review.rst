@@ -107,7 +107,7 @@ specification. Each was run at the smallest scale that shows it.
      - The amplitude budget omits DAC DNL; a DNL of +0.5 LSB at the 31 to 32 code transition leaves level 6 0.126 V low, 0.356 V in total.
      - high
      - Budget carries 0.15 LSB of DNL; the divider grows to about 8 pF; DNL with mismatch is held to 0.15 LSB; levels 6, 9 and 13 join the amplitude mismatch runs.
-     - Sizing report section 5 and its tests; DAC mismatch and amplitude mismatch runs pending as channel:case:dnl_budget (steps 3 and 8).
+     - Sizing report section 5 and its tests. The unit arrays' DNL with mismatch: own rows unit_dnl_up and unit_dnl_down, a 40-run fixed-seed mismatch run at tt on the extracted arrays, 0.134 LSB and 0.097 LSB in the sign-off run of build step 2b (finding B1). The whole DACs and the amplitude mismatch runs are pending as channel:case:dnl_budget (steps 3 and 8).
 
 3. Findings of build step 1
 ===========================
@@ -220,7 +220,7 @@ its runs were read again, and what covers it now.
      - The mirrors drawn in build step 1 take 17,800 um2 and the divider, DAC units and input pair about 12,800 um2 more, so the tile is at risk against the 0.05 mm2 stretch row. Only 29 % of pu_mirror is gate.
      - medium
      - An area ledger from build step 2 on, the MIM array placed over other circuits under its grounded shield, and tighter HV arrays.
-     - doc/area_ledger.rst and the goal drawn_area_um2 (at most 40,000 um2), which gates sign-off from build step 2a on. In that step's run pu_mirror went from 13,669 um2 to 8,747 um2 (gate from 27 % to 42 %) and pd_mirror from 1,766 um2 to 1,125 um2 (15 % to 24 %). The ledger's estimate is 39,277 um2 of blocks, with the MIM array the open risk. Stretch row tile_area (build step 7).
+     - doc/area_ledger.rst and the goal drawn_area_um2 (at most 40,000 um2), which gates sign-off from build step 2a on. In that step's run pu_mirror went from 13,669 um2 to 8,747 um2 (gate from 27 % to 42 %) and pd_mirror from 1,766 um2 to 1,125 um2 (15 % to 24 %). The ledger's estimate is 39,277 um2 of blocks, with the MIM array the open risk. In the sign-off run of build step 2b the DAC arrays (9,219 um2 and 11,251 um2, li1 and met1 only) lie under the MIM array (26,116 um2) and drawn_area_um2 is 36,094 um2; with the estimates the ledger reaches 39,994 um2, 6 um2 inside the bound (doc/area_ledger.rst, section 4). Stretch row tile_area (build step 7).
    * - T4
      - The 0.94 uA power-down leakage was run for 570 um of output PMOS; the sized device is 885 um.
      - low
@@ -325,3 +325,47 @@ below. Each comes from a run of this step and is covered as the table gives.
      - Ring contacts 0.85 um apart, inside the ring rule, and body tap strips contacted every 1.02 um and tied to metal1 only under the source straps: 20,082 resistors in all. pu_mirror still runs the slew bench with capacitance only, because that is still more than three times slower (pending row).
      - Pending row channel:case:pu_mirror_rc, with tests/mirror_rc.test standing in.
 
+
+8. Findings of build step 2b
+============================
+
+Drawing the DAC unit arrays and the MIM divider array and measuring them
+after extraction brought the findings below. The runs are this step's
+sign-off run (``signoff run signoff/pulser.toml``), ``signoff sim`` runs of
+the unit_array and divider benches, the sizing script and the unit pair
+Monte Carlo (``make unitmc``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The unit array bench judges the signed step error of largest magnitude over all 63 codes, whose spread is 9.04 unit mismatches, not the sqrt(63) = 7.94 of the mid-scale step that the sizing used. Units of W 14 um L 2.5 um and W 12 um L 3 um read 0.169 LSB and 0.152 LSB of DNL at 3 sigma at tt, against 0.15.
+     - high
+     - The sizing takes the spread from a fixed-seed Monte Carlo of 20,000 draws and picks W 14 um L 3 um and W 14 um L 4 um (plan changes, section 11).
+     - Own rows unit_dnl_up and unit_dnl_down, 40 runs at tt on the extracted arrays: 0.134 LSB and 0.097 LSB in the sign-off run. Sizing tests dnl-factor-two-bits (hand calculation) and dnl-factor-six-bits (NumPy simulation, tests/cases/sizing/dnl_factor.py).
+   * - B2
+     - At the DAC node's least voltage of 0.35 V, units of L = 2 um at 30 uA to 37 uA give less than 0.975 of their current at 0.55 V at some corner, so a code's current would depend on the level shifter's node voltage.
+     - medium
+     - The sizing passes over every unit below 0.975 at any CI corner (unit table, sizing report section 6).
+     - Sizing tests unit-saturation-decides and unit-worst-corner; own rows unit_bit_weight and unit_msb_hand at 0.35 V at tt, ss_cold and ff_hot.
+   * - B3
+     - The first DAC arrays ran drain tracks, gate and VSS trunks on met2, so they could not lie under the MIM array's met2 shield, which the area goal assumed.
+     - high
+     - The arrays are redrawn in li1 and met1 only: horizontal drain tracks in the drain gaps, li1 gate bands and trunk, risers outside the ring with li1 bridges under the higher bits, VSS buses to one met1 trunk.
+     - make shieldcheck (tests/shieldcheck.test on the built cells) and the planted fault unit_array_met2, which sign-off runs. The redraw moved the largest bit error from 0.005 LSB to 0.009 LSB and left 0.017 LSB of DNL at code 32 without mismatch, inside the own rows.
+   * - B4
+     - The extracted MIM array holds 0.749 pF from the divider node and 0.416 pF from C1's middle node to ground, which do not follow the MIM corners. The ratio moves +0.78 % at ss_cold and -0.90 % at ff_hot against the 0.40 % share, and the budget then leaves 2.07 mV for the comparator.
+     - high
+     - Not mended. The sizing's hand model takes the extracted wiring (hand_model_divider within 3.3e-5 at every corner), and the plan keeps the 0.40 % share and the 4.40 mV comparator target; the array's wiring must come down (plan changes, section 11).
+     - Own row divider_corner_shift, pending with its best figure; the attempts on the array's wiring are listed below the table.
+   * - B5
+     - The divider bench loads the divider node with a fixed capacitor for the comparator gate, so the row divider_level_shift reads 0, the MIM model's own voltage dependence, and does not see the gate's 0.04 pF change over the levels.
+     - medium
+     - The bench takes the drawn input pair's gate when it exists.
+     - Pending row channel:case:divider_gate_swing (build step 2c).

@@ -49,7 +49,7 @@ dict set design unit_sigma_margin 0.8
 dict set design dnl_samples       20000
 dict set design dnl_seed          2024
 dict set design unit_fingers      2
-dict set design unit_lengths      {2 2.5 3 4}
+dict set design unit_lengths      {2 2.5 3 3.5 4}
 dict set design unit_widths       {8 10 12 14 16 20 24}
 
 # ------------------------------------------------------------------ divider

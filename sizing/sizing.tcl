@@ -419,10 +419,11 @@ proc report {result} {
     lappend lines "mid-scale step alone gives sqrt(63) = 7.937. The unit mismatch may be at most"
     lappend lines "the DNL allowance over 3 times that: [format %.3f [expr {100 * [dict get $result sigma_target]}]] %. The sizing holds the hand figure"
     lappend lines "to [dict get $design unit_sigma_margin] of that, [format %.3f [expr {100 * [dict get $result sigma_design]}]] %. The hand figure is gm/id times the kit's"
-    lappend lines "threshold constant of nfet_01v8 over sqrt(W L), with gm/id of the unit at tt from"
-    lappend lines "sizing/unit_table.tcl. Saturation is the unit's current at the DAC node of"
-    lappend lines "[dict get $design dac_node_v] V over its current 0.2 V higher, least over the corners, at least"
-    lappend lines "[dict get $design unit_sat_min]. The chosen unit has the least gate area of those that pass."
+    lappend lines "threshold constant of nfet_01v8 over sqrt(W L), with the unit's largest"
+    lappend lines "gm/id over the corners (ss_cold) from sizing/unit_table.tcl. Saturation is"
+    lappend lines "the unit's current at the DAC node of [dict get $design dac_node_v] V over its current 0.2 V"
+    lappend lines "higher, least over the corners, at least [dict get $design unit_sat_min]. The chosen unit has"
+    lappend lines "the least gate area of those that pass."
     lappend lines ""
     lappend lines [format "%-10s %6s %6s %8s %7s %9s %7s %5s" DAC "L (um)" "W (um)" "WL (um2)" gm/id "sigma (%)" sat pass]
     foreach side {up down} name {pull-up pull-down} {

@@ -602,15 +602,20 @@ proc sizing::unit_point {table corner l w current key} {
 }
 
 # Every candidate of the table at the unit current, and the chosen one: the
-# least gate area whose mismatch at tt meets the target and which stays a
-# current source at the DAC node voltage at every corner.
+# least gate area whose mismatch meets the target at the corner of largest
+# gm/id (the slow and cold one, where the same threshold spread moves the
+# current most) and which stays a current source at the DAC node voltage at
+# every corner.
 proc sizing::unit {table current target sat_min fingers} {
     upvar 1 $table ut
     set candidates {}
     set best {}
     foreach l $ut(lengths) {
         foreach w $ut(widths) {
-            set gm_id [unit_point ut tt $l $w $current gm_id]
+            set gm_id 0.0
+            foreach corner $ut(corners) {
+                set gm_id [expr {max($gm_id, [unit_point ut $corner $l $w $current gm_id])}]
+            }
             set sigma [unit_sigma $ut(avt) $gm_id $w $l]
             set sat 1.0
             foreach corner $ut(corners) {

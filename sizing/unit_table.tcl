@@ -10,7 +10,7 @@
 # unittable(avt) is the kit's threshold mismatch constant of nfet_01v8 in V um.
 
 set unittable(corners)  {tt ss_cold ff_hot}
-set unittable(lengths)  {2 2.5 3 4}
+set unittable(lengths)  {2 2.5 3 3.5 4}
 set unittable(widths)   {8 10 12 14 16 20 24}
 set unittable(currents) {25 35 45}
 set unittable(dac_node_v) 0.35
@@ -80,6 +80,27 @@ set unittable(tt,3,20,45) {vgs 0.77138 gm_id 8.4750 id 4.386e-05 sat 0.98483}
 set unittable(tt,3,24,25) {vgs 0.69611 gm_id 12.2534 id 2.4445e-05 sat 0.98575}
 set unittable(tt,3,24,35) {vgs 0.72564 gm_id 10.5525 id 3.4194e-05 sat 0.98577}
 set unittable(tt,3,24,45) {vgs 0.75089 gm_id 9.3263 id 4.3913e-05 sat 0.98540}
+set unittable(tt,3.5,8,25) {vgs 0.83510 gm_id 6.4203 id 2.4288e-05 sat 0.98246}
+set unittable(tt,3.5,8,35) {vgs 0.89183 gm_id 5.2049 id 3.3695e-05 sat 0.97551}
+set unittable(tt,3.5,8,45) {vgs 0.94179 gm_id 4.3751 id 4.2753e-05 sat 0.96472}
+set unittable(tt,3.5,10,25) {vgs 0.80265 gm_id 7.3164 id 2.4368e-05 sat 0.98474}
+set unittable(tt,3.5,10,35) {vgs 0.85267 gm_id 5.9990 id 3.3924e-05 sat 0.98076}
+set unittable(tt,3.5,10,45) {vgs 0.89670 gm_id 5.1128 id 4.3276e-05 sat 0.97465}
+set unittable(tt,3.5,12,25) {vgs 0.77896 gm_id 8.1026 id 2.4413e-05 sat 0.98585}
+set unittable(tt,3.5,12,35) {vgs 0.82419 gm_id 6.6953 id 3.4045e-05 sat 0.98332}
+set unittable(tt,3.5,12,45) {vgs 0.86391 gm_id 5.7510 id 4.3543e-05 sat 0.97947}
+set unittable(tt,3.5,14,25) {vgs 0.76068 gm_id 8.8027 id 2.4441e-05 sat 0.98646}
+set unittable(tt,3.5,14,35) {vgs 0.80228 gm_id 7.3217 id 3.4117e-05 sat 0.98475}
+set unittable(tt,3.5,14,45) {vgs 0.83872 gm_id 6.3219 id 4.3697e-05 sat 0.98212}
+set unittable(tt,3.5,16,25) {vgs 0.74599 gm_id 9.4324 id 2.4459e-05 sat 0.98681}
+set unittable(tt,3.5,16,35) {vgs 0.78476 gm_id 7.8923 id 3.4164e-05 sat 0.98561}
+set unittable(tt,3.5,16,45) {vgs 0.81861 gm_id 6.8431 id 4.3797e-05 sat 0.98371}
+set unittable(tt,3.5,20,25) {vgs 0.72352 gm_id 10.5233 id 2.4482e-05 sat 0.98712}
+set unittable(tt,3.5,20,35) {vgs 0.75816 gm_id 8.9007 id 3.4222e-05 sat 0.98653}
+set unittable(tt,3.5,20,45) {vgs 0.78818 gm_id 7.7725 id 4.3914e-05 sat 0.98545}
+set unittable(tt,3.5,24,25) {vgs 0.70685 gm_id 11.4400 id 2.4494e-05 sat 0.98718}
+set unittable(tt,3.5,24,35) {vgs 0.73859 gm_id 9.7686 id 3.4254e-05 sat 0.98694}
+set unittable(tt,3.5,24,45) {vgs 0.76591 gm_id 8.5845 id 4.398e-05 sat 0.98630}
 set unittable(tt,4,8,25) {vgs 0.85496 gm_id 5.9147 id 2.4274e-05 sat 0.98156}
 set unittable(tt,4,8,35) {vgs 0.91620 gm_id 4.7543 id 3.3577e-05 sat 0.97187}
 set unittable(tt,4,8,45) {vgs 0.97009 gm_id 3.9555 id 4.2408e-05 sat 0.95695}
@@ -164,6 +185,27 @@ set unittable(ss_cold,3,20,45) {vgs 0.80471 gm_id 10.1154 id 4.3789e-05 sat 0.98
 set unittable(ss_cold,3,24,25) {vgs 0.74066 gm_id 14.3740 id 2.4328e-05 sat 0.98478}
 set unittable(ss_cold,3,24,35) {vgs 0.76587 gm_id 12.4406 id 3.4071e-05 sat 0.98543}
 set unittable(ss_cold,3,24,45) {vgs 0.78731 gm_id 11.0652 id 4.3802e-05 sat 0.98567}
+set unittable(ss_cold,3.5,8,25) {vgs 0.85772 gm_id 7.8425 id 2.4345e-05 sat 0.98605}
+set unittable(ss_cold,3.5,8,35) {vgs 0.90443 gm_id 6.5230 id 3.3971e-05 sat 0.98386}
+set unittable(ss_cold,3.5,8,45) {vgs 0.94519 gm_id 5.6487 id 4.3479e-05 sat 0.98050}
+set unittable(ss_cold,3.5,10,25) {vgs 0.83045 gm_id 8.8347 id 2.4375e-05 sat 0.98673}
+set unittable(ss_cold,3.5,10,35) {vgs 0.87196 gm_id 7.3862 id 3.4054e-05 sat 0.98552}
+set unittable(ss_cold,3.5,10,45) {vgs 0.90811 gm_id 6.4290 id 4.3661e-05 sat 0.98361}
+set unittable(ss_cold,3.5,12,25) {vgs 0.81046 gm_id 9.7086 id 2.439e-05 sat 0.98699}
+set unittable(ss_cold,3.5,12,35) {vgs 0.84820 gm_id 8.1532 id 3.4099e-05 sat 0.98633}
+set unittable(ss_cold,3.5,12,45) {vgs 0.88101 gm_id 7.1192 id 4.3757e-05 sat 0.98512}
+set unittable(ss_cold,3.5,14,25) {vgs 0.79495 gm_id 10.4892 id 2.4398e-05 sat 0.98706}
+set unittable(ss_cold,3.5,14,35) {vgs 0.82985 gm_id 8.8466 id 3.4125e-05 sat 0.98674}
+set unittable(ss_cold,3.5,14,45) {vgs 0.86011 gm_id 7.7450 id 4.3814e-05 sat 0.98596}
+set unittable(ss_cold,3.5,16,25) {vgs 0.78246 gm_id 11.1937 id 2.4402e-05 sat 0.98703}
+set unittable(ss_cold,3.5,16,35) {vgs 0.81512 gm_id 9.4802 id 3.4141e-05 sat 0.98694}
+set unittable(ss_cold,3.5,16,45) {vgs 0.84335 gm_id 8.3202 id 4.3851e-05 sat 0.98644}
+set unittable(ss_cold,3.5,20,25) {vgs 0.76328 gm_id 12.4208 id 2.4403e-05 sat 0.98683}
+set unittable(ss_cold,3.5,20,35) {vgs 0.79262 gm_id 10.6035 id 3.4158e-05 sat 0.98706}
+set unittable(ss_cold,3.5,20,45) {vgs 0.81785 gm_id 9.3503 id 4.3893e-05 sat 0.98691}
+set unittable(ss_cold,3.5,24,25) {vgs 0.74901 gm_id 13.4603 id 2.4401e-05 sat 0.98655}
+set unittable(ss_cold,3.5,24,35) {vgs 0.77600 gm_id 11.5750 id 3.4164e-05 sat 0.98699}
+set unittable(ss_cold,3.5,24,45) {vgs 0.79908 gm_id 10.2535 id 4.3913e-05 sat 0.98705}
 set unittable(ss_cold,4,8,25) {vgs 0.87327 gm_id 7.2974 id 2.4375e-05 sat 0.98651}
 set unittable(ss_cold,4,8,35) {vgs 0.92340 gm_id 6.0531 id 3.3985e-05 sat 0.98355}
 set unittable(ss_cold,4,8,45) {vgs 0.96716 gm_id 5.2210 id 4.3439e-05 sat 0.97895}
@@ -248,6 +290,27 @@ set unittable(ff_hot,3,20,45) {vgs 0.73492 gm_id 6.9082 id 4.3678e-05 sat 0.9792
 set unittable(ff_hot,3,24,25) {vgs 0.64438 gm_id 10.1125 id 2.4506e-05 sat 0.98504}
 set unittable(ff_hot,3,24,35) {vgs 0.67992 gm_id 8.7074 id 3.4207e-05 sat 0.98368}
 set unittable(ff_hot,3,24,45) {vgs 0.71029 gm_id 7.6575 id 4.3833e-05 sat 0.98166}
+set unittable(ff_hot,3.5,8,25) {vgs 0.81272 gm_id 5.0046 id 2.3885e-05 sat 0.96659}
+set unittable(ff_hot,3.5,8,35) {vgs 0.88294 gm_id 3.8225 id 3.2471e-05 sat 0.94260}
+set unittable(ff_hot,3.5,8,45) {vgs 0.94573 gm_id 3.0770 id 4.0255e-05 sat 0.91355}
+set unittable(ff_hot,3.5,10,25) {vgs 0.77339 gm_id 5.8561 id 2.4143e-05 sat 0.97512}
+set unittable(ff_hot,3.5,10,35) {vgs 0.83471 gm_id 4.5890 id 3.3181e-05 sat 0.96027}
+set unittable(ff_hot,3.5,10,45) {vgs 0.88945 gm_id 3.7320 id 4.1607e-05 sat 0.93982}
+set unittable(ff_hot,3.5,12,25) {vgs 0.74487 gm_id 6.5776 id 2.4279e-05 sat 0.97940}
+set unittable(ff_hot,3.5,12,35) {vgs 0.79991 gm_id 5.2635 id 3.357e-05 sat 0.96972}
+set unittable(ff_hot,3.5,12,45) {vgs 0.84886 gm_id 4.3436 id 4.2418e-05 sat 0.95560}
+set unittable(ff_hot,3.5,14,25) {vgs 0.72292 gm_id 7.2026 id 2.4362e-05 sat 0.98183}
+set unittable(ff_hot,3.5,14,35) {vgs 0.77332 gm_id 5.8560 id 3.38e-05 sat 0.97512}
+set unittable(ff_hot,3.5,14,45) {vgs 0.81793 gm_id 4.8998 id 4.2918e-05 sat 0.96517}
+set unittable(ff_hot,3.5,16,25) {vgs 0.70531 gm_id 7.7527 id 2.4417e-05 sat 0.98334}
+set unittable(ff_hot,3.5,16,35) {vgs 0.75215 gm_id 6.3824 id 3.3947e-05 sat 0.97843}
+set unittable(ff_hot,3.5,16,45) {vgs 0.79338 gm_id 5.4015 id 4.324e-05 sat 0.97118}
+set unittable(ff_hot,3.5,20,25) {vgs 0.67841 gm_id 8.6838 id 2.4485e-05 sat 0.98504}
+set unittable(ff_hot,3.5,20,35) {vgs 0.72012 gm_id 7.2852 id 3.412e-05 sat 0.98209}
+set unittable(ff_hot,3.5,20,45) {vgs 0.75645 gm_id 6.2703 id 4.361e-05 sat 0.97782}
+set unittable(ff_hot,3.5,24,25) {vgs 0.65843 gm_id 9.4471 id 2.4525e-05 sat 0.98590}
+set unittable(ff_hot,3.5,24,35) {vgs 0.69663 gm_id 8.0393 id 3.4217e-05 sat 0.98396}
+set unittable(ff_hot,3.5,24,45) {vgs 0.72958 gm_id 7.0032 id 4.3809e-05 sat 0.98115}
 set unittable(ff_hot,4,8,25) {vgs 0.83815 gm_id 4.5072 id 2.3713e-05 sat 0.96001}
 set unittable(ff_hot,4,8,35) {vgs 0.91451 gm_id 3.4014 id 3.1968e-05 sat 0.92903}
 set unittable(ff_hot,4,8,45) {vgs 0.98271 gm_id 2.7352 id 3.934e-05 sat 0.89496}

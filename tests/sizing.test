@@ -392,6 +392,26 @@ test unit-tie-both-orders {on equal area the smaller mismatch wins, in either ta
     list [dict get $first l] [dict get $first w] [dict get $second l] [dict get $second w]
 } -result {2 20 4 10}
 
+# At gm/id 12 on a second corner, 2 x 20 gives 12 x 0.003356 / sqrt(40) =
+# 0.6367 %, past the 0.6 % target, and 4 x 10 the same; 4 x 20 gives
+# 0.4503 % and is the least area that passes there. In the other order of
+# corners the same unit wins.
+test unit-worst-gm-id {the corner of largest gm/id sets the mismatch, in either corner order} -body {
+    set result {}
+    foreach corners {{tt ss_cold} {ss_cold tt}} {
+        fake_units ut {{2 10} 10 0.99 {2 20} 10 0.99 {4 10} 10 0.99 {4 20} 10 0.99} $corners
+        foreach size {{2 10} {2 20} {4 10} {4 20}} {
+            lassign $size l w
+            foreach i {25 35 45} {
+                set ut(ss_cold,$l,$w,$i) [dict replace $ut(ss_cold,$l,$w,$i) gm_id 12]
+            }
+        }
+        set chosen [dict get [sizing::unit ut 30e-6 0.006 0.975 2] chosen]
+        lappend result [list [dict get $chosen l] [dict get $chosen w] [format %.4f [expr {100 * [dict get $chosen sigma]}]]]
+    }
+    set result
+} -result {{4 20 0.4503} {4 20 0.4503}}
+
 test unit-worst-corner {the saturation of the worst corner counts} -body {
     fake_units ut {{2 10} 10 0.99 {2 20} 10 0.99 {4 10} 10 0.99 {4 20} 10 0.99} {tt ff_hot}
     set ut(ff_hot,2,20,25) [dict replace $ut(ff_hot,2,20,25) sat 0.90]

@@ -69,6 +69,14 @@ test deck-instances {every unit is drawn finger by finger} -body {
          [regexp -line {^\.option seed=7$} $deck]
 } -result {14 14 1}
 
+test deck-corner {the slow and cold corner takes its model section and temperature} -body {
+    set sizing {dac_up_array {w 14 l 3 fingers 2} dac_down_array {w 14 l 4 fingers 2}
+                dac_lsb_up 36e-6 dac_lsb_down 30e-6 dac_node_v 0.35}
+    set deck [unitmc::deck lib.spice $sizing 1 7 ss_mm -40]
+    list [regexp -line {^\.lib lib\.spice ss_mm$} $deck] [regexp -line {^\.temp -40$} $deck] \
+         [regexp -line {tt_mm} $deck]
+} -result {1 1 0}
+
 test sizing-missing {a sizing output without the unit target fails} -body {
     set path [makeFile "dict set sizing dac_lsb_up 1e-6" sizing_short.tcl]
     unitmc::read_sizing $path
