@@ -57,7 +57,7 @@ namespace eval mim_array {
     # the prefix of its netlist instances.
     variable groups {
         C1a   {top MID   bottom OUT  prefix C1A_}
-        C1b   {top DIV   bottom MID  prefix C1B_}
+        C1b   {top MID   bottom DIV  prefix C1B_}
         C2    {top DIV   bottom VSS  prefix C2_}
         hold  {top HOLD  bottom VSS  prefix HOLD_}
         x     {top VSS   bottom VSS  prefix DUMMY_}
@@ -133,6 +133,33 @@ proc mim_array::to_sites {rows} {
     return $sites
 }
 
+# Sides of the C2 neighbours in the row that a C1b bottom plate reaches in
+# met4, 1 right and -1 left.
+proc mim_array::tab_sides {sites site} {
+    lassign $site c r
+    set sides {}
+    foreach side {1 -1} {
+        set next [list [expr {$c + $side}] $r]
+        if {[dict exists $sites $next] && [dict get $sites $next] eq "C2"} {
+            lappend sides $side
+        }
+    }
+    return $sides
+}
+
+# Whether two neighbouring sites join on DIV: C2 top plates in a row or a
+# column, a C1b bottom plate and the C2 beside it in a row.
+proc mim_array::div_link {sites site next} {
+    if {![dict exists $sites $next]} {
+        return 0
+    }
+    set pair [lsort [list [dict get $sites $site] [dict get $sites $next]]]
+    if {$pair eq {C2 C2}} {
+        return 1
+    }
+    return [expr {$pair eq {C1b C2} && [lindex $site 1] == [lindex $next 1]}]
+}
+
 proc mim_array::to_rows {sites columns count} {
     set rows {}
     for {set r [expr {$count - 1}]} {$r >= 0} {incr r -1} {
@@ -145,8 +172,8 @@ proc mim_array::to_rows {sites columns count} {
     return $rows
 }
 
-# Number of pieces the DIV top plates (C1b and C2) fall into when neighbours
-# in a row or a column are joined.
+# Number of pieces the DIV plates, C2 top plates and C1b bottom plates,
+# fall into when neighbours are joined as div_link allows.
 proc mim_array::div_pieces {sites} {
     set left [dict create]
     dict for {site group} $sites {
@@ -164,7 +191,7 @@ proc mim_array::div_pieces {sites} {
             set queue [lrange $queue 1 end]
             foreach next [list [list [expr {$c - 1}] $r] [list [expr {$c + 1}] $r] \
                                [list $c [expr {$r - 1}]] [list $c [expr {$r + 1}]]] {
-                if {[dict exists $left $next]} {
+                if {[dict exists $left $next] && [div_link $sites [list $c $r] $next]} {
                     dict unset left $next
                     lappend queue $next
                 }
@@ -233,7 +260,7 @@ proc mim_array::given {rows counts} {
 
     set pieces [div_pieces $sites]
     if {$pieces > 1} {
-        prim::fail mim_array "placement leaves the DIV top plates in $pieces pieces"
+        prim::fail mim_array "placement leaves the DIV plates in $pieces pieces"
     }
 }
 
@@ -265,7 +292,7 @@ proc mim_array::spread {total count} {
     return $picks
 }
 
-# The even spread can cut the DIV top plates apart in a small array. Shifted
+# The even spread can cut the DIV plates apart in a small array. Shifted
 # spreads are tried next, then a core two sites larger, up to the counts
 # below; a placement that stays cut is refused.
 proc mim_array::compute {counts} {
@@ -278,7 +305,7 @@ proc mim_array::compute {counts} {
             }
         }
     }
-    prim::fail mim_array "no placement keeps the DIV top plates in one piece; give more C2 units or a placement"
+    prim::fail mim_array "no placement keeps the DIV plates in one piece; give more C2 units or a placement"
 }
 
 # Every unit outside the centre has its mirror image through the centre in
@@ -410,9 +437,10 @@ proc mim_array::grid {params} {
 # Rows come in pairs across a plain gap, the centre row alone, and a wiring
 # channel runs between pairs, so every row of the core has one channel beside
 # it (the centre row two). In each channel the track next to the row nearer
-# the centre is MID and the one next to the farther row is OUT, so every
-# bottom plate reaches its own track in met3 and C1a's top plate crosses the
-# OUT track in met4 to land on MID. The hold channel above the centre row
+# the centre is MID and the one next to the farther row is OUT, so C1a's
+# bottom plate reaches OUT in met3, C1b's top plate drops onto MID in met4
+# and C1a's top plate crosses the OUT track in met4 to land on MID. MID thus
+# has no met3 plate over the shield. The hold channel above the centre row
 # adds HOLD between two VSS tracks, clear of the centre row's plates and of
 # MID, and the channel below carries a VSS guard three tracks wide, which
 # keeps both channels, and so the unit positions, symmetric.
@@ -552,7 +580,7 @@ proc mim_array::plan {params} {
     }
 
     # ------------------------------------------------------------------ DIV bridges
-    # DIV top plates join in met4 across plain gaps and within rows; the
+    # C2 top plates join in met4 across plain gaps and within rows; the
     # pieces left are joined by the fewest met4 bridges over the channels,
     # nearest the centre column and clear of the HOLD track where possible.
     set parent [dict create]
@@ -565,11 +593,11 @@ proc mim_array::plan {params} {
         if {$group ni {C1b C2}} continue
         lassign $site c r
         set right [list [expr {$c + 1}] $r]
-        if {[dict exists $parent $right]} {
+        if {[div_link $sites $site $right]} {
             join_sets parent $site $right
         }
         set up [list $c [expr {$r + 1}]]
-        if {[dict exists $parent $up] && [llength [lindex $channels $r]] == 0} {
+        if {[div_link $sites $site $up] && [llength [lindex $channels $r]] == 0} {
             join_sets parent $site $up
         }
     }
@@ -582,10 +610,10 @@ proc mim_array::plan {params} {
     set hold_start [expr {[llength $hold_columns] ? [tcl::mathfunc::min {*}$hold_columns] : $columns}]
     set candidates {}
     dict for {site group} $sites {
-        if {$group ni {C1b C2}} continue
+        if {$group ne "C2"} continue
         lassign $site c r
         set up [list $c [expr {$r + 1}]]
-        if {![dict exists $parent $up] || [llength [lindex $channels $r]] == 0} continue
+        if {![div_link $sites $site $up] || [llength [lindex $channels $r]] == 0} continue
         set crossing [expr {$r == $centre && $c >= $hold_start}]
         lappend candidates [list [expr {$crossing * 1000 + abs($c - $middle)}] $c $r]
     }
@@ -599,24 +627,28 @@ proc mim_array::plan {params} {
         }
     }
     set roots {}
+    set tabs [dict create]
     dict for {site group} $sites {
         if {$group in {C1b C2}} {
             lappend roots [find_set parent $site]
         }
+        if {$group eq "C1b"} {
+            dict set tabs $site [tab_sides $sites $site]
+        }
     }
     set pieces [llength [lsort -unique $roots]]
     if {$pieces != 1} {
-        prim::fail mim_array "placement leaves the DIV top plates in $pieces pieces"
+        prim::fail mim_array "placement leaves the DIV plates in $pieces pieces"
     }
 
     # ------------------------------------------------------------------ DIV lead
-    # From the DIV unit nearest the centre column in the lowest row that has
+    # From the C2 unit nearest the centre column in the lowest row that has
     # one, down a column gap to the bottom edge.
     set lead_start {}
     for {set r 0} {$r < $count && $lead_start eq {}} {incr r} {
         set best {}
         for {set c 0} {$c < $columns} {incr c} {
-            if {[dict get $sites [list $c $r]] in {C1b C2} &&
+            if {[dict get $sites [list $c $r]] eq "C2" &&
                 ($best eq {} || abs($c - $middle) < abs($best - $middle))} {
                 set best $c
             }
@@ -640,6 +672,7 @@ proc mim_array::plan {params} {
         tracks      $tracks \
         access      $access \
         bridges     $bridges \
+        tabs        $tabs \
         lead_start  $lead_start \
         hold_start  $hold_start \
         mid_spine   $mid_spine \
@@ -700,10 +733,16 @@ proc mim_array::strap {x0 x1 edge side entry} {
     mosarray::rect m3 $x0 [expr {min($edge, $far)}] $x1 [expr {max($edge, $far)}]
 }
 
-# Part of the right slot of a unit that a met4 stub or bridge takes.
-proc mim_array::crossing {x0 w slot width} {
-    set a [expr {$x0 + $w / 2.0 + $slot}]
-    set b [expr {$x0 + $w - $slot}]
+# Part of the right slot of a unit, or of the left one, that a met4 stub or
+# bridge takes.
+proc mim_array::crossing {x0 w slot width {which right}} {
+    if {$which eq "right"} {
+        set a [expr {$x0 + $w / 2.0 + $slot}]
+        set b [expr {$x0 + $w - $slot}]
+    } else {
+        set a [expr {$x0 + $slot}]
+        set b [expr {$x0 + $w / 2.0 - $slot}]
+    }
     set half [expr {min($width, $b - $a) / 2.0}]
     set xc [expr {($a + $b) / 2.0}]
     return [list [mosarray::to_grid [expr {$xc - $half}]] [mosarray::to_grid [expr {$xc + $half}]]]
@@ -717,6 +756,38 @@ proc mim_array::stub {x0 x1 edge side inset entry} {
     set outer [expr {$yc + $side * 0.16}]
     mosarray::rect m4 $x0 [expr {min($inner, $outer)}] $x1 [expr {max($inner, $outer)}]
     mosarray::via via3 [expr {$x0 + 0.05}] [expr {$yc - 0.16}] [expr {$x1 - 0.05}] [expr {$yc + 0.16}]
+}
+
+# A C1b bottom plate reaches the C2 top plate beside it, on side toward 1
+# right or -1 left, through a pad and via3 at the outer end of a slot and a
+# met4 tab along the channel edge. The tab keeps the 0.4 um spacing of wide
+# met4 (met4.5b) from the unit's own top plate, which is MID.
+proc mim_array::tab {x0 x1 edge side toward gap} {
+    variable rules
+    variable wiring
+    dict with rules {}
+    dict with wiring {}
+    if {$toward > 0} {
+        set xb [expr {$x1 - $slot}]
+        set xa [expr {$xb - 0.4}]
+        set e0 [expr {$x1 + $gap + $top_inset}]
+        set e1 [expr {$e0 + $lead_width}]
+    } else {
+        set xa [expr {$x0 + $slot}]
+        set xb [expr {$xa + 0.4}]
+        set e1 [expr {$x0 - $gap - $top_inset}]
+        set e0 [expr {$e1 - $lead_width}]
+    }
+    set near [expr {$via_gap + 0.105}]
+    set far  [expr {$near + 0.33}]
+    lassign [span $edge $side 0 [expr {$far + 0.05}]] p0 p1
+    mosarray::rect m3 [expr {$xa - 0.05}] $p0 [expr {$xb + 0.05}] $p1
+    lassign [span $edge $side [expr {$near + 0.005}] [expr {$far - 0.005}]] v0 v1
+    mosarray::via via3 $xa $v0 $xb $v1
+    lassign [span $edge $side $near $far] t0 t1
+    mosarray::rect m4 [expr {min($xa, $e0)}] $t0 [expr {max($xb, $e1)}] $t1
+    lassign [span $edge $side [expr {-($top_inset + 0.3)}] $far] m0 m1
+    mosarray::rect m4 $e0 $m0 $e1 $m1
 }
 
 # ------------------------------------------------------------------ views
@@ -778,6 +849,10 @@ proc mim_array::draw {cell params} {
                 error "mim_array: $group at $site has no $bottom_net track beside it"
             }
             strap {*}$left $edge $side $near
+        } elseif {$bottom_net eq "DIV"} {
+            foreach toward [dict get $tabs $site] {
+                tab $x0 $x1 $edge $side $toward $gap
+            }
         } else {
             lassign [span $edge $side 0 $pad] p0 p1
             set reach [expr {$group eq "x" ? [lindex $right 1] : [lindex $left 1]}]
@@ -795,6 +870,10 @@ proc mim_array::draw {cell params} {
         }
         if {$group eq "C1a"} {
             stub {*}[crossing $x0 $w $slot $crossing] $edge $side $top_inset [track $list MID]
+        }
+        if {$group eq "C1b"} {
+            set which [expr {[dict get $tabs $site] eq "1" ? "left" : "right"}]
+            stub {*}[crossing $x0 $w $slot $crossing $which] $edge $side $top_inset [track $list MID]
         }
     }
 
@@ -817,7 +896,7 @@ proc mim_array::draw {cell params} {
     lassign $lead_start lead_column lead_row lead_gap
     dict for {site group} $sites {
         lassign $site c r
-        if {$group ni {x C1b C2}} continue
+        if {$group ni {x C2}} continue
         set class [expr {$group eq "x" ? "x" : "div"}]
         set x0 [lindex $lefts $c]
         set x1 [expr {$x0 + $w}]
@@ -960,7 +1039,7 @@ proc mim_array::merge_class {group} {
     if {$group eq "x"} {
         return x
     }
-    if {$group in {C1b C2}} {
+    if {$group eq "C2"} {
         return div
     }
     return {}

@@ -154,8 +154,6 @@ foreach {name counts size sums} {
         {C1a {6 18 18} C1b {6 18 18} C2 {20 60 60} hold {1 3 3} x {16 48 48}}
     two_hold {c1_units 16 c2_units 67 hold_units 2}  11
         {C1a {16 80 80} C1b {16 80 80} C2 {67 335 335} hold {2 10 10} x {20 100 100}}
-    wide_c1  {c1_units 30 c2_units 50 hold_units 1}  11
-        {C1a {30 150 150} C1b {30 150 150} C2 {50 250 250} hold {1 5 5} x {10 50 50}}
 } {
     test mim_array-5.$name "computed placement ($name): size, counts and centroids" -body {
         set rows [mim_array::placement [dict merge $mim $counts]]
@@ -188,9 +186,16 @@ test mim_array-5.4 {the ring adds dummies around the core} -body {
          [lrange [lindex $rows 7] 0 1] [lrange [lindex $rows 7] end-1 end]
 } -result {15 15 x {x x} {x x}}
 
-test mim_array-5.5 {too few C2 units to join the DIV top plates} -body {
+test mim_array-5.5 {too few C2 units to join the DIV plates} -body {
     mim_array::placement [with $mim c1_units 38 c2_units 5 hold_units 0]
-} -returnCodes error -match glob -result {mim_array: no placement keeps the DIV top plates in one piece*}
+} -returnCodes error -match glob -result {mim_array: no placement keeps the DIV plates in one piece*}
+
+# With 30 units in each C1 half the C1 units take every other site of most
+# rows, so C2 units of neighbouring rows seldom share a column, and C1b
+# bottom plates join C2 only along their row.
+test mim_array-5.6 {C1 halves of 30 units cut the DIV plates apart} -body {
+    mim_array::placement [with $mim c1_units 30 c2_units 50 hold_units 1]
+} -returnCodes error -match glob -result {mim_array: no placement keeps the DIV plates in one piece*}
 
 # ------------------------------------------------------------------ given placements
 set small [with $mim c1_units 2 c2_units 3 hold_units 0]
@@ -223,9 +228,11 @@ test mim_array-6.5 {C1a in the centre row} -body {
     mim_array::check [with $small placement {{C1b C2 x} {C1a C2 C1a} {x C2 C1b}}]
 } -returnCodes error -match glob -result {mim_array: placement puts C1* in row * from the top, which has no * track}
 
-test mim_array-6.6 {DIV top plates cut in two} -body {
+# The two C2 units touch neither each other nor a C1b unit in their rows,
+# and each C1b unit has only the hold unit beside it: four pieces.
+test mim_array-6.6 {DIV plates cut in four} -body {
     mim_array::check [with $small c2_units 2 hold_units 1 placement {{C2 C1a x} {C1b hold C1b} {x C1a C2}}]
-} -returnCodes error -result {mim_array: placement leaves the DIV top plates in 2 pieces}
+} -returnCodes error -result {mim_array: placement leaves the DIV plates in 4 pieces}
 
 test mim_array-6.7 {an even number of rows} -body {
     mim_array::check [with $small placement {{C1a C2 x} {C1b C2 C1b}}]
@@ -267,13 +274,13 @@ test mim_array-7.2 {rows lie symmetric about the centre row} -body {
 test mim_array-8.1 {instances by plate pair, top plate first} -body {
     set text [mim_array::spice divider_array $mim]
     list [lindex [split $text \n] 0] [plate_pairs $text]
-} -result {{.subckt divider_array OUT MID DIV HOLD VSS} {{DIV MID} 16 {DIV VSS} 68 {HOLD VSS} 1 {MID OUT} 16 {VSS VSS} 68}}
+} -result {{.subckt divider_array OUT MID DIV HOLD VSS} {{DIV VSS} 68 {HOLD VSS} 1 {MID DIV} 16 {MID OUT} 16 {VSS VSS} 68}}
 
 # 5 x 5 core plus a ring of 2: 9 x 9 = 81 sites, 19 of them active.
 test mim_array-8.2 {no hold port without hold units, ring 2} -body {
     set text [mim_array::spice top [with $mim c1_units 2 c2_units 15 hold_units 0 ring 2]]
     list [lindex [split $text \n] 0] [plate_pairs $text]
-} -result {{.subckt top OUT MID DIV VSS} {{DIV MID} 2 {DIV VSS} 15 {MID OUT} 2 {VSS VSS} 62}}
+} -result {{.subckt top OUT MID DIV VSS} {{DIV VSS} 15 {MID DIV} 2 {MID OUT} 2 {VSS VSS} 62}}
 
 test mim_array-8.3 {sizes on every instance} -body {
     set text [mim_array::spice top [with $mim unit_w 12.5 unit_l 8.0]]
