@@ -41,7 +41,11 @@ namespace eval mim_array {
     #   slot        inset of the pad and stub slots from the capm edge and
     #               from the unit centre
     #   crossing    largest width of a met4 stub or bridge over the tracks,
-    #               which sets its coupling to them
+    #               which sets its coupling to them, and of a met4 merge
+    #               between DIV top plates
+    #   mid_track   MID track as drawn in its lane, just wide enough for the
+    #               via3 of a stub, since its capacitance to the shield
+    #               loads C1's middle node
     variable wiring {
         track       0.5
         space       0.4
@@ -50,6 +54,7 @@ namespace eval mim_array {
         lead_width  0.6
         slot        0.2
         crossing    1.0
+        mid_track   0.34
     }
 
     # ------------------------------------------------------------------ groups
@@ -442,8 +447,9 @@ proc mim_array::grid {params} {
 # and C1a's top plate crosses the OUT track in met4 to land on MID. MID thus
 # has no met3 plate over the shield. The hold channel above the centre row
 # adds HOLD between two VSS tracks, clear of the centre row's plates and of
-# MID, and the channel below carries a VSS guard three tracks wide, which
-# keeps both channels, and so the unit positions, symmetric.
+# MID, and the channel below leaves an empty lane three tracks wide, which
+# keeps both channels, and so the unit positions, symmetric. MID tracks run
+# only from the first unit that they serve to the spine.
 proc mim_array::plan {params} {
     variable rules
     variable wiring
@@ -481,7 +487,7 @@ proc mim_array::plan {params} {
             lappend channels {}
         } elseif {$near == $centre && $hold > 0 && $far < $centre} {
             set guard [expr {3 * $track + 2 * $space}]
-            lappend channels [list [list MID $track] [list VSS $guard] [list OUT $track]]
+            lappend channels [list [list MID $track] [list {} $guard] [list OUT $track]]
         } elseif {$near == $centre && $hold > 0} {
             lappend channels [list [list VSS $track] [list HOLD $track] [list VSS $track] \
                                    [list MID $track] [list OUT $track]]
@@ -892,7 +898,8 @@ proc mim_array::draw {cell params} {
     # ------------------------------------------------------------------ merges
     # Dummies share met3 and met4 with dummy neighbours, which ties the inner
     # ring rows, which have no channel, to the rest. DIV top plates merge in
-    # met4. The DIV lead's column gap stays open below its start.
+    # met4 straps no wider than a crossing. The DIV lead's column gap stays
+    # open below its start.
     lassign $lead_start lead_column lead_row lead_gap
     dict for {site group} $sites {
         lassign $site c r
@@ -909,7 +916,11 @@ proc mim_array::draw {cell params} {
             if {$class eq "x"} {
                 mosarray::rect m3 $x1 [expr {$y0 - $enclosure}] $x2 [expr {$y1 + $enclosure}]
             }
-            if {$class eq "div" || $c != $lead_gap || $r >= $lead_row} {
+            if {$class eq "div"} {
+                set ym [expr {$y0 + $l / 2.0}]
+                mosarray::rect m4 [expr {$x1 - $top_inset}] [expr {$ym - $crossing / 2.0}] \
+                                  [expr {$x2 + $top_inset}] [expr {$ym + $crossing / 2.0}]
+            } elseif {$c != $lead_gap || $r >= $lead_row} {
                 mosarray::rect m4 [expr {$x1 - $top_inset}] [expr {$y0 + $top_inset}] \
                                   [expr {$x2 + $top_inset}] [expr {$y1 - $top_inset}]
             }
@@ -922,8 +933,14 @@ proc mim_array::draw {cell params} {
             if {$class eq "x"} {
                 mosarray::rect m3 [expr {$x0 - $enclosure}] $y1 [expr {$x1 + $enclosure}] $y2
             }
-            mosarray::rect m4 [expr {$x0 + $top_inset}] [expr {$y1 - $top_inset}] \
-                              [expr {$x1 - $top_inset}] [expr {$y2 + $top_inset}]
+            if {$class eq "div"} {
+                set xm [expr {$x0 + $w / 2.0}]
+                mosarray::rect m4 [expr {$xm - $crossing / 2.0}] [expr {$y1 - $top_inset}] \
+                                  [expr {$xm + $crossing / 2.0}] [expr {$y2 + $top_inset}]
+            } else {
+                mosarray::rect m4 [expr {$x0 + $top_inset}] [expr {$y1 - $top_inset}] \
+                                  [expr {$x1 - $top_inset}] [expr {$y2 + $top_inset}]
+            }
         }
     }
 
@@ -954,7 +971,15 @@ proc mim_array::draw {cell params} {
                     lappend out_high $t1
                 }
                 MID {
-                    mosarray::rect m3 $x_first $t0 $s1 $t1
+                    set xs $s0
+                    dict for {site group} $sites {
+                        lassign $site c r
+                        if {$group in {C1a C1b} && [lindex $access $r 1] eq $key} {
+                            set xs [expr {min($xs, [lindex $lefts $c] + $slot)}]
+                        }
+                    }
+                    set yc [expr {($t0 + $t1) / 2.0}]
+                    mosarray::rect m3 $xs [expr {$yc - $mid_track / 2.0}] $s1 [expr {$yc + $mid_track / 2.0}]
                     lappend mid_low $t0
                     lappend mid_high $t1
                 }
