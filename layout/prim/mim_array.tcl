@@ -43,9 +43,9 @@ namespace eval mim_array {
     #   crossing    largest width of a met4 stub or bridge over the tracks,
     #               which sets its coupling to them, and of a met4 merge
     #               between DIV top plates
-    #   mid_track   MID track as drawn in its lane, just wide enough for the
-    #               via3 of a stub, since its capacitance to the shield
-    #               loads C1's middle node
+    #   mid_track   width of the met4 MID run over the OUT track and of its
+    #               met3 jumpers, just wide enough for a via3, since its
+    #               capacitance to the shield loads C1's middle node
     variable wiring {
         track       0.5
         space       0.4
@@ -443,9 +443,10 @@ proc mim_array::grid {params} {
 # channel runs between pairs, so every row of the core has one channel beside
 # it (the centre row two). In each channel the track next to the row nearer
 # the centre is MID and the one next to the farther row is OUT, so C1a's
-# bottom plate reaches OUT in met3, C1b's top plate drops onto MID in met4
-# and C1a's top plate crosses the OUT track in met4 to land on MID. MID thus
-# has no met3 plate over the shield. The hold channel above the centre row
+# bottom plate reaches OUT in met3. MID runs in met4 over the OUT track,
+# which screens it from the shield, and the C1a and C1b top plates reach it
+# in met4; MID's own lane carries it in met3 only under DIV bridges. MID
+# thus has no met3 plate and little met3 over the shield. The hold channel above the centre row
 # adds HOLD between two VSS tracks, clear of the centre row's plates and of
 # MID, and the channel below leaves an empty lane three tracks wide, which
 # keeps both channels, and so the unit positions, symmetric. MID tracks run
@@ -755,13 +756,26 @@ proc mim_array::crossing {x0 w slot width {which right}} {
 }
 
 # met4 from inside the top plate to a via3 on a track
-proc mim_array::stub {x0 x1 edge side inset entry} {
+proc mim_array::stub {x0 x1 edge side inset entry {via 1}} {
     lassign $entry net t0 t1
     set yc [expr {($t0 + $t1) / 2.0}]
     set inner [expr {$edge - $side * ($inset + 0.3)}]
     set outer [expr {$yc + $side * 0.16}]
     mosarray::rect m4 $x0 [expr {min($inner, $outer)}] $x1 [expr {max($inner, $outer)}]
-    mosarray::via via3 [expr {$x0 + 0.05}] [expr {$yc - 0.16}] [expr {$x1 - 0.05}] [expr {$yc + 0.16}]
+    if {$via} {
+        mosarray::via via3 [expr {$x0 + 0.05}] [expr {$yc - 0.16}] [expr {$x1 - 0.05}] [expr {$yc + 0.16}]
+    }
+}
+
+# Track that a MID stub lands on: the OUT track, which MID runs over in
+# met4, or the MID track where the channel has no OUT track.
+proc mim_array::mid_landing {tracks} {
+    foreach entry $tracks {
+        if {[lindex $entry 0] eq "OUT"} {
+            return [list $entry 0]
+        }
+    }
+    return [list [track $tracks MID] 1]
 }
 
 # A C1b bottom plate reaches the C2 top plate beside it, on side toward 1
@@ -875,11 +889,11 @@ proc mim_array::draw {cell params} {
             mosarray::via via3 [expr {[lindex $right 0] + 0.05}] $v0 [expr {[lindex $right 1] - 0.05}] $v1
         }
         if {$group eq "C1a"} {
-            stub {*}[crossing $x0 $w $slot $crossing] $edge $side $top_inset [track $list MID]
+            stub {*}[crossing $x0 $w $slot $crossing] $edge $side $top_inset {*}[mid_landing $list]
         }
         if {$group eq "C1b"} {
             set which [expr {[dict get $tabs $site] eq "1" ? "left" : "right"}]
-            stub {*}[crossing $x0 $w $slot $crossing $which] $edge $side $top_inset [track $list MID]
+            stub {*}[crossing $x0 $w $slot $crossing $which] $edge $side $top_inset {*}[mid_landing $list]
         }
     }
 
@@ -978,10 +992,40 @@ proc mim_array::draw {cell params} {
                             set xs [expr {min($xs, [lindex $lefts $c] + $slot)}]
                         }
                     }
+                    set half [expr {$mid_track / 2.0}]
                     set yc [expr {($t0 + $t1) / 2.0}]
-                    mosarray::rect m3 $xs [expr {$yc - $mid_track / 2.0}] $s1 [expr {$yc + $mid_track / 2.0}]
                     lappend mid_low $t0
                     lappend mid_high $t1
+                    lassign [mid_landing $list] landing plain
+                    if {$plain} {
+                        mosarray::rect m3 $xs [expr {$yc - $half}] $s1 [expr {$yc + $half}]
+                        continue
+                    }
+
+                    # MID runs in met4 over the OUT track, which screens it
+                    # from the shield, and drops into its own lane in met3
+                    # under each DIV bridge.
+                    set yo [expr {([lindex $landing 1] + [lindex $landing 2]) / 2.0}]
+                    lappend mid_low [lindex $landing 1]
+                    lappend mid_high [lindex $landing 2]
+                    set start $xs
+                    foreach bridge [lsort -real -index 0 [lmap b $bridges {
+                            if {[lindex $b 1] != $key} continue
+                            crossing [lindex $lefts [lindex $b 0]] $w $slot $crossing }]] {
+                        lassign $bridge b0 b1
+                        if {$b1 < $xs} continue
+                        set j0 [expr {$b0 - 0.64}]
+                        set j1 [expr {$b1 + 0.64}]
+                        mosarray::rect m4 $start [expr {$yo - $half}] [expr {$b0 - 0.3}] [expr {$yo + $half}]
+                        foreach {a b} [list $j0 [expr {$b0 - 0.3}] [expr {$b1 + 0.3}] $j1] {
+                            mosarray::rect m4 $a [expr {min($yo, $yc) - $half}] $b [expr {max($yo, $yc) + $half}]
+                            mosarray::via via3 [expr {$a + 0.005}] [expr {$yc - 0.16}] [expr {$b - 0.005}] [expr {$yc + 0.16}]
+                        }
+                        mosarray::rect m3 [expr {$j0 - 0.05}] [expr {$yc - $half}] [expr {$j1 + 0.05}] [expr {$yc + $half}]
+                        set start [expr {$b1 + 0.3}]
+                    }
+                    mosarray::rect m4 $start [expr {$yo - $half}] $s1 [expr {$yo + $half}]
+                    mosarray::via via3 [expr {$s0 + 0.34}] [expr {$yo - 0.16}] [expr {$s0 + 0.66}] [expr {$yo + 0.16}]
                 }
                 VSS {
                     mosarray::rect m3 $x_first $t0 $x_last $t1
