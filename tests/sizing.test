@@ -437,10 +437,15 @@ test code-above-headroom {code 57.5 is refused under a headroom limit of 57} -bo
     sizing::check_code N2 57.5e-6 1e-6 57
 } -returnCodes error -match glob -result "*headroom*"
 
-# 4 / 2 x 206 + 14 x 206 + 502 = 3798 fF, ratio 412 / 3798 = 0.108
+# 4 / 2 x 206 + 14 x 206 + 502 = 3798 fF, ratio 412 / 3798 = 0.108, with no
+# wiring on C1's middle node or across C1
 test divider-too-small {a divider below 4 pF is refused} -body {
     set design [design_of [file join $root sizing design.tcl]]
     dict set design c_par_div 0.252e-12
+    dict set design c_par_mid 0.0
+    dict set design c_par_c1a 0.0
+    dict set design c_par_c1b 0.0
+    dict set design c_par_out_div 0.0
     dict set design c1_units 4
     dict set design c2_units 13
     sizing::check_divider [sizing::divider $design $mim_units]
