@@ -41,7 +41,11 @@ namespace eval mim_array {
     #   slot        inset of the pad and stub slots from the capm edge and
     #               from the unit centre
     #   crossing    largest width of a met4 stub or bridge over the tracks,
-    #               which sets its coupling to them
+    #               which sets its coupling to them, and of a met4 merge
+    #               between DIV top plates
+    #   mid_track   width of the met4 MID run over the OUT track and of its
+    #               met3 jumpers, just wide enough for a via3, since its
+    #               capacitance to the shield loads C1's middle node
     variable wiring {
         track       0.5
         space       0.4
@@ -50,6 +54,7 @@ namespace eval mim_array {
         lead_width  0.6
         slot        0.2
         crossing    1.0
+        mid_track   0.34
     }
 
     # ------------------------------------------------------------------ groups
@@ -57,7 +62,7 @@ namespace eval mim_array {
     # the prefix of its netlist instances.
     variable groups {
         C1a   {top MID   bottom OUT  prefix C1A_}
-        C1b   {top DIV   bottom MID  prefix C1B_}
+        C1b   {top MID   bottom DIV  prefix C1B_}
         C2    {top DIV   bottom VSS  prefix C2_}
         hold  {top HOLD  bottom VSS  prefix HOLD_}
         x     {top VSS   bottom VSS  prefix DUMMY_}
@@ -133,6 +138,33 @@ proc mim_array::to_sites {rows} {
     return $sites
 }
 
+# Sides of the C2 neighbours in the row that a C1b bottom plate reaches in
+# met4, 1 right and -1 left.
+proc mim_array::tab_sides {sites site} {
+    lassign $site c r
+    set sides {}
+    foreach side {1 -1} {
+        set next [list [expr {$c + $side}] $r]
+        if {[dict exists $sites $next] && [dict get $sites $next] eq "C2"} {
+            lappend sides $side
+        }
+    }
+    return $sides
+}
+
+# Whether two neighbouring sites join on DIV: C2 top plates in a row or a
+# column, a C1b bottom plate and the C2 beside it in a row.
+proc mim_array::div_link {sites site next} {
+    if {![dict exists $sites $next]} {
+        return 0
+    }
+    set pair [lsort [list [dict get $sites $site] [dict get $sites $next]]]
+    if {$pair eq {C2 C2}} {
+        return 1
+    }
+    return [expr {$pair eq {C1b C2} && [lindex $site 1] == [lindex $next 1]}]
+}
+
 proc mim_array::to_rows {sites columns count} {
     set rows {}
     for {set r [expr {$count - 1}]} {$r >= 0} {incr r -1} {
@@ -145,8 +177,8 @@ proc mim_array::to_rows {sites columns count} {
     return $rows
 }
 
-# Number of pieces the DIV top plates (C1b and C2) fall into when neighbours
-# in a row or a column are joined.
+# Number of pieces the DIV plates, C2 top plates and C1b bottom plates,
+# fall into when neighbours are joined as div_link allows.
 proc mim_array::div_pieces {sites} {
     set left [dict create]
     dict for {site group} $sites {
@@ -164,7 +196,7 @@ proc mim_array::div_pieces {sites} {
             set queue [lrange $queue 1 end]
             foreach next [list [list [expr {$c - 1}] $r] [list [expr {$c + 1}] $r] \
                                [list $c [expr {$r - 1}]] [list $c [expr {$r + 1}]]] {
-                if {[dict exists $left $next]} {
+                if {[dict exists $left $next] && [div_link $sites [list $c $r] $next]} {
                     dict unset left $next
                     lappend queue $next
                 }
@@ -233,7 +265,7 @@ proc mim_array::given {rows counts} {
 
     set pieces [div_pieces $sites]
     if {$pieces > 1} {
-        prim::fail mim_array "placement leaves the DIV top plates in $pieces pieces"
+        prim::fail mim_array "placement leaves the DIV plates in $pieces pieces"
     }
 }
 
@@ -265,7 +297,7 @@ proc mim_array::spread {total count} {
     return $picks
 }
 
-# The even spread can cut the DIV top plates apart in a small array. Shifted
+# The even spread can cut the DIV plates apart in a small array. Shifted
 # spreads are tried next, then a core two sites larger, up to the counts
 # below; a placement that stays cut is refused.
 proc mim_array::compute {counts} {
@@ -278,7 +310,7 @@ proc mim_array::compute {counts} {
             }
         }
     }
-    prim::fail mim_array "no placement keeps the DIV top plates in one piece; give more C2 units or a placement"
+    prim::fail mim_array "no placement keeps the DIV plates in one piece; give more C2 units or a placement"
 }
 
 # Every unit outside the centre has its mirror image through the centre in
@@ -410,12 +442,15 @@ proc mim_array::grid {params} {
 # Rows come in pairs across a plain gap, the centre row alone, and a wiring
 # channel runs between pairs, so every row of the core has one channel beside
 # it (the centre row two). In each channel the track next to the row nearer
-# the centre is MID and the one next to the farther row is OUT, so every
-# bottom plate reaches its own track in met3 and C1a's top plate crosses the
-# OUT track in met4 to land on MID. The hold channel above the centre row
+# the centre is MID and the one next to the farther row is OUT, so C1a's
+# bottom plate reaches OUT in met3. MID runs in met4 over the OUT track,
+# which screens it from the shield, and the C1a and C1b top plates reach it
+# in met4; MID's own lane carries it in met3 only under DIV bridges. MID
+# thus has no met3 plate and little met3 over the shield. The hold channel above the centre row
 # adds HOLD between two VSS tracks, clear of the centre row's plates and of
-# MID, and the channel below carries a VSS guard three tracks wide, which
-# keeps both channels, and so the unit positions, symmetric.
+# MID, and the channel below leaves an empty lane three tracks wide, which
+# keeps both channels, and so the unit positions, symmetric. MID tracks run
+# only from the first unit that they serve to the spine.
 proc mim_array::plan {params} {
     variable rules
     variable wiring
@@ -453,7 +488,7 @@ proc mim_array::plan {params} {
             lappend channels {}
         } elseif {$near == $centre && $hold > 0 && $far < $centre} {
             set guard [expr {3 * $track + 2 * $space}]
-            lappend channels [list [list MID $track] [list VSS $guard] [list OUT $track]]
+            lappend channels [list [list MID $track] [list {} $guard] [list OUT $track]]
         } elseif {$near == $centre && $hold > 0} {
             lappend channels [list [list VSS $track] [list HOLD $track] [list VSS $track] \
                                    [list MID $track] [list OUT $track]]
@@ -552,7 +587,7 @@ proc mim_array::plan {params} {
     }
 
     # ------------------------------------------------------------------ DIV bridges
-    # DIV top plates join in met4 across plain gaps and within rows; the
+    # C2 top plates join in met4 across plain gaps and within rows; the
     # pieces left are joined by the fewest met4 bridges over the channels,
     # nearest the centre column and clear of the HOLD track where possible.
     set parent [dict create]
@@ -565,11 +600,11 @@ proc mim_array::plan {params} {
         if {$group ni {C1b C2}} continue
         lassign $site c r
         set right [list [expr {$c + 1}] $r]
-        if {[dict exists $parent $right]} {
+        if {[div_link $sites $site $right]} {
             join_sets parent $site $right
         }
         set up [list $c [expr {$r + 1}]]
-        if {[dict exists $parent $up] && [llength [lindex $channels $r]] == 0} {
+        if {[div_link $sites $site $up] && [llength [lindex $channels $r]] == 0} {
             join_sets parent $site $up
         }
     }
@@ -582,10 +617,10 @@ proc mim_array::plan {params} {
     set hold_start [expr {[llength $hold_columns] ? [tcl::mathfunc::min {*}$hold_columns] : $columns}]
     set candidates {}
     dict for {site group} $sites {
-        if {$group ni {C1b C2}} continue
+        if {$group ne "C2"} continue
         lassign $site c r
         set up [list $c [expr {$r + 1}]]
-        if {![dict exists $parent $up] || [llength [lindex $channels $r]] == 0} continue
+        if {![div_link $sites $site $up] || [llength [lindex $channels $r]] == 0} continue
         set crossing [expr {$r == $centre && $c >= $hold_start}]
         lappend candidates [list [expr {$crossing * 1000 + abs($c - $middle)}] $c $r]
     }
@@ -599,24 +634,28 @@ proc mim_array::plan {params} {
         }
     }
     set roots {}
+    set tabs [dict create]
     dict for {site group} $sites {
         if {$group in {C1b C2}} {
             lappend roots [find_set parent $site]
         }
+        if {$group eq "C1b"} {
+            dict set tabs $site [tab_sides $sites $site]
+        }
     }
     set pieces [llength [lsort -unique $roots]]
     if {$pieces != 1} {
-        prim::fail mim_array "placement leaves the DIV top plates in $pieces pieces"
+        prim::fail mim_array "placement leaves the DIV plates in $pieces pieces"
     }
 
     # ------------------------------------------------------------------ DIV lead
-    # From the DIV unit nearest the centre column in the lowest row that has
+    # From the C2 unit nearest the centre column in the lowest row that has
     # one, down a column gap to the bottom edge.
     set lead_start {}
     for {set r 0} {$r < $count && $lead_start eq {}} {incr r} {
         set best {}
         for {set c 0} {$c < $columns} {incr c} {
-            if {[dict get $sites [list $c $r]] in {C1b C2} &&
+            if {[dict get $sites [list $c $r]] eq "C2" &&
                 ($best eq {} || abs($c - $middle) < abs($best - $middle))} {
                 set best $c
             }
@@ -640,6 +679,7 @@ proc mim_array::plan {params} {
         tracks      $tracks \
         access      $access \
         bridges     $bridges \
+        tabs        $tabs \
         lead_start  $lead_start \
         hold_start  $hold_start \
         mid_spine   $mid_spine \
@@ -700,23 +740,74 @@ proc mim_array::strap {x0 x1 edge side entry} {
     mosarray::rect m3 $x0 [expr {min($edge, $far)}] $x1 [expr {max($edge, $far)}]
 }
 
-# Part of the right slot of a unit that a met4 stub or bridge takes.
-proc mim_array::crossing {x0 w slot width} {
-    set a [expr {$x0 + $w / 2.0 + $slot}]
-    set b [expr {$x0 + $w - $slot}]
+# Part of the right slot of a unit, or of the left one, that a met4 stub or
+# bridge takes.
+proc mim_array::crossing {x0 w slot width {which right}} {
+    if {$which eq "right"} {
+        set a [expr {$x0 + $w / 2.0 + $slot}]
+        set b [expr {$x0 + $w - $slot}]
+    } else {
+        set a [expr {$x0 + $slot}]
+        set b [expr {$x0 + $w / 2.0 - $slot}]
+    }
     set half [expr {min($width, $b - $a) / 2.0}]
     set xc [expr {($a + $b) / 2.0}]
     return [list [mosarray::to_grid [expr {$xc - $half}]] [mosarray::to_grid [expr {$xc + $half}]]]
 }
 
 # met4 from inside the top plate to a via3 on a track
-proc mim_array::stub {x0 x1 edge side inset entry} {
+proc mim_array::stub {x0 x1 edge side inset entry {via 1}} {
     lassign $entry net t0 t1
     set yc [expr {($t0 + $t1) / 2.0}]
     set inner [expr {$edge - $side * ($inset + 0.3)}]
     set outer [expr {$yc + $side * 0.16}]
     mosarray::rect m4 $x0 [expr {min($inner, $outer)}] $x1 [expr {max($inner, $outer)}]
-    mosarray::via via3 [expr {$x0 + 0.05}] [expr {$yc - 0.16}] [expr {$x1 - 0.05}] [expr {$yc + 0.16}]
+    if {$via} {
+        mosarray::via via3 [expr {$x0 + 0.05}] [expr {$yc - 0.16}] [expr {$x1 - 0.05}] [expr {$yc + 0.16}]
+    }
+}
+
+# Track that a MID stub lands on: the OUT track, which MID runs over in
+# met4, or the MID track where the channel has no OUT track.
+proc mim_array::mid_landing {tracks} {
+    foreach entry $tracks {
+        if {[lindex $entry 0] eq "OUT"} {
+            return [list $entry 0]
+        }
+    }
+    return [list [track $tracks MID] 1]
+}
+
+# A C1b bottom plate reaches the C2 top plate beside it, on side toward 1
+# right or -1 left, through a pad and via3 at the outer end of a slot and a
+# met4 tab along the channel edge. The tab keeps the 0.4 um spacing of wide
+# met4 (met4.5b) from the unit's own top plate, which is MID.
+proc mim_array::tab {x0 x1 edge side toward gap} {
+    variable rules
+    variable wiring
+    dict with rules {}
+    dict with wiring {}
+    if {$toward > 0} {
+        set xb [expr {$x1 - $slot}]
+        set xa [expr {$xb - 0.4}]
+        set e0 [expr {$x1 + $gap + $top_inset}]
+        set e1 [expr {$e0 + $lead_width}]
+    } else {
+        set xa [expr {$x0 + $slot}]
+        set xb [expr {$xa + 0.4}]
+        set e1 [expr {$x0 - $gap - $top_inset}]
+        set e0 [expr {$e1 - $lead_width}]
+    }
+    set near [expr {$via_gap + 0.105}]
+    set far  [expr {$near + 0.33}]
+    lassign [span $edge $side 0 [expr {$far + 0.05}]] p0 p1
+    mosarray::rect m3 [expr {$xa - 0.05}] $p0 [expr {$xb + 0.05}] $p1
+    lassign [span $edge $side [expr {$near + 0.005}] [expr {$far - 0.005}]] v0 v1
+    mosarray::via via3 $xa $v0 $xb $v1
+    lassign [span $edge $side $near $far] t0 t1
+    mosarray::rect m4 [expr {min($xa, $e0)}] $t0 [expr {max($xb, $e1)}] $t1
+    lassign [span $edge $side [expr {-($top_inset + 0.3)}] $far] m0 m1
+    mosarray::rect m4 $e0 $m0 $e1 $m1
 }
 
 # ------------------------------------------------------------------ views
@@ -778,6 +869,10 @@ proc mim_array::draw {cell params} {
                 error "mim_array: $group at $site has no $bottom_net track beside it"
             }
             strap {*}$left $edge $side $near
+        } elseif {$bottom_net eq "DIV"} {
+            foreach toward [dict get $tabs $site] {
+                tab $x0 $x1 $edge $side $toward $gap
+            }
         } else {
             lassign [span $edge $side 0 $pad] p0 p1
             set reach [expr {$group eq "x" ? [lindex $right 1] : [lindex $left 1]}]
@@ -794,7 +889,11 @@ proc mim_array::draw {cell params} {
             mosarray::via via3 [expr {[lindex $right 0] + 0.05}] $v0 [expr {[lindex $right 1] - 0.05}] $v1
         }
         if {$group eq "C1a"} {
-            stub {*}[crossing $x0 $w $slot $crossing] $edge $side $top_inset [track $list MID]
+            stub {*}[crossing $x0 $w $slot $crossing] $edge $side $top_inset {*}[mid_landing $list]
+        }
+        if {$group eq "C1b"} {
+            set which [expr {[dict get $tabs $site] eq "1" ? "left" : "right"}]
+            stub {*}[crossing $x0 $w $slot $crossing $which] $edge $side $top_inset {*}[mid_landing $list]
         }
     }
 
@@ -813,11 +912,12 @@ proc mim_array::draw {cell params} {
     # ------------------------------------------------------------------ merges
     # Dummies share met3 and met4 with dummy neighbours, which ties the inner
     # ring rows, which have no channel, to the rest. DIV top plates merge in
-    # met4. The DIV lead's column gap stays open below its start.
+    # met4 straps no wider than a crossing. The DIV lead's column gap stays
+    # open below its start.
     lassign $lead_start lead_column lead_row lead_gap
     dict for {site group} $sites {
         lassign $site c r
-        if {$group ni {x C1b C2}} continue
+        if {$group ni {x C2}} continue
         set class [expr {$group eq "x" ? "x" : "div"}]
         set x0 [lindex $lefts $c]
         set x1 [expr {$x0 + $w}]
@@ -830,7 +930,11 @@ proc mim_array::draw {cell params} {
             if {$class eq "x"} {
                 mosarray::rect m3 $x1 [expr {$y0 - $enclosure}] $x2 [expr {$y1 + $enclosure}]
             }
-            if {$class eq "div" || $c != $lead_gap || $r >= $lead_row} {
+            if {$class eq "div"} {
+                set ym [expr {$y0 + $l / 2.0}]
+                mosarray::rect m4 [expr {$x1 - $top_inset}] [expr {$ym - $crossing / 2.0}] \
+                                  [expr {$x2 + $top_inset}] [expr {$ym + $crossing / 2.0}]
+            } elseif {$c != $lead_gap || $r >= $lead_row} {
                 mosarray::rect m4 [expr {$x1 - $top_inset}] [expr {$y0 + $top_inset}] \
                                   [expr {$x2 + $top_inset}] [expr {$y1 - $top_inset}]
             }
@@ -843,8 +947,14 @@ proc mim_array::draw {cell params} {
             if {$class eq "x"} {
                 mosarray::rect m3 [expr {$x0 - $enclosure}] $y1 [expr {$x1 + $enclosure}] $y2
             }
-            mosarray::rect m4 [expr {$x0 + $top_inset}] [expr {$y1 - $top_inset}] \
-                              [expr {$x1 - $top_inset}] [expr {$y2 + $top_inset}]
+            if {$class eq "div"} {
+                set xm [expr {$x0 + $w / 2.0}]
+                mosarray::rect m4 [expr {$xm - $crossing / 2.0}] [expr {$y1 - $top_inset}] \
+                                  [expr {$xm + $crossing / 2.0}] [expr {$y2 + $top_inset}]
+            } else {
+                mosarray::rect m4 [expr {$x0 + $top_inset}] [expr {$y1 - $top_inset}] \
+                                  [expr {$x1 - $top_inset}] [expr {$y2 + $top_inset}]
+            }
         }
     }
 
@@ -875,9 +985,47 @@ proc mim_array::draw {cell params} {
                     lappend out_high $t1
                 }
                 MID {
-                    mosarray::rect m3 $x_first $t0 $s1 $t1
+                    set xs $s0
+                    dict for {site group} $sites {
+                        lassign $site c r
+                        if {$group in {C1a C1b} && [lindex $access $r 1] eq $key} {
+                            set xs [expr {min($xs, [lindex $lefts $c] + $slot)}]
+                        }
+                    }
+                    set half [expr {$mid_track / 2.0}]
+                    set yc [expr {($t0 + $t1) / 2.0}]
                     lappend mid_low $t0
                     lappend mid_high $t1
+                    lassign [mid_landing $list] landing plain
+                    if {$plain} {
+                        mosarray::rect m3 $xs [expr {$yc - $half}] $s1 [expr {$yc + $half}]
+                        continue
+                    }
+
+                    # MID runs in met4 over the OUT track, which screens it
+                    # from the shield, and drops into its own lane in met3
+                    # under each DIV bridge.
+                    set yo [expr {([lindex $landing 1] + [lindex $landing 2]) / 2.0}]
+                    lappend mid_low [lindex $landing 1]
+                    lappend mid_high [lindex $landing 2]
+                    set start $xs
+                    foreach bridge [lsort -real -index 0 [lmap b $bridges {
+                            if {[lindex $b 1] != $key} continue
+                            crossing [lindex $lefts [lindex $b 0]] $w $slot $crossing }]] {
+                        lassign $bridge b0 b1
+                        if {$b1 < $xs} continue
+                        set j0 [expr {$b0 - 0.64}]
+                        set j1 [expr {$b1 + 0.64}]
+                        mosarray::rect m4 $start [expr {$yo - $half}] [expr {$b0 - 0.3}] [expr {$yo + $half}]
+                        foreach {a b} [list $j0 [expr {$b0 - 0.3}] [expr {$b1 + 0.3}] $j1] {
+                            mosarray::rect m4 $a [expr {min($yo, $yc) - $half}] $b [expr {max($yo, $yc) + $half}]
+                            mosarray::via via3 [expr {$a + 0.005}] [expr {$yc - 0.16}] [expr {$b - 0.005}] [expr {$yc + 0.16}]
+                        }
+                        mosarray::rect m3 [expr {$j0 - 0.05}] [expr {$yc - $half}] [expr {$j1 + 0.05}] [expr {$yc + $half}]
+                        set start [expr {$b1 + 0.3}]
+                    }
+                    mosarray::rect m4 $start [expr {$yo - $half}] $s1 [expr {$yo + $half}]
+                    mosarray::via via3 [expr {$s0 + 0.34}] [expr {$yo - 0.16}] [expr {$s0 + 0.66}] [expr {$yo + 0.16}]
                 }
                 VSS {
                     mosarray::rect m3 $x_first $t0 $x_last $t1
@@ -960,7 +1108,7 @@ proc mim_array::merge_class {group} {
     if {$group eq "x"} {
         return x
     }
-    if {$group in {C1b C2}} {
+    if {$group eq "C2"} {
         return div
     }
     return {}
