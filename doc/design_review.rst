@@ -369,3 +369,74 @@ Monte Carlo (``make unitmc``).
      - medium
      - The bench takes the drawn input pair's gate when it exists.
      - Pending row channel:case:divider_gate_swing (build step 2c).
+
+9. Review of plan change section 11
+===================================
+
+A reviewer with no part in build step 2b had only the specification and the
+plan with its changes, and broke section 11 with short ngspice runs of the
+kit's models (combined model library, seed 2024) and hand calculations.
+The table gives each finding, the fix or its state, and the cover. The
+reviewer did not check electromigration in li1 and met1, whether every
+1.8 V block fits under the shield, the shield's own DRC, a kick run of the
+pull-down DAC, the sf and fs corners, or the HV mirror in the kick run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - A series switch that opens drops its units into triode and moves their gate charge onto the shared gate line (about 20 pF of gate). In a level-16 burst at tt, with a one-unit bias diode, the line swings by +12.6 mV and -13.5 mV and the pull-up DAC's charge during N2 differs by 3.87 pC (1.7 LSB) between the calibration and the replay context, about 0.2 V at the step's end; with a diode eight times stronger still 1.16 pC, 0.05 V to 0.07 V. This breaks the replay row of 0.030 V, which the slew bench meets only with ideal DACs.
+     - high
+     - Not mended yet. Bit switches that steer the current to a node held near the DAC node voltage rather than interrupt it, or a gate line driven from a low impedance with a stated limit on the kick; the unit arrays' ports leave both open.
+     - Not built: a transient dac bench with the transistor DACs and the real bias through P0, P1, N2, P2 and N2 at level 16, and the slew bench on transistor DACs (build step 3, pending channel:case:dac_gate_kick).
+   * - U2
+     - The unit's mismatch follows gm/id, which is largest at ss_cold: the pull-up unit of W 14 um L 3 um gave 0.403 %, 0.483 % and 0.329 % at tt, ss_cold and ff_hot in a 400-instance run, so at ss_cold it passed the hand limit of 0.442 % that the sizing held at tt.
+     - medium
+     - Done. The sizing takes the unit's largest gm/id over the corners, and the unit table holds L = 3.5 um; the units are W 16 um L 3.5 um and W 14 um L 4 um.
+     - Sizing test unit-worst-gm-id (hand calculation, both corner orders); doc/unit_mc.txt, the unit pair Monte Carlo at tt and ss_cold against the target; own rows unit_dnl_up and unit_dnl_down.
+   * - U3
+     - With a 1 um series switch the pull-up unit's current at 0.35 V over 0.55 V is 0.9665 at ff_hot, below 0.975, while the bare unit gives 0.976. The DAC node reaches 0.35 V only at ss_cold; at ff_hot it sits near 0.85 V at full scale.
+     - medium
+     - The rule is to be applied to the unit with its switch at each corner's own lowest node voltage when the switches are drawn; the bare-unit rule at 0.35 V at every corner stays as the stricter case for the arrays alone.
+     - Not built: the dac bench with switches and level shifters (build step 3).
+   * - U4
+     - The kit's MIM corner moves the area capacitance by +11.5 % and -11 % and each side by 0.095 um, +13.5 % and -12.6 % for a 10 um unit, so with 0.50 pF of fixed capacitance the design of section 6 already moved its ratio by +0.47 % and -0.56 %, past its own 0.40 % share.
+     - medium
+     - The hand model takes the unit capacitor at each MIM corner from the kit's model (unit table: 206.0 fF, 234.1 fF high, 180.0 fF low), side shift included.
+     - Sizing tests divider-hand and divider-corners (hand calculations on the unit table's figures); row hand_model_divider at tt, ss_cold and ff_hot.
+   * - U5
+     - Holding the comparator to 4.40 mV while the divider moved 0.91 % sums to 0.325 V at level 16, ff_hot, MIM low, past the 0.3 V row; CI's amplitude rows run without mismatch and would not see it.
+     - high
+     - The divider's wiring was reworked (finding B4): at its present figures the sizing's budget leaves more than 4.40 mV at every level and corner, so the target stands; the comparator is not sized until the divider meets its share.
+     - Sizing report section 5, the budget at every evaluated level and corner with the extracted wiring; frame bench with a fixed offset at level 16 (build step 7).
+   * - U6
+     - With the extracted middle-node and cross capacitances of section 11, the divider node may carry at most 0.341 pF for 0.40 %, three to eight times less than extracted.
+     - medium
+     - The array's wiring was reworked (finding B4); the options left are a fixed, non-MIM capacitance across each C1 half in the ratio of the fixed part, a trim of the ratio against the 10 V rail, or the trimmed divider of a later release.
+     - Own row divider_corner_shift, pending with its best figure.
+   * - U7
+     - A unit's current moves 1.16 % per mV of source voltage at ss_cold. One ohm of VSS shared between the array and the bias diode's source gives 0.42 LSB of INL at mid-scale; one square of li1 in each MSB unit's source path gives 0.175 LSB of DNL.
+     - medium
+     - Every unit's source reaches its met1 VSS bus through its own contacts and a short met1 strap, the same for every unit, with no li1 run in the path. The bias diode's source must meet the array's VSS at one point, which the DAC's layout fixes.
+     - Own row unit_bit_weight on the resistance extraction of both arrays (0.009 LSB at most); the bias diode's tie pending as channel:case:dac_bias_kelvin (build step 3).
+   * - U8
+     - The DAC node swings from 0.60 V to 0.35 V over the codes at ss_cold and gives 0.27 LSB of INL, which the budget does not count.
+     - low
+     - To be counted in the budget with the level shifters.
+     - Rows dac_inl_up and dac_inl_down (build step 3).
+   * - U9
+     - The reviewer's model of a 16.4 pF array with 1.0 pF fixed gave a ratio of 0.0950 and +1.0 % and -1.17 %, not 0.0969 and 0.91 %; section 11 gave no unit size.
+     - low
+     - Section 11 states the unit (10 um by 10 um, 206.0 fF), the total and the load on the output; the reviewer's model took a smaller unit.
+     - Row hand_model_divider and the sizing report, section 4.
+   * - U10
+     - Most of the divider node's wiring capacitance goes to the shield, so a difference between the shield's VSS and C2's VSS at the sampling edge reaches the sample at about 5.5 %; an assumed 10 mV of bounce gives 0.55 mV, not simulated.
+     - low
+     - The shield and C2's bottom plates are to meet VSS at one point, away from the output stage's return.
+     - Not built: the divider bench with current injected into VSS at the sampling edge (build step 5, pending channel:case:shield_return).

@@ -325,14 +325,16 @@ run, finding W6).
 ===================================================================
 
 Build step 2b drew both matched arrays and measured them after extraction.
-Three of its findings change the plan. The runs named below are ``signoff
-sim`` runs of this step's benches on the extracted cells (``unit_array`` and
-``divider``), the sizing script (``make sizing``, report in
+Three of its findings change the plan, and the review of this change
+(Design Review Findings, section 9) added two more. The runs named below
+are this step's sign-off run (``signoff run signoff/pulser.toml``) and
+``signoff sim`` runs of its benches (``unit_array`` and ``divider``) on the
+extracted cells, the sizing script (``make sizing``, report in
 doc/sizing_report.txt) and the unit pair Monte Carlo (``make unitmc``,
 doc/unit_mc.txt).
 
 **DAC units.** Revision 2 sizes a unit from the DNL allowance alone, about
-19 um2 of gate for 0.15 LSB at 3 sigma. Two rules now join it. First, the
+19 um2 of gate for 0.15 LSB at 3 sigma. Three rules now join it. First, the
 unit must stay a current source at the 1.8 V DAC node's lowest voltage,
 0.35 V (section 10): its current at 0.35 V must be at least 0.975 of its
 current at 0.55 V at every CI corner. Short units at the DAC's 30 uA to
@@ -342,37 +344,51 @@ magnitude over all 63 codes, not the mid-scale step alone. Its spread is
 9.04 unit mismatches in a Monte Carlo of 20,000 draws (seed 2024), where
 the mid-scale step gives sqrt(63) = 7.94. The first sizing of this step used
 sqrt(63) and chose W 14 um L 2.5 um and W 12 um L 3 um; the bench's 40-run
-figure at tt then read 0.169 LSB and 0.152 LSB against 0.15. The unit
-mismatch target is now 0.553 %, with the hand figure held to 0.8 of it for
-the spread of a 40-run estimate. The sizing picks W 14 um L 3 um (42 um2)
-for the pull-up DAC and W 14 um L 4 um (56 um2) for the pull-down DAC. The
-unit pair Monte Carlo gives 0.421 % and 0.322 %, and the unit array bench
-0.134 LSB and 0.097 LSB of DNL at 3 sigma at tt, with every bit within
-0.009 LSB of its weight at tt, ss_cold and ff_hot without mismatch.
+figure at tt then read 0.169 LSB and 0.152 LSB against 0.15. Third, the
+unit's mismatch follows its gm/id, which is largest at ss_cold (review
+finding U2), so the hand figure takes the largest gm/id over the corners.
+The unit mismatch target is 0.553 %, with the hand figure held to 0.8 of it
+for the spread of a 40-run estimate. The sizing picks W 16 um L 3.5 um
+(56 um2) for the pull-up DAC and W 14 um L 4 um (56 um2) for the pull-down
+DAC, and the unit pair Monte Carlo gives 0.357 % and 0.322 % at tt and
+0.431 % and 0.389 % at ss_cold. The unit array bench runs its 40-run DNL at
+tt and ss_cold, and every bit's error against its weight without mismatch
+at tt, ss_cold and ff_hot.
 
 **Floorplan.** The MIM array keeps its grounded met2 shield, and the DAC
 arrays are drawn in li1 and met1 only, so that they lie under it. Beneath
 the shield only li1, met1 and the device layers are free; via1 and every
 layer from met2 up are not, which the project's shield check holds for the
-cells that the floorplan places there. The two DAC arrays take 9,213 um2
-and 11,244 um2, together 20,457 um2 inside the MIM array's 26,116 um2, which
-leaves 5,659 um2 under the shield for the switches, the comparator and the
-bias. The area goal counts the larger of the MIM array and the DAC arrays
-together.
+cells that the floorplan places there. The two DAC arrays take 11,226 um2
+and 11,244 um2, together 22,470 um2 inside the MIM array's 26,116 um2, which
+leaves 3,646 um2 under the shield for the switches, the comparator and the
+bias, against 2,700 um2 of estimates (doc/area_ledger.rst). The area goal
+counts the larger of the MIM array and the DAC arrays together.
 
-**Divider wiring.** The extracted MIM array adds 0.749 pF from the divider
-node to ground, 0.416 pF from C1's middle node to ground and 0.215 pF and
-0.178 pF across C1's halves. The sizing now takes these, and the ratio is
-0.0969, so that 10 V maps to 0.969 V. With the comparator gate, about
-1.0 pF on the divider node does not follow the MIM corners, twice the
-0.50 pF of section 6, and the ratio moves 0.91 % at the MIM corners in the
-hand model (sizing report, section 4) and +0.78 % and -0.90 % in the
-divider bench at ss_cold and ff_hot, against the 0.40 % share of section 6.
-The budget then leaves 2.07 mV for the comparator in place of 4.40 mV. An
-input pair for 2.07 mV needs about 4.5 times the area of section 10, and
-its gate would add to the fixed capacitance, so the budget does not close
-by the comparator. The divider's wiring must come down instead: the 0.40 %
-share stands as the row divider_corner_shift, which stays pending with its
-best figure until a layout of the MIM array meets it, and the comparator's
-target stays 4.40 mV. The attempts on the array's wiring and their figures
-are in Design Review Findings, section 8.
+**Divider wiring.** The divider is 101 cap_mim_m3_1 units of 10 um by 10 um
+(206.0 fF; 234.1 fF and 180.0 fF at the kit's MIM corners, side shift
+included): C1 of 16 units in each series half, C2 of 68 units and a hold
+unit. As first drawn, the extracted array added 0.749 pF from the divider
+node to ground and 0.416 pF from C1's middle node to ground, and the ratio
+moved +0.78 % at ss_cold and -0.90 % at ff_hot in the divider bench against
+the 0.40 % share of section 6. The budget then left 2.07 mV for the
+comparator, an input pair of about 4.5 times the area of section 10 whose
+gate would add to the fixed capacitance, so the budget could not close by
+the comparator. The share was in fact never met: with the kit's corners the
+0.50 pF of fixed capacitance of section 6 already moves the ratio by about
+0.5 % (review finding U4). The middle node's capacitance costs about twice
+as much per femtofarad as the divider node's, so the array was reworked for
+it: C1's lower half has its top plates on the middle node and its bottom
+plates on the divider node, the middle-node tracks are trimmed, and they run
+in met4 over the OUT tracks, which screen them from the shield. The array
+now adds 0.906 pF on the divider node, 0.111 pF on the middle node and
+0.179 pF and 0.200 pF across C1's halves, keeps its area, and the ratio is
+0.1005 (sizing report, section 4). The ratio moves +0.37 % at ss_cold and
+-0.45 % at ff_hot in the divider bench, so the row divider_corner_shift
+stays pending with that figure; by hand it needs the divider node below
+about 0.85 pF or the middle node below about 0.09 pF. About 0.59 pF of the
+divider node's figure is the extraction's met4-over-met3 capacitance inside
+each C2 unit, which the MIM plate would screen physically; it is counted,
+not set aside. With these figures the budget leaves 6.34 mV at 3 sigma for
+the comparator at the level and corner with the least room, so the
+comparator's target stays 4.40 mV (sizing report, section 5).
