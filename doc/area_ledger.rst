@@ -72,9 +72,9 @@ where the block lies.
      - 101 cap_mim_m3_1 units of 10 um by 10 um (C1 16 and 16 in series, C2 68, hold 1) in a common-centroid grid with a ring of dummy units, met3 and met4 wiring channels, met2 shield
    * - pull-up DAC unit array
      - drawn
-     - 9,219
+     - 11,232
      - under the MIM array
-     - 63 units of nfet_01v8 W 14 um L 3 um and a ring of 36 dummy units, li1 and met1 only
+     - 63 units of nfet_01v8 W 16 um L 3.5 um and a ring of 36 dummy units, li1 and met1 only
    * - pull-down DAC unit array
      - drawn
      - 11,251
@@ -125,9 +125,9 @@ where the block lies.
 ========
 
 Beside the MIM array lie the drawn mirrors (9,978 um2) and the HV
-estimates (3,900 um2). Under it lie the DAC arrays (20,470 um2) and the
-1.8 V estimates (2,700 um2), 23,170 um2 in all, which fits in its
-26,116 um2 with 2,946 um2 to spare. The tile's blocks therefore take
+estimates (3,900 um2). Under it lie the DAC arrays (22,483 um2) and the
+1.8 V estimates (2,700 um2), 25,183 um2 in all, which fits in its
+26,116 um2 with 933 um2 to spare. The tile's blocks therefore take
 9,978 + 3,900 + 26,116 = 39,994 um2 against 40,000 um2: the ledger closes
 with 6 um2 left, which is no room for the estimates' spread. (Sums are of
 the unrounded sign-off figures.) The goal
@@ -136,5 +136,5 @@ drawn_area_um2, which counts only drawn cells, reads 36,094 um2.
 The MIM array sets the tile's area. Its footprint is 2.6 times its 101
 units' plate area, for the met3 and met4 wiring channels between units and
 the dummy ring; a tighter array is the largest saving left, down to the
-23,170 um2 that must fit under it, and any growth of the HV blocks beside
+25,183 um2 that must fit under it, and any growth of the HV blocks beside
 it must come out of the array.

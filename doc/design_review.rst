@@ -107,7 +107,7 @@ specification. Each was run at the smallest scale that shows it.
      - The amplitude budget omits DAC DNL; a DNL of +0.5 LSB at the 31 to 32 code transition leaves level 6 0.126 V low, 0.356 V in total.
      - high
      - Budget carries 0.15 LSB of DNL; the divider grows to about 8 pF; DNL with mismatch is held to 0.15 LSB; levels 6, 9 and 13 join the amplitude mismatch runs.
-     - Sizing report section 5 and its tests. The unit arrays' DNL with mismatch: own rows unit_dnl_up and unit_dnl_down, a 40-run fixed-seed mismatch run at tt on the extracted arrays, 0.134 LSB and 0.097 LSB in the sign-off run of build step 2b (finding B1). The whole DACs and the amplitude mismatch runs are pending as channel:case:dnl_budget (steps 3 and 8).
+     - Sizing report section 5 and its tests. The unit arrays' DNL with mismatch: own rows unit_dnl_up and unit_dnl_down, 40-run fixed-seed mismatch runs at tt and ss_cold on the extracted arrays, at most 0.138 LSB and 0.118 LSB in the sign-off run of build step 2b (findings B1 and U2). The whole DACs and the amplitude mismatch runs are pending as channel:case:dnl_budget (steps 3 and 8).
 
 3. Findings of build step 1
 ===========================
@@ -138,7 +138,7 @@ changed the plan (revision 3, doc/plan_changes.rst).
 4. Review of revision 3
 =======================
 
-A reviewer who had no part in revision 3, and got only the specification,
+A review that had no part in revision 3, and got only the specification,
 revision 2 and the change note, worked cases through it and ran the kit's
 models in ngspice at tt, at ss and -40 C, and at ff and 125 C. The table
 below gives each finding and what was done.
@@ -191,7 +191,7 @@ below gives each finding and what was done.
 5. Review of revision 3 ahead of build steps 2 to 4
 ===================================================
 
-A reviewer with no part in revision 3 worked cases through the pull-up
+A review with no part in revision 3 worked cases through the pull-up
 level shifter, the DAC units and the tile's area with short ngspice runs of
 the kit's models, and a second, independent simulation checked build step
 1's extracted mirrors. The table below gives each finding that held when
@@ -220,7 +220,7 @@ its runs were read again, and what covers it now.
      - The mirrors drawn in build step 1 take 17,800 um2 and the divider, DAC units and input pair about 12,800 um2 more, so the tile is at risk against the 0.05 mm2 stretch row. Only 29 % of pu_mirror is gate.
      - medium
      - An area ledger from build step 2 on, the MIM array placed over other circuits under its grounded shield, and tighter HV arrays.
-     - doc/area_ledger.rst and the goal drawn_area_um2 (at most 40,000 um2), which gates sign-off from build step 2a on. In that step's run pu_mirror went from 13,669 um2 to 8,747 um2 (gate from 27 % to 42 %) and pd_mirror from 1,766 um2 to 1,125 um2 (15 % to 24 %). The ledger's estimate is 39,277 um2 of blocks, with the MIM array the open risk. In the sign-off run of build step 2b the DAC arrays (9,219 um2 and 11,251 um2, li1 and met1 only) lie under the MIM array (26,116 um2) and drawn_area_um2 is 36,094 um2; with the estimates the ledger reaches 39,994 um2, 6 um2 inside the bound (doc/area_ledger.rst, section 4). Stretch row tile_area (build step 7).
+     - doc/area_ledger.rst and the goal drawn_area_um2 (at most 40,000 um2), which gates sign-off from build step 2a on. In that step's run pu_mirror went from 13,669 um2 to 8,747 um2 (gate from 27 % to 42 %) and pd_mirror from 1,766 um2 to 1,125 um2 (15 % to 24 %). The ledger's estimate is 39,277 um2 of blocks, with the MIM array the open risk. In the sign-off run of build step 2b the DAC arrays (11,232 um2 and 11,251 um2, li1 and met1 only) lie under the MIM array (26,116 um2) and drawn_area_um2 is 36,094 um2; with the estimates the ledger reaches 39,994 um2, 6 um2 inside the bound (doc/area_ledger.rst, section 4). Stretch row tile_area (build step 7).
    * - T4
      - The 0.94 uA power-down leakage was run for 570 um of output PMOS; the sized device is 885 um.
      - low
@@ -246,8 +246,8 @@ its runs were read again, and what covers it now.
 ===============================
 
 The repairs of build step 1 changed revision 3: G = 2, the 15 % saturation
-rule, wider full-scale margins, the coupled hand model and its budget. One
-reviewer with no part in them got only the specification, revision 2 and
+rule, wider full-scale margins, the coupled hand model and its budget. A
+review with no part in them got only the specification, revision 2 and
 the change note, and ran the G = 2 stage from its schematic at nine corners,
 the cascode stack, the input pair's Monte Carlo and the divider in ngspice.
 The table below gives each finding and what was done.
@@ -347,8 +347,8 @@ Monte Carlo (``make unitmc``).
    * - B1
      - The unit array bench judges the signed step error of largest magnitude over all 63 codes, whose spread is 9.04 unit mismatches, not the sqrt(63) = 7.94 of the mid-scale step that the sizing used. Units of W 14 um L 2.5 um and W 12 um L 3 um read 0.169 LSB and 0.152 LSB of DNL at 3 sigma at tt, against 0.15.
      - high
-     - The sizing takes the spread from a fixed-seed Monte Carlo of 20,000 draws and picks W 14 um L 3 um and W 14 um L 4 um (plan changes, section 11).
-     - Own rows unit_dnl_up and unit_dnl_down, 40 runs at tt on the extracted arrays: 0.134 LSB and 0.097 LSB in the sign-off run. Sizing tests dnl-factor-two-bits (hand calculation) and dnl-factor-six-bits (NumPy simulation, tests/cases/sizing/dnl_factor.py).
+     - The sizing takes the spread from a fixed-seed Monte Carlo of 20,000 draws; with finding U2 it picks W 16 um L 3.5 um and W 14 um L 4 um (plan changes, section 11).
+     - Own rows unit_dnl_up and unit_dnl_down, 40 runs each at tt and ss_cold on the extracted arrays: 0.115 LSB and 0.097 LSB at tt, 0.138 LSB and 0.118 LSB at ss_cold in the sign-off run. Sizing tests dnl-factor-two-bits (hand calculation) and dnl-factor-six-bits (NumPy simulation, tests/cases/sizing/dnl_factor.py).
    * - B2
      - At the DAC node's least voltage of 0.35 V, units of L = 2 um at 30 uA to 37 uA give less than 0.975 of their current at 0.55 V at some corner, so a code's current would depend on the level shifter's node voltage.
      - medium
@@ -360,24 +360,45 @@ Monte Carlo (``make unitmc``).
      - The arrays are redrawn in li1 and met1 only: horizontal drain tracks in the drain gaps, li1 gate bands and trunk, risers outside the ring with li1 bridges under the higher bits, VSS buses to one met1 trunk.
      - make shieldcheck (tests/shieldcheck.test on the built cells) and the planted fault unit_array_met2, which sign-off runs. The redraw moved the largest bit error from 0.005 LSB to 0.009 LSB and left 0.017 LSB of DNL at code 32 without mismatch, inside the own rows.
    * - B4
-     - The extracted MIM array holds 0.749 pF from the divider node and 0.416 pF from C1's middle node to ground, which do not follow the MIM corners. The ratio moves +0.78 % at ss_cold and -0.90 % at ff_hot against the 0.40 % share, and the budget then leaves 2.07 mV for the comparator.
+     - As first drawn, the extracted MIM array held 0.749 pF from the divider node and 0.416 pF from C1's middle node to ground, which do not follow the MIM corners. The ratio moved +0.78 % at ss_cold and -0.90 % at ff_hot against the 0.40 % share, and the budget then left 2.07 mV for the comparator.
      - high
-     - Not mended. The sizing's hand model takes the extracted wiring (hand_model_divider within 3.3e-5 at every corner), and the plan keeps the 0.40 % share and the 4.40 mV comparator target; the array's wiring must come down (plan changes, section 11).
-     - Own row divider_corner_shift, pending with its best figure; the attempts on the array's wiring are listed below the table.
+     - Partly mended in three attempts (table below): C1's lower half turned over so that the middle node sits only on top plates, its tracks trimmed and run in met4 over the OUT tracks. The ratio now moves +0.37 % and -0.45 %; the sizing's hand model takes the extracted wiring (hand_model_divider within 1.6e-5 at every corner) and the budget leaves 6.34 mV for the comparator.
+     - Own row divider_corner_shift, pending with its best figure of -0.446 % at ff_hot.
    * - B5
      - The divider bench loads the divider node with a fixed capacitor for the comparator gate, so the row divider_level_shift reads 0, the MIM model's own voltage dependence, and does not see the gate's 0.04 pF change over the levels.
      - medium
      - The bench takes the drawn input pair's gate when it exists.
      - Pending row channel:case:divider_gate_swing (build step 2c).
 
+The attempts on the divider array's wiring, each extracted and run through
+the divider bench after the sizing took its figures (capacitances in pF,
+shifts of the ratio at ss_cold and ff_hot):
+
+=====================================  =====  =====  ========  ========  =======  =======
+Array                                  DIV    MID    C1a       C1b       ss_cold  ff_hot
+                                                     across    across
+=====================================  =====  =====  ========  ========  =======  =======
+as first drawn                         0.749  0.416  0.215     0.178     +0.78 %  -0.90 %
+1: C1b turned over                     0.934  0.226  0.214     0.187     +0.57 %  -0.67 %
+2: 1 and the MID tracks trimmed        0.912  0.179  0.198     0.185     +0.48 %  -0.61 %
+3: 2 and MID over the OUT tracks       0.906  0.111  0.179     0.200     +0.37 %  -0.45 %
+=====================================  =====  =====  ========  ========  =======  =======
+
+Of the divider node's figure, about 0.59 pF is the capacitance that the
+extraction gives from each C2 unit's met4 top-plate strap to its own met3
+bottom plate (8.65 fF a unit), beside the MIM device; the MIM plate would
+screen most of it physically, but it stays counted. By hand the row needs
+the divider node below about 0.85 pF with the middle node at 0.111 pF, or
+the middle node below about 0.09 pF.
+
 9. Review of plan change section 11
 ===================================
 
-A reviewer with no part in build step 2b had only the specification and the
-plan with its changes, and broke section 11 with short ngspice runs of the
-kit's models (combined model library, seed 2024) and hand calculations.
-The table gives each finding, the fix or its state, and the cover. The
-reviewer did not check electromigration in li1 and met1, whether every
+The review of this change, which had no part in build step 2b, had only the
+specification and the plan with its changes, and broke section 11 with
+short ngspice runs of the kit's models (combined model library, seed 2024)
+and hand calculations. The table gives each finding, the fix or its state,
+and the cover. The review did not check electromigration in li1 and met1, whether every
 1.8 V block fits under the shield, the shield's own DRC, a kick run of the
 pull-down DAC, the sf and fs corners, or the HV mirror in the kick run.
 
@@ -396,7 +417,7 @@ pull-down DAC, the sf and fs corners, or the HV mirror in the kick run.
      - Not mended yet. Bit switches that steer the current to a node held near the DAC node voltage rather than interrupt it, or a gate line driven from a low impedance with a stated limit on the kick; the unit arrays' ports leave both open.
      - Not built: a transient dac bench with the transistor DACs and the real bias through P0, P1, N2, P2 and N2 at level 16, and the slew bench on transistor DACs (build step 3, pending channel:case:dac_gate_kick).
    * - U2
-     - The unit's mismatch follows gm/id, which is largest at ss_cold: the pull-up unit of W 14 um L 3 um gave 0.403 %, 0.483 % and 0.329 % at tt, ss_cold and ff_hot in a 400-instance run, so at ss_cold it passed the hand limit of 0.442 % that the sizing held at tt.
+     - The unit's mismatch follows gm/id, which is largest at ss_cold: the pull-up unit of W 14 um L 3 um gave 0.403 %, 0.483 % and 0.329 % at tt, ss_cold and ff_hot in a 400-instance run, so at ss_cold it exceeded the hand limit of 0.442 % that the sizing held at tt.
      - medium
      - Done. The sizing takes the unit's largest gm/id over the corners, and the unit table holds L = 3.5 um; the units are W 16 um L 3.5 um and W 14 um L 4 um.
      - Sizing test unit-worst-gm-id (hand calculation, both corner orders); doc/unit_mc.txt, the unit pair Monte Carlo at tt and ss_cold against the target; own rows unit_dnl_up and unit_dnl_down.
@@ -431,9 +452,9 @@ pull-down DAC, the sf and fs corners, or the HV mirror in the kick run.
      - To be counted in the budget with the level shifters.
      - Rows dac_inl_up and dac_inl_down (build step 3).
    * - U9
-     - The reviewer's model of a 16.4 pF array with 1.0 pF fixed gave a ratio of 0.0950 and +1.0 % and -1.17 %, not 0.0969 and 0.91 %; section 11 gave no unit size.
+     - The review's model of a 16.4 pF array with 1.0 pF fixed gave a ratio of 0.0950 and +1.0 % and -1.17 %, not 0.0969 and 0.91 %; section 11 gave no unit size.
      - low
-     - Section 11 states the unit (10 um by 10 um, 206.0 fF), the total and the load on the output; the reviewer's model took a smaller unit.
+     - Section 11 states the unit (10 um by 10 um, 206.0 fF), the total and the load on the output; the review's model took a smaller unit.
      - Row hand_model_divider and the sizing report, section 4.
    * - U10
      - Most of the divider node's wiring capacitance goes to the shield, so a difference between the shield's VSS and C2's VSS at the sampling edge reaches the sample at about 5.5 %; an assumed 10 mV of bounce gives 0.55 mV, not simulated.

@@ -351,17 +351,18 @@ The unit mismatch target is 0.553 %, with the hand figure held to 0.8 of it
 for the spread of a 40-run estimate. The sizing picks W 16 um L 3.5 um
 (56 um2) for the pull-up DAC and W 14 um L 4 um (56 um2) for the pull-down
 DAC, and the unit pair Monte Carlo gives 0.357 % and 0.322 % at tt and
-0.431 % and 0.389 % at ss_cold. The unit array bench runs its 40-run DNL at
-tt and ss_cold, and every bit's error against its weight without mismatch
-at tt, ss_cold and ff_hot.
+0.431 % and 0.389 % at ss_cold. In the sign-off run the unit array bench's
+40-run DNL at 3 sigma reads 0.115 LSB and 0.097 LSB at tt and 0.138 LSB and
+0.118 LSB at ss_cold, and without mismatch every bit is within 0.009 LSB of
+its weight at tt, ss_cold and ff_hot.
 
 **Floorplan.** The MIM array keeps its grounded met2 shield, and the DAC
 arrays are drawn in li1 and met1 only, so that they lie under it. Beneath
 the shield only li1, met1 and the device layers are free; via1 and every
 layer from met2 up are not, which the project's shield check holds for the
-cells that the floorplan places there. The two DAC arrays take 11,226 um2
-and 11,244 um2, together 22,470 um2 inside the MIM array's 26,116 um2, which
-leaves 3,646 um2 under the shield for the switches, the comparator and the
+cells that the floorplan places there. The two DAC arrays take 11,232 um2
+and 11,251 um2, together 22,483 um2 inside the MIM array's 26,116 um2, which
+leaves 3,633 um2 under the shield for the switches, the comparator and the
 bias, against 2,700 um2 of estimates (doc/area_ledger.rst). The area goal
 counts the larger of the MIM array and the DAC arrays together.
 

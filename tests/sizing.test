@@ -340,6 +340,10 @@ test dnl-factor-garbled {a count of draws that is not a whole number is refused}
     sizing::dnl_factor 6 many 2024
 } -returnCodes error -match glob -result "*samples*"
 
+test dnl-factor-too-few {99 draws, one short of the least, are refused} -body {
+    sizing::dnl_factor 6 99 2024
+} -returnCodes error -match glob -result "*samples '99'*at least 100*"
+
 test dnl-factor-one-bit {one bit has no step to judge and is refused} -body {
     sizing::dnl_factor 1 1000 2024
 } -returnCodes error -match glob -result "*bits*"
