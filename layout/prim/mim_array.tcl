@@ -43,9 +43,9 @@ namespace eval mim_array {
     #   crossing    largest width of a met4 stub or bridge over the tracks,
     #               which sets its coupling to them, and of a met4 merge
     #               between DIV top plates
-    #   mid_track   width of the met4 MID run over the OUT track and of its
-    #               met3 jumpers, just wide enough for a via3, since its
-    #               capacitance to the shield loads C1's middle node
+    #   mid_track   width of the met4 MID run and spine and of the met3
+    #               jumpers, just wide enough for a via3, since whatever of
+    #               it the OUT screen does not cover loads C1's middle node
     variable wiring {
         track       0.5
         space       0.4
@@ -443,14 +443,17 @@ proc mim_array::grid {params} {
 # channel runs between pairs, so every row of the core has one channel beside
 # it (the centre row two). In each channel the track next to the row nearer
 # the centre is MID and the one next to the farther row is OUT, so C1a's
-# bottom plate reaches OUT in met3. MID runs in met4 over the OUT track,
-# which screens it from the shield, and the C1a and C1b top plates reach it
-# in met4; MID's own lane carries it in met3 only under DIV bridges. MID
-# thus has no met3 plate and little met3 over the shield. The hold channel above the centre row
-# adds HOLD between two VSS tracks, clear of the centre row's plates and of
-# MID, and the channel below leaves an empty lane three tracks wide, which
-# keeps both channels, and so the unit positions, symmetric. MID tracks run
-# only from the first unit that they serve to the spine.
+# bottom plate reaches OUT in met3. MID runs in met4 over an OUT screen in
+# met3 that fills the band from the OUT track to the far side of the MID
+# lane, and the C1a and C1b top plates reach it in met4; MID's own lane
+# carries it in met3 only under DIV bridges, where the screen narrows to
+# the OUT track. MID's wiring thus couples to OUT, across C1a, rather than
+# to the shield. The hold channel above the centre row adds HOLD between two
+# VSS tracks, clear of the centre row's plates and of MID, and the channel
+# below leaves an empty lane three tracks wide, which keeps both channels,
+# and so the unit positions, symmetric; the screen fills that lane too. MID
+# runs only from the first unit that it serves to its spine, a met4 strip
+# over a met3 OUT screen that HOLD crosses in met3.
 proc mim_array::plan {params} {
     variable rules
     variable wiring
@@ -772,10 +775,43 @@ proc mim_array::stub {x0 x1 edge side inset entry {via 1}} {
 proc mim_array::mid_landing {tracks} {
     foreach entry $tracks {
         if {[lindex $entry 0] eq "OUT"} {
-            return [list $entry 0]
+            return [list [screen $tracks] 0]
         }
     }
     return [list [track $tracks MID] 1]
+}
+
+# Band from the OUT track across the MID lane, which the OUT screen fills
+# wherever no MID jumper runs in the lane.
+proc mim_array::screen {tracks} {
+    set out [track $tracks OUT]
+    set mid [track $tracks MID]
+    return [list OUT [expr {min([lindex $out 1], [lindex $mid 1])}] \
+                     [expr {max([lindex $out 2], [lindex $mid 2])}]]
+}
+
+# met3 x spans, per channel, of the MID jumpers under the DIV bridges: the
+# bridge, the via3 landings beside it and their met3 enclosure
+proc mim_array::jumpers {bridges lefts w slot crossing} {
+    set spans [dict create]
+    foreach bridge $bridges {
+        lassign $bridge c key
+        lassign [crossing [lindex $lefts $c] $w $slot $crossing] b0 b1
+        dict lappend spans $key [list [expr {$b0 - 0.64 - 0.05}] [expr {$b1 + 0.64 + 0.05}]]
+    }
+    return $spans
+}
+
+# First x of a channel's MID run, at the first C1 unit that it serves.
+proc mim_array::run_start {sites lefts access key slot limit} {
+    set xs $limit
+    dict for {site group} $sites {
+        lassign $site c r
+        if {$group in {C1a C1b} && [lindex $access $r 1] eq $key} {
+            set xs [expr {min($xs, [lindex $lefts $c] + $slot)}]
+        }
+    }
+    return $xs
 }
 
 # A C1b bottom plate reaches the C2 top plate beside it, on side toward 1
@@ -973,6 +1009,11 @@ proc mim_array::draw {cell params} {
     set mid_low {}
     set mid_high {}
     lassign $mid_spine s0 s1
+    set screen_end [expr {$s0 + $track}]
+    set jumpers [jumpers $bridges $lefts $w $slot $crossing]
+    set spine_start [expr {$s0 + ($track - $mid_track) / 2.0}]
+    set spine_end [expr {$spine_start + $mid_track}]
+    set cuts {}
     set x_first [lindex $lefts 0]
     set x_last [expr {[lindex $lefts end] + $w}]
     dict for {key list} $tracks {
@@ -980,29 +1021,38 @@ proc mim_array::draw {cell params} {
             lassign $entry net t0 t1
             switch $net {
                 OUT {
-                    mosarray::rect m3 0 $t0 $x_last $t1
+                    mosarray::rect m3 0 $t0 $screen_end $t1
                     lappend out_low $t0
                     lappend out_high $t1
+
+                    # screen under the MID run, kept a space from each jumper
+                    lassign [screen $list] - b0 b1
+                    set x0 [run_start $sites $lefts $access $key $slot $s0]
+                    set cuts_x [expr {[dict exists $jumpers $key] ? [dict get $jumpers $key] : {}}]
+                    foreach cut [lsort -real -index 0 $cuts_x] {
+                        lassign $cut c0 c1
+                        if {$c0 - $space > $x0} {
+                            mosarray::rect m3 $x0 $b0 [expr {$c0 - $space}] $b1
+                        }
+                        set x0 [expr {max($x0, $c1 + $space)}]
+                    }
+                    mosarray::rect m3 $x0 $b0 $screen_end $b1
                 }
                 MID {
-                    set xs $s0
-                    dict for {site group} $sites {
-                        lassign $site c r
-                        if {$group in {C1a C1b} && [lindex $access $r 1] eq $key} {
-                            set xs [expr {min($xs, [lindex $lefts $c] + $slot)}]
-                        }
-                    }
+                    set xs [run_start $sites $lefts $access $key $slot $s0]
                     set half [expr {$mid_track / 2.0}]
                     set yc [expr {($t0 + $t1) / 2.0}]
                     lappend mid_low $t0
                     lappend mid_high $t1
                     lassign [mid_landing $list] landing plain
                     if {$plain} {
-                        mosarray::rect m3 $xs [expr {$yc - $half}] $s1 [expr {$yc + $half}]
+                        mosarray::rect m3 $xs [expr {$yc - $half}] $spine_end [expr {$yc + $half}]
+                        mosarray::via via3 [expr {$spine_start + 0.01}] [expr {$yc - 0.16}] [expr {$spine_end - 0.01}] [expr {$yc + 0.16}]
+                        lappend cuts [list [expr {$yc - $half}] [expr {$yc + $half}]]
                         continue
                     }
 
-                    # MID runs in met4 over the OUT track, which screens it
+                    # MID runs in met4 over the OUT screen, which keeps it
                     # from the shield, and drops into its own lane in met3
                     # under each DIV bridge.
                     set yo [expr {([lindex $landing 1] + [lindex $landing 2]) / 2.0}]
@@ -1024,8 +1074,7 @@ proc mim_array::draw {cell params} {
                         mosarray::rect m3 [expr {$j0 - 0.05}] [expr {$yc - $half}] [expr {$j1 + 0.05}] [expr {$yc + $half}]
                         set start [expr {$b1 + 0.3}]
                     }
-                    mosarray::rect m4 $start [expr {$yo - $half}] $s1 [expr {$yo + $half}]
-                    mosarray::via via3 [expr {$s0 + 0.34}] [expr {$yo - 0.16}] [expr {$s0 + 0.66}] [expr {$yo + 0.16}]
+                    mosarray::rect m4 $start [expr {$yo - $half}] $spine_end [expr {$yo + $half}]
                 }
                 VSS {
                     mosarray::rect m3 $x_first $t0 $x_last $t1
@@ -1037,22 +1086,31 @@ proc mim_array::draw {cell params} {
                     }
                 }
                 HOLD {
-                    # The track ends short of the MID spine and crosses it in met4.
                     set xs [expr {[lindex $lefts $hold_start] + $w / 2.0 + $slot}]
-                    set xe [expr {$s0 - $space}]
-                    mosarray::rect m3 $xs $t0 $xe $t1
-                    set yc [expr {($t0 + $t1) / 2.0}]
-                    mosarray::via via3 [expr {$xe - 0.5}] [expr {$yc - 0.16}] [expr {$xe - 0.1}] [expr {$yc + 0.16}]
-                    mosarray::rect m4 [expr {$xe - 0.55}] $t0 $width $t1
+                    mosarray::rect m3 $xs $t0 $width $t1
+                    lappend cuts [list $t0 $t1]
                     set hold_pad [list [expr {$s1 + $space}] $t0 $width $t1]
                 }
             }
         }
     }
     set out_box [list 0 [tcl::mathfunc::min {*}$out_low] $spine [tcl::mathfunc::max {*}$out_high]]
-    set mid_box [list $s0 [tcl::mathfunc::min {*}$mid_low] $s1 [tcl::mathfunc::max {*}$mid_high]]
+    set mid_box [list $spine_start [tcl::mathfunc::min {*}$mid_low] $spine_end [tcl::mathfunc::max {*}$mid_high]]
     mosarray::rect m3 {*}$out_box
-    mosarray::rect m3 {*}$mid_box
+    mosarray::rect m4 {*}$mid_box
+
+    # OUT screen under the MID spine, open where met3 crosses it
+    set y0 [lindex $mid_box 1]
+    foreach cut [lsort -real -index 0 $cuts] {
+        lassign $cut c0 c1
+        if {$c0 - $space > $y0} {
+            mosarray::rect m3 $s0 $y0 $screen_end [expr {$c0 - $space}]
+        }
+        set y0 [expr {$c1 + $space}]
+    }
+    if {[lindex $mid_box 3] > $y0} {
+        mosarray::rect m3 $s0 $y0 $screen_end [lindex $mid_box 3]
+    }
 
     # ------------------------------------------------------------------ DIV lead
     set x0 [lindex $lefts $lead_gap]
@@ -1087,10 +1145,10 @@ proc mim_array::draw {cell params} {
     # ------------------------------------------------------------------ ports
     set boxes [dict create \
         OUT  [list $out_box metal3] \
-        MID  [list $mid_box metal3] \
+        MID  [list $mid_box metal4] \
         DIV  [list [lreplace $div_box 3 3 $lead_width] metal4]]
     if {$hold > 0} {
-        dict set boxes HOLD [list $hold_pad metal4]
+        dict set boxes HOLD [list $hold_pad metal3]
     }
     dict set boxes VSS [list [list 0 0 $spine $spine] metal2]
     set index 1

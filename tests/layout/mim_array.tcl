@@ -269,6 +269,17 @@ test mim_array-7.2 {rows lie symmetric about the centre row} -body {
     set faults
 } -result {}
 
+# From the row edge above each channel below the centre (26.06, 79.88) down
+# 1.34 (capm.11) to MID, and up from the centre row's top (89.88) in the
+# hold channel: VSS, HOLD, VSS, MID and OUT tracks of 0.5 with 0.4 between,
+# and the 2.3 lane below the centre row.
+test mim_array-7.3 {the OUT screen spans the OUT track and the MID lane} -body {
+    set tracks [dict get [mim_array::plan $mim] tracks]
+    lmap key {1 5 6} {
+        lmap y [lrange [mim_array::screen [dict get $tracks $key]] 1 2] { format %.2f $y }
+    }
+} -result {{23.32 24.72} {74.44 78.54} {93.92 95.32}}
+
 # ------------------------------------------------------------------ netlist
 # 13 x 13 sites with the ring: 101 active units and 68 dummies.
 test mim_array-8.1 {instances by plate pair, top plate first} -body {
