@@ -66,11 +66,11 @@ dict set design c2_units          68
 dict set design c_hold_units      1
 dict set design c_gate            0.25e-12
 dict set design c_gate_swing      0.04e-12
-dict set design c_par_div         0.906e-12
-dict set design c_par_mid         0.111e-12
-dict set design c_par_c1a         0.179e-12
-dict set design c_par_c1b         0.200e-12
-dict set design c_par_out_div     0.008e-12
+dict set design c_par_div         0.902e-12
+dict set design c_par_mid         0.074e-12
+dict set design c_par_c1a         0.232e-12
+dict set design c_par_c1b         0.198e-12
+dict set design c_par_out_div     0.016e-12
 
 # ------------------------------------------------------------------ budget
 dict set design dnl_budget_lsb    0.15
