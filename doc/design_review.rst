@@ -362,13 +362,53 @@ Monte Carlo (``make unitmc``).
    * - B4
      - The extracted MIM array holds 0.749 pF from the divider node and 0.416 pF from C1's middle node to ground, which do not follow the MIM corners. The ratio moves +0.78 % at ss_cold and -0.90 % at ff_hot against the 0.40 % share, and the budget then leaves 2.07 mV for the comparator.
      - high
-     - Not mended. The sizing's hand model takes the extracted wiring (hand_model_divider within 3.3e-5 at every corner), and the plan keeps the 0.40 % share and the 4.40 mV comparator target; the array's wiring must come down (plan changes, section 11).
-     - Own row divider_corner_shift, pending with its best figure; the attempts on the array's wiring are listed below the table.
+     - The sizing's hand model takes the extracted wiring (hand_model_divider within 1e-5 at every corner), and the plan keeps the 0.40 % share and the 4.40 mV comparator target. The middle node's wiring runs over an OUT screen, so it adds 0.232 pF across C1's upper half and 0.074 pF to ground (plan changes, section 11).
+     - Own row divider_corner_shift, met: +0.19 % at ss_cold and -0.22 % at ff_hot. The attempts on the array's wiring are listed below the table.
    * - B5
      - The divider bench loads the divider node with a fixed capacitor for the comparator gate, so the row divider_level_shift reads 0, the MIM model's own voltage dependence, and does not see the gate's 0.04 pF change over the levels.
      - medium
      - The bench takes the drawn input pair's gate when it exists.
      - Pending row channel:case:divider_gate_swing (build step 2c).
+
+The table below gives each drawing of the MIM array with its extracted
+capacitance from the divider node and C1's middle node to ground, across
+C1's upper half, and the ratio's move in the divider bench where it was
+run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 24
+
+   * - Drawing
+     - DIV (pF)
+     - MID (pF)
+     - C1a (pF)
+     - ss_cold, ff_hot (%)
+   * - As first drawn
+     - 0.749
+     - 0.416
+     -
+     - +0.78, -0.90
+   * - C1b turned over, bottom plates on DIV
+     - 0.934
+     - 0.226
+     -
+     -
+   * - MID tracks trimmed to 0.34 um from their first unit
+     - 0.912
+     - 0.179
+     -
+     -
+   * - MID in met4 over the OUT tracks
+     - 0.906
+     - 0.111
+     - 0.179
+     - +0.37, -0.45
+   * - OUT screen across the MID lane, MID spine in met4 over OUT
+     - 0.902
+     - 0.074
+     - 0.232
+     - +0.19, -0.22
 
 9. Review of plan change section 11
 ===================================
@@ -418,8 +458,8 @@ pull-down DAC, the sf and fs corners, or the HV mirror in the kick run.
    * - U6
      - With the extracted middle-node and cross capacitances of section 11, the divider node may carry at most 0.341 pF for 0.40 %, three to eight times less than extracted.
      - medium
-     - The array's wiring was reworked (finding B4); the options left are a fixed, non-MIM capacitance across each C1 half in the ratio of the fixed part, a trim of the ratio against the 10 V rail, or the trimmed divider of a later release.
-     - Own row divider_corner_shift, pending with its best figure.
+     - The array's wiring was reworked (finding B4), and the OUT screen under the middle node's wiring gives a fixed 0.232 pF across C1's upper half, which offsets most of the fixed part.
+     - Own row divider_corner_shift, met in the divider bench on the extracted array.
    * - U7
      - A unit's current moves 1.16 % per mV of source voltage at ss_cold. One ohm of VSS shared between the array and the bias diode's source gives 0.42 LSB of INL at mid-scale; one square of li1 in each MSB unit's source path gives 0.175 LSB of DNL.
      - medium

@@ -380,15 +380,20 @@ the comparator. The share was in fact never met: with the kit's corners the
 as much per femtofarad as the divider node's, so the array was reworked for
 it: C1's lower half has its top plates on the middle node and its bottom
 plates on the divider node, the middle-node tracks are trimmed, and they run
-in met4 over the OUT tracks, which screen them from the shield. The array
-now adds 0.906 pF on the divider node, 0.111 pF on the middle node and
-0.179 pF and 0.200 pF across C1's halves, keeps its area, and the ratio is
-0.1005 (sizing report, section 4). The ratio moves +0.37 % at ss_cold and
--0.45 % at ff_hot in the divider bench, so the row divider_corner_shift
-stays pending with that figure; by hand it needs the divider node below
-about 0.85 pF or the middle node below about 0.09 pF. About 0.59 pF of the
-divider node's figure is the extraction's met4-over-met3 capacitance inside
-each C2 unit, which the MIM plate would screen physically; it is counted,
-not set aside. With these figures the budget leaves 6.34 mV at 3 sigma for
-the comparator at the level and corner with the least room, so the
-comparator's target stays 4.40 mV (sizing report, section 5).
+in met4 over a met3 OUT screen that fills each channel from the OUT track
+across the middle node's own lane, up to a met4 spine over a screen of its
+own. Their capacitance thus goes across C1's upper half rather than to the
+shield, and a fixed capacitance across a C1 half partly offsets the fixed
+capacitance to ground. The array now adds 0.902 pF on the divider node,
+0.074 pF on the middle node, 0.232 pF and 0.198 pF across C1's halves and
+0.016 pF from OUT to the divider node, keeps its area of 26,116 um2, and
+the ratio is 0.1022 (sizing report, section 4). The ratio moves +0.19 % at
+ss_cold and -0.22 % at ff_hot in the divider bench, inside the 0.40 %
+share. About 0.59 pF of the divider node's figure is the extraction's
+met4-over-met3 capacitance inside each C2 unit, which the MIM plate would
+screen physically; it is counted, not set aside. The screen raises the
+array's capacitance from OUT to ground from 0.42 pF to 0.53 pF, which the
+sizing's load on the output does not include. With these figures the
+budget leaves 8.36 mV at 3 sigma for the comparator at the level and
+corner with the least room, so the comparator's target stays 4.40 mV
+(sizing report, section 5).
