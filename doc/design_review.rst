@@ -362,8 +362,8 @@ Monte Carlo (``make unitmc``).
    * - B4
      - As first drawn, the extracted MIM array held 0.749 pF from the divider node and 0.416 pF from C1's middle node to ground, which do not follow the MIM corners. The ratio moved +0.78 % at ss_cold and -0.90 % at ff_hot against the 0.40 % share, and the budget then left 2.07 mV for the comparator.
      - high
-     - Partly mended in three attempts (table below): C1's lower half turned over so that the middle node sits only on top plates, its tracks trimmed and run in met4 over the OUT tracks. The ratio now moves +0.37 % and -0.45 %; the sizing's hand model takes the extracted wiring (hand_model_divider within 1.6e-5 at every corner) and the budget leaves 6.34 mV for the comparator.
-     - Own row divider_corner_shift, pending with its best figure of -0.446 % at ff_hot.
+     - Mended in four attempts (table below): C1's lower half turned over so that the middle node sits only on top plates, its tracks trimmed and run in met4 over the OUT tracks, and an OUT screen in met3 across the middle node's lanes, so that its wiring faces OUT rather than the shield (0.232 pF across C1's upper half, 0.074 pF to ground). The sizing's hand model takes the extracted wiring (hand_model_divider within 1e-5 at every corner), and the budget leaves 8.36 mV for the comparator, whose target stays 4.40 mV.
+     - Own row divider_corner_shift: +0.19 % at ss_cold and -0.22 % at ff_hot.
    * - B5
      - The divider bench loads the divider node with a fixed capacitor for the comparator gate, so the row divider_level_shift reads 0, the MIM model's own voltage dependence, and does not see the gate's 0.04 pF change over the levels.
      - medium
@@ -382,14 +382,16 @@ as first drawn                         0.749  0.416  0.215     0.178     +0.78 %
 1: C1b turned over                     0.934  0.226  0.214     0.187     +0.57 %  -0.67 %
 2: 1 and the MID tracks trimmed        0.912  0.179  0.198     0.185     +0.48 %  -0.61 %
 3: 2 and MID over the OUT tracks       0.906  0.111  0.179     0.200     +0.37 %  -0.45 %
+4: 3 and an OUT screen under MID       0.902  0.074  0.232     0.198     +0.19 %  -0.22 %
 =====================================  =====  =====  ========  ========  =======  =======
 
 Of the divider node's figure, about 0.59 pF is the capacitance that the
 extraction gives from each C2 unit's met4 top-plate strap to its own met3
 bottom plate (8.65 fF a unit), beside the MIM device; the MIM plate would
-screen most of it physically, but it stays counted. By hand the row needs
-the divider node below about 0.85 pF with the middle node at 0.111 pF, or
-the middle node below about 0.09 pF.
+screen most of it physically, but it stays counted. The fourth drawing
+works by the first option of finding U6: the middle node's wiring now adds
+fixed capacitance across C1's upper half, on the numerator's side of the
+ratio, rather than to ground.
 
 9. Review of plan change section 11
 ===================================
@@ -434,13 +436,13 @@ pull-down DAC, the sf and fs corners, or the HV mirror in the kick run.
    * - U5
      - Holding the comparator to 4.40 mV while the divider moved 0.91 % sums to 0.325 V at level 16, ff_hot, MIM low, past the 0.3 V row; CI's amplitude rows run without mismatch and would not see it.
      - high
-     - The divider's wiring was reworked (finding B4): at its present figures the sizing's budget leaves more than 4.40 mV at every level and corner, so the target stands; the comparator is not sized until the divider meets its share.
+     - The divider's wiring was reworked until it met its share (finding B4): at its present figures the sizing's budget leaves 8.36 mV at the level and corner with the least room, so the 4.40 mV target stands.
      - Sizing report section 5, the budget at every evaluated level and corner with the extracted wiring; frame bench with a fixed offset at level 16 (build step 7).
    * - U6
      - With the extracted middle-node and cross capacitances of section 11, the divider node may carry at most 0.341 pF for 0.40 %, three to eight times less than extracted.
      - medium
-     - The array's wiring was reworked (finding B4); the options left are a fixed, non-MIM capacitance across each C1 half in the ratio of the fixed part, a trim of the ratio against the 10 V rail, or the trimmed divider of a later release.
-     - Own row divider_corner_shift, pending with its best figure.
+     - The array's wiring was reworked (finding B4), and the OUT screen under the middle node's wiring gives a fixed 0.232 pF across C1's upper half, which offsets most of the fixed part.
+     - Own row divider_corner_shift, met in the divider bench on the extracted array.
    * - U7
      - A unit's current moves 1.16 % per mV of source voltage at ss_cold. One ohm of VSS shared between the array and the bias diode's source gives 0.42 LSB of INL at mid-scale; one square of li1 in each MSB unit's source path gives 0.175 LSB of DNL.
      - medium
