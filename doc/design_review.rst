@@ -369,6 +369,11 @@ Monte Carlo (``make unitmc``).
      - medium
      - The bench takes the drawn input pair's gate when it exists.
      - Pending row channel:case:divider_gate_swing (build step 2c).
+   * - B6
+     - The divider array's wiring from OUT to ground, 0.42 pF as first drawn and 0.55 pF with the OUT screen of the fourth attempt, was not in the sizing's load on the output, which the hand model and the slew bench's divider load take.
+     - low
+     - The design input c_par_out joins the load on the output (sizing report, section 4).
+     - Sizing test divider-out-wiring (hand calculation); rows hand_model_slew and end_level, whose bench takes the sizing's load.
 
 The attempts on the divider array's wiring, each extracted and run through
 the divider bench after the sizing took its figures (capacitances in pF,

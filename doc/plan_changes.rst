@@ -393,8 +393,8 @@ ss_cold and -0.22 % at ff_hot in the divider bench, inside the 0.40 %
 share. About 0.59 pF of the divider node's figure is the extraction's
 met4-over-met3 capacitance inside each C2 unit, which the MIM plate would
 screen physically; it is counted, not set aside. The screen raises the
-array's capacitance from OUT to ground from 0.42 pF to 0.53 pF, which the
-sizing's load on the output does not include. With these figures the
+array's capacitance from OUT to ground from 0.42 pF to 0.55 pF, which the
+sizing now counts in the load on the output. With these figures the
 budget leaves 8.36 mV at 3 sigma for the comparator at the level and
 corner with the least room, so the comparator's target stays 4.40 mV
 (sizing report, section 5).

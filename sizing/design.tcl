@@ -58,7 +58,8 @@ dict set design unit_widths       {8 10 12 14 16 20 24}
 # gate and its change over the compared levels are estimates until the
 # comparator is drawn. The c_par values are the extracted wiring of the
 # divider array: the divider node and C1's middle node to ground, across
-# C1's upper and lower halves, and from OUT straight to the divider node.
+# C1's upper and lower halves, from OUT straight to the divider node, and
+# from OUT to ground, which loads the output stage.
 dict set design mim_unit_w        10.0
 dict set design mim_unit_l        10.0
 dict set design c1_units          16
@@ -71,6 +72,7 @@ dict set design c_par_mid         0.074e-12
 dict set design c_par_c1a         0.232e-12
 dict set design c_par_c1b         0.198e-12
 dict set design c_par_out_div     0.016e-12
+dict set design c_par_out         0.546e-12
 
 # ------------------------------------------------------------------ budget
 dict set design dnl_budget_lsb    0.15

@@ -360,6 +360,10 @@ proc report {result} {
     lappend lines [format "%-34s %12s" "comparator gate (pF)" [format %.3f [expr {[dict get $divider c_gate] * 1e12}]]]
     lappend lines [format "%-34s %12s" "C_par, divider node (pF)" [format %.3f [expr {[dict get $divider c_par] * 1e12}]]]
     lappend lines [format "%-34s %12s" "C_par, C1 middle node (pF)" [format %.3f [expr {[dict get $divider c_mid] * 1e12}]]]
+    lappend lines [format "%-34s %12s" "C_par, across C1 upper half (pF)" [format %.3f [expr {[dict get $divider c_c1a] * 1e12}]]]
+    lappend lines [format "%-34s %12s" "C_par, across C1 lower half (pF)" [format %.3f [expr {[dict get $divider c_c1b] * 1e12}]]]
+    lappend lines [format "%-34s %12s" "C_par, output to divider (pF)" [format %.3f [expr {[dict get $divider c_out_div] * 1e12}]]]
+    lappend lines [format "%-34s %12s" "C_par, output (pF)" [format %.3f [expr {[dict get $design c_par_out] * 1e12}]]]
     lappend lines [format "%-34s %12s" "total (pF)" [format %.3f [expr {[dict get $divider total] * 1e12}]]]
     lappend lines [format "%-34s %12s" "ratio" [format %.4f [dict get $divider ratio]]]
     lappend lines [format "%-34s %12s" "10 V maps to (V)" [format %.3f [expr {10.0 * [dict get $divider ratio]}]]]
@@ -368,8 +372,9 @@ proc report {result} {
     lappend lines [format "%-34s %12s" "load on the output (pF)" [format %.3f [expr {[dict get $divider load] * 1e12}]]]
     lappend lines ""
     lappend lines "The unit capacitors come from sizing/unit_table.tcl, the kit's model at the"
-    lappend lines "typical, high and low MIM corners. C_par is the divider array's extracted"
-    lappend lines "wiring to ground (design inputs c_par_div and c_par_mid)."
+    lappend lines "typical, high and low MIM corners. The C_par figures are the divider array's"
+    lappend lines "extracted wiring (design inputs c_par_*); the output's wiring to ground"
+    lappend lines "joins the load on the output."
     lappend lines ""
     lappend lines "5. Amplitude budget (V, output referred)"
     lappend lines ""

@@ -38,6 +38,7 @@ namespace eval sizing {
         c_par_c1a          number  0.0     5e-12
         c_par_c1b          number  0.0     5e-12
         c_par_out_div      number  0.0     1e-12
+        c_par_out          number  0.0     5e-12
         dac_node_v         number  0.1     1.0
         unit_sat_min       number  0.5     1.0
         unit_sigma_margin  number  0.1     1.0
@@ -294,7 +295,8 @@ proc sizing::divider {design units} {
     set level_error [expr {[dict get $design c_gate_swing] / $total}]
     set a [expr {$n1 * $unit + $c_c1a}]
     set b [expr {$n1 * $unit + $c_c1b}]
-    set load [expr {$a * (1.0 - ($a + $b * $ratio) / ($a + $b + $c_mid)) + $c_od * (1.0 - $ratio)}]
+    set load [expr {$a * (1.0 - ($a + $b * $ratio) / ($a + $b + $c_mid)) + $c_od * (1.0 - $ratio)
+                    + [dict get $design c_par_out]}]
     return [dict create unit $unit units $units c1 $c1 c2 $c2 c_hold $c_hold c_gate [dict get $design c_gate] \
                 c_par $c_par c_mid $c_mid c_c1a $c_c1a c_c1b $c_c1b c_out_div $c_od total $total ratio $ratio ratios $ratios corner_error $corner_error \
                 level_error $level_error ratio_error [expr {$corner_error + $level_error}] load $load]

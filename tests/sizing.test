@@ -248,6 +248,7 @@ test divider-hand {16 and 68 units of 206 fF give the ratio of the hand calculat
     dict set design c_par_c1a 0.0
     dict set design c_par_c1b 0.0
     dict set design c_par_out_div 0.0
+    dict set design c_par_out 0.0
     set divider [sizing::divider $design $mim_units]
     # C1 = 16 x 206 / 2 = 1648 fF; below it 69 x 206 + 250 + 252 = 14716 fF;
     # ratio 1648 / 16364 = 0.1007089; load on OUT 1648 x (1 - 0.1007089) = 1482.03 fF
@@ -261,12 +262,24 @@ test divider-corners {the MIM corners move the ratio as the fixed capacitance se
     dict set design c_par_c1a 0.0
     dict set design c_par_c1b 0.0
     dict set design c_par_out_div 0.0
+    dict set design c_par_out 0.0
     set divider [sizing::divider $design $mim_units]
     # typical 1648 / 16364 = 0.1007089
     # low: 1440 / (1440 + 69 x 180 + 502) = 1440 / 14362 = 0.1002646, 0.4412 % below
     # high: 1872 / (1872 + 69 x 234 + 502) = 1872 / 18520 = 0.1010799, 0.3684 % above
     format %.4f [expr {100 * [dict get $divider corner_error]}]
 } -result 0.4412
+
+# The array's own wiring from OUT to ground loads the output one to one and
+# leaves the ratio alone: 1482.03 fF of the hand calculation above plus 546 fF.
+test divider-out-wiring {wiring from OUT to ground adds to the load on the output} -body {
+    set design [design_of [file join $root sizing design.tcl]]
+    foreach key {c_par_mid c_par_c1a c_par_c1b c_par_out_div} { dict set design $key 0.0 }
+    dict set design c_par_div 0.252e-12
+    dict set design c_par_out 0.546e-12
+    set divider [sizing::divider $design $mim_units]
+    list [format %.6f [dict get $divider ratio]] [format %.2f [expr {[dict get $divider load] * 1e15}]]
+} -result {0.100709 2028.03}
 
 test divider-ratio-middle-node {capacitance on C1's middle node lowers the ratio} -body {
     # a = b = 2 pF, m = 1 pF, bottom 10 pF: (2 x 2) / ((2 + 10) x 5 - 4) = 4 / 56
@@ -295,7 +308,7 @@ test divider-missing-corner {a unit without its low corner is refused} -body {
 test divider-wiring {extracted wiring enters the sizing's ratio} -body {
     set design [design_of [file join $root sizing design.tcl]]
     foreach {key value} {c1_units 4 c2_units 10 c_hold_units 1 c_gate 250e-15 c_par_div 22e-15
-                         c_par_mid 5e-15 c_par_c1a 0 c_par_c1b 0 c_par_out_div 1e-15} {
+                         c_par_mid 5e-15 c_par_c1a 0 c_par_c1b 0 c_par_out_div 1e-15 c_par_out 0} {
         dict set design $key $value
     }
     format %.7f [dict get [sizing::divider $design {typical 200e-15 high 230e-15 low 180e-15}] ratio]
@@ -470,6 +483,7 @@ test divider-too-small {a divider below 4 pF is refused} -body {
     dict set design c_par_c1a 0.0
     dict set design c_par_c1b 0.0
     dict set design c_par_out_div 0.0
+    dict set design c_par_out 0.0
     dict set design c1_units 4
     dict set design c2_units 13
     sizing::check_divider [sizing::divider $design $mim_units]
