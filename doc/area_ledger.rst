@@ -52,14 +52,14 @@ where the block lies.
      - Basis
    * - pu_mirror, pull-up HV mirror
      - drawn
-     - 8,747
+     - 8,186
      - beside
-     - 61 diode and 122 output fingers of pfet_g5v0d10v5, 5 um by 4 um, in a 10 V well with its outer ring
+     - 57 diode and 114 output fingers of pfet_g5v0d10v5, 5 um by 4 um, in a 10 V well with its outer ring
    * - pd_mirror, pull-down HV mirror
      - drawn
-     - 1,125
+     - 674
      - beside
-     - 9 diode and 18 output fingers of nfet_g5v0d10v5, 5 um by 2 um
+     - 8 diode and 16 output fingers of nfet_g5v0d10v5, 5 um by 2 um
    * - bias_mirror
      - drawn
      - 105
@@ -124,14 +124,14 @@ where the block lies.
 4. Total
 ========
 
-Beside the MIM array lie the drawn mirrors (9,978 um2) and the HV
+Beside the MIM array lie the drawn mirrors (8,966 um2) and the HV
 estimates (3,900 um2). Under it lie the DAC arrays (22,483 um2) and the
 1.8 V estimates (2,700 um2), 25,183 um2 in all, which fits in its
 26,116 um2 with 933 um2 to spare. The tile's blocks therefore take
-9,978 + 3,900 + 26,116 = 39,994 um2 against 40,000 um2: the ledger closes
-with 6 um2 left, which is no room for the estimates' spread. (Sums are of
-the unrounded sign-off figures.) The goal
-drawn_area_um2, which counts only drawn cells, reads 36,094 um2.
+8,966 + 3,900 + 26,116 = 38,982 um2 against 40,000 um2: the ledger closes
+with 1,018 um2 left, little room for the estimates' spread. (Sums are of
+the unrounded sign-off figures.) The goal drawn_area_um2, which counts only
+drawn cells, reads 35,082 um2.
 
 The MIM array sets the tile's area. Its footprint is 2.6 times its 101
 units' plate area, for the met3 and met4 wiring channels between units and

@@ -220,7 +220,7 @@ its runs were read again, and what covers it now.
      - The mirrors drawn in build step 1 take 17,800 um2 and the divider, DAC units and input pair about 12,800 um2 more, so the tile is at risk against the 0.05 mm2 stretch row. Only 29 % of pu_mirror is gate.
      - medium
      - An area ledger from build step 2 on, the MIM array placed over other circuits under its grounded shield, and tighter HV arrays.
-     - doc/area_ledger.rst and the goal drawn_area_um2 (at most 40,000 um2), which gates sign-off from build step 2a on. In that step's run pu_mirror went from 13,669 um2 to 8,747 um2 (gate from 27 % to 42 %) and pd_mirror from 1,766 um2 to 1,125 um2 (15 % to 24 %). The ledger's estimate is 39,277 um2 of blocks, with the MIM array the open risk. In the sign-off run of build step 2b the DAC arrays (11,232 um2 and 11,251 um2, li1 and met1 only) lie under the MIM array (26,116 um2) and drawn_area_um2 is 36,094 um2; with the estimates the ledger reaches 39,994 um2, 6 um2 inside the bound (doc/area_ledger.rst, section 4). Stretch row tile_area (build step 7).
+     - doc/area_ledger.rst and the goal drawn_area_um2 (at most 40,000 um2), which gates sign-off from build step 2a on. In that step's run pu_mirror went from 13,669 um2 to 8,747 um2 (gate from 27 % to 42 %) and pd_mirror from 1,766 um2 to 1,125 um2 (15 % to 24 %). The ledger's estimate is 39,277 um2 of blocks, with the MIM array the open risk. In the sign-off run of build step 2b the DAC arrays (11,232 um2 and 11,251 um2, li1 and met1 only) lie under the MIM array (26,116 um2), the mirrors of the 18 % rule take 8,186 um2 and 674 um2, and drawn_area_um2 is 35,082 um2; with the estimates the ledger reaches 38,982 um2, 1,018 um2 inside the bound (doc/area_ledger.rst, section 4). Stretch row tile_area (build step 7).
    * - T4
      - The 0.94 uA power-down leakage was run for 570 um of output PMOS; the sized device is 885 um.
      - low
@@ -374,6 +374,16 @@ Monte Carlo (``make unitmc``).
      - low
      - The design input c_par_out joins the load on the output (sizing report, section 4).
      - Sizing test divider-out-wiring (hand calculation); rows hand_model_slew and end_level, whose bench takes the sizing's load.
+   * - B7
+     - With B6's load counted, the slew bench read 0.0307 V of replay error at level 8 and ff_hot, past the own row of 0.030 V; the hand model's 0.0291 V left the sizing no room for the bench's difference from it.
+     - high
+     - The saturation rule moves from 15 % to 18 % (plan changes, section 12): narrower output devices and a shorter mirror pole.
+     - Own row replay_context at tt, ss_cold and ff_hot: 0.0202 V at tt, 0.0157 V at ss_cold and 0.0271 V at ff_hot in the sign-off run.
+   * - B8
+     - With section 12's 57 diode fingers, two neighbouring source straps of pu_mirror on the same net were joined by a metal1 plate over 3 um in both directions, which is wide metal and must keep 0.28 um from other nets (met1.3b); a gate pad sat 0.23 um away.
+     - low
+     - layout/prim/mosarray.tcl stops such a join 2.9 um from its far end, where its vias sit.
+     - The kit's DRC decks in sign-off on every mirror.
 
 The attempts on the divider array's wiring, each extracted and run through
 the divider bench after the sizing took its figures (capacitances in pF,

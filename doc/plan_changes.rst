@@ -398,3 +398,37 @@ sizing now counts in the load on the output. With these figures the
 budget leaves 8.36 mV at 3 sigma for the comparator at the level and
 corner with the least room, so the comparator's target stays 4.40 mV
 (sizing report, section 5).
+
+12. Saturation rule at 18 %
+===========================
+
+Section 11's divider array loads the output with its wiring to ground,
+0.42 pF as first drawn and 0.55 pF with the OUT screen. The sizing now
+counts it in the load on the output (design input c_par_out), which grows
+from 1.61 pF to 2.16 pF. With that load the slew bench read 0.0307 V of
+replay error at level 8 and ff_hot, past the own row of 0.030 V, where it had
+read 0.0250 V without the wiring. The figure moves by the code that N2 and
+the P steps land on, not smoothly with the load: ``signoff sim
+signoff/pulser.toml slew --corner ff_hot`` on sizings with 0, 0.42 pF and
+0.546 pF of output wiring read 0.0250 V, 0.0310 V and 0.0307 V. The hand
+model's worst replay error was 0.0291 V, so at G = 2 the sizing had no room
+left for the bench's difference from it.
+
+Section 9 found the mirror pole to set the replay error, and a looser
+saturation rule to shorten the pole, since the output devices then run at a
+higher drive and are narrower for the same current. The rule moves from
+15 % to 18 % (design input sat_ratio_min 0.82): at full scale the current at
+1 V across an output device lies up to 18 % below the saturation line, which
+the hand model holds and the calibration takes up. The pull-up mirror takes
+57 diode and 114 output fingers of 5 um (570 um of output) in place of 61
+and 122, the pull-down mirror 8 and 16 in place of 9 and 18, with the same
+lengths (4 um and 2 um), and the pull-up mirror's pole at tt drops from
+4.51 ns to 4.37 ns. The same signoff sim run at tt and ff_hot read 0.0271 V
+at ff_hot; at 20 % (0.80) it read 0.0275 V, no better, so the rule stops at
+18 %. G = 3 now fails by the code headroom at level 16 and ff_hot (57.04
+against 57) rather than by the replay error, and G stays 2.
+
+In this step's sign-off run the replay row reads 0.0271 V at ff_hot,
+0.0202 V at tt and 0.0157 V at ss_cold, hand_model_slew stays within
+0.017 and end_level within 0.029 V, and the mirrors take 8,186 um2 and
+674 um2.

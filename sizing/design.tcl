@@ -7,7 +7,7 @@
 dict set design finger_w          5.0
 dict set design rise_tolerance    1.5
 dict set design bin_edge_limit    0.08
-dict set design sat_ratio_min     0.85
+dict set design sat_ratio_min     0.82
 dict set design fullscale_margin_up   0.25
 dict set design fullscale_margin_down 0.40
 dict set design mirror_pole_target 10.0e-9

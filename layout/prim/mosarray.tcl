@@ -423,8 +423,21 @@ proc mosarray::draw {top spec} {
                 orect $yc $s mcon [expr {$x - 0.085}] [expr {$y_tap - 0.085}] \
                                   [expr {$x + 0.085}] [expr {$y_tap + 0.085}]
             }
+            # A join of two straps that would be over 3 um both ways is wide
+            # metal1, which keeps 0.28 from other nets (met1.3b); it then
+            # stops 2.9 um from its far end, where the vias sit.
             if {$i + 1 < $count && [lindex $nets [expr {$i + 1}]] eq $net} {
-                orect $yc $s m1 $x $y0 [lindex $xs [expr {$i + 1}]] $y1
+                set x1 [lindex $xs [expr {$i + 1}]]
+                set b0 $y0
+                set b1 $y1
+                if {$x1 - $x + 2 * $half > 2.9 && $y1 - $y0 > 2.9} {
+                    if {$net eq "S"} {
+                        set b1 [expr {$y0 + 2.9}]
+                    } else {
+                        set b0 [expr {$y1 - 2.9}]
+                    }
+                }
+                orect $yc $s m1 $x $b0 $x1 $b1
             }
         }
 
