@@ -478,3 +478,63 @@ pull-down DAC, the sf and fs corners, or the HV mirror in the kick run.
      - low
      - The shield and C2's bottom plates are to meet VSS at one point, away from the output stage's return.
      - Not built: the divider bench with current injected into VSS at the sampling edge (build step 5, pending channel:case:shield_return).
+
+10. Review of plan change section 12
+====================================
+
+The review of section 12 and of the OUT screen of section 11, which had no
+part in them, had only the specification and the plan with its changes,
+and modelled the output stage at section 12's sizing from the kit's devices
+in ngspice (codes, carries and replay at all 16 levels and the three CI
+corners, without the mirrors' wiring or extraction), with hand
+calculations for the divider and the hold node. Its model met the plan
+where the plan gives figures: replay 0.0280 V at level 8 and ff_hot against
+the hand model's 0.0291 V and the bench's 0.0271 V, N2's carry 0.378 to
+0.075 against 0.37 to 0.08. It did not check the extracted cells, the DACs,
+a real search with offset, the comparator, mismatch, the supply corners of
+VDD and VDD5, sf and fs, or the MIM voltage coefficient.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The replay figure follows the code that P1, P2 and N2 land on: at level 8 and ff_hot the four floor and ceiling landings of P1 and P2 give 0.0252 V, 0.0302 V, 0.0336 V and 0.0285 V, and with nearest landings level 6 reads 0.0311 V and level 9 0.0305 V, past the own row, where the bench runs levels 1, 8 and 16. Section 12's pole is 3 % shorter, worth about 0.9 mV; the rest of its 3.6 mV is landing.
+     - medium
+     - Section 12 says so. A check of every level and corner over the landings that calibration allows, and if it fails, a pull-up gate that forgets the previous step faster (a switched diode segment in the first clock of each falling step).
+     - Not built: pending channel:case:replay_landing (frame bench, build step 7); own row replay_context at the bench's levels.
+   * - V2
+     - About 0.59 pF of the divider node's extracted capacitance, and 0.138 pF across each C1 half, is met4 over met3 inside the MIM units, which the capm plate at met4's potential screens on silicon. If it is absent on silicon the ratio is 3.56 % above the hand model's, 0.31 V at level 16, past the 0.3 V row; CI, which runs on the extraction, cannot see it.
+     - high
+     - @V2FIX@
+     - @V2COVER@
+   * - V3
+     - The divider's balance was drawn for a 0.25 pF comparator gate; section 10 expects 0.10 pF to 0.14 pF, which moves the ratio by +0.65 % to +0.88 % and changes the MIM-corner shift to about +0.09 % and -0.13 %.
+     - medium
+     - The sizing reads the tracking-state input capacitance of the extracted comparator and reissues the reference ratio from it (build step 5).
+     - Not built: pending channel:case:divider_gate_swing, which now names the gate's capacitance as well as its change over the levels (build steps 2c and 5).
+   * - V4
+     - After the sampling edge OUT decays through the 4 kOhm load, about 2 V from 9 V by the decision, and MID follows at 0.55 of it: each fF from OUT into the hold node moves the sample by 6.2 mV and each fF from MID by 3.4 mV, against about 4 mV of room. The array held 0.25 fF from OUT and 0.75 fF from MID.
+     - medium
+     - @V4FIX@
+     - @V4COVER@
+   * - V5
+     - Section 12's wording, "up to 18 % below the saturation line at full scale", is not what the sized devices do: at the DACs' full scale the shortfall is 5.6 % at tt, 2.4 % at ss_cold and 11.2 % at ff_hot for the PMOS, and the measure turns back up above about twice the drive at ff_hot.
+     - medium
+     - Section 12 states the rule as the sizing applies it: the least width that carries the full scale with its margin at a drive where the current at 1 V is at least 0.82 of the line, at every corner.
+     - Sizing tests output-width-weak-first and output-width-weak-second, in which the corner that needs most width sets it; the sizing report does not yet print the shortfall at each corner.
+   * - V6
+     - Near the rail the output mirror's gain falls: at level 16 one code of P2 moves the end level 0.108 V at ff_hot against 0.135 V at tt, so a fixed half-LSB reference offset places the codes from -0.27 to +0.73 of the local LSB.
+     - low
+     - The reference offset from each corner's own one-code move (section 6 asks for the per-corner LSB).
+     - Not built: comparator reference and frame bench (build steps 5 and 7).
+   * - V7
+     - The 0.55 pF of output wiring now in the load costs about 1.3 uW of mean power, and the margin at ff drops from about 5 uW to 3.7 uW.
+     - low
+     - Section 7's power case is to be run again with the load of 2.16 pF.
+     - Row mean_power (frame bench, build step 7).

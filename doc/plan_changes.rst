@@ -417,9 +417,13 @@ left for the bench's difference from it.
 Section 9 found the mirror pole to set the replay error, and a looser
 saturation rule to shorten the pole, since the output devices then run at a
 higher drive and are narrower for the same current. The rule moves from
-15 % to 18 % (design input sat_ratio_min 0.82): at full scale the current at
-1 V across an output device lies up to 18 % below the saturation line, which
-the hand model holds and the calibration takes up. The pull-up mirror takes
+15 % to 18 % (design input sat_ratio_min 0.82): the output width is the
+least that carries the full scale with its margin at 1 V, at a drive where
+the current at 1 V is at least 0.82 of the saturation line drawn back from
+2 V and 3 V, at every corner. At the DACs' full scale without the margin
+the devices then lie 5.6 % below the line at tt and 11.2 % at ff_hot in the
+review's runs of this change (Design Review Findings, section 10, V5); the
+hand model holds the shortfall and the calibration takes it up. The pull-up mirror takes
 57 diode and 114 output fingers of 5 um (570 um of output) in place of 61
 and 122, the pull-down mirror 8 and 16 in place of 9 and 18, with the same
 lengths (4 um and 2 um), and the pull-up mirror's pole at tt drops from
@@ -427,6 +431,19 @@ lengths (4 um and 2 um), and the pull-up mirror's pole at tt drops from
 at ff_hot; at 20 % (0.80) it read 0.0275 V, no better, so the rule stops at
 18 %. G = 3 now fails by the code headroom at level 16 and ff_hot (57.04
 against 57) rather than by the replay error, and G stays 2.
+
+The gain is smaller than the bench's move suggests. The pole is 3 % shorter,
+worth about 0.9 mV of replay error by hand; the rest of the 3.6 mV is where
+P1, P2 and N2 land on their codes. The review's model of the burst found
+one code of P2 worth 3.4 mV and one of P1 5.0 mV at level 8 and ff_hot, and
+with the codes an ideal search would land on, 0.0311 V at level 6 and
+0.0305 V at level 9, where the bench runs only levels 1, 8 and 16 (finding
+V1). The row is therefore held only at the landings that the bench runs. A
+check of every level and corner over the landings that calibration allows
+comes with the frame bench, and a step that forgets its predecessor faster
+(a switched diode segment on the pull-up gate in the first clock of each
+falling step) is the design answer if it fails; both stand in the pending
+list as channel:case:replay_landing.
 
 In this step's sign-off run the replay row reads 0.0271 V at ff_hot,
 0.0202 V at tt and 0.0157 V at ss_cold, hand_model_slew stays within

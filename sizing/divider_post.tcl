@@ -109,8 +109,11 @@ proc divider_post::read_netlist {path cell} {
         }
     }
 
+    # Wiring from OUT and MID into the hold node moves a held sample when
+    # the output decays after the sampling edge.
     set units {}
     set wires {}
+    set holds [dict create OUT 0.0 MID 0.0]
     set size {}
     foreach words $lines {
         set line [join $words]
@@ -137,6 +140,12 @@ proc divider_post::read_netlist {path cell} {
                 set value [spice_number $value]
                 set key [pair [net $names $aliases $a] [net $names $aliases $b]]
                 dict set wires $key [expr {[dict exists $wires $key] ? [dict get $wires $key] + $value : $value}]
+                foreach {p q} [list [port $names $aliases $a] [port $names $aliases $b] \
+                                    [port $names $aliases $b] [port $names $aliases $a]] {
+                    if {$p eq "HOLD" && $q in {OUT MID}} {
+                        dict set holds $q [expr {[dict get $holds $q] + $value}]
+                    }
+                }
             }
             r* {}
             default {
@@ -145,11 +154,22 @@ proc divider_post::read_netlist {path cell} {
         }
     }
     if {[dict size $units] == 0} { hand::fail "$cell holds no MIM unit" }
-    return [dict create units $units wires $wires size $size]
+    return [dict create units $units wires $wires holds $holds size $size]
 }
 
-# Port names as the bench sees them, HOLD as DIV; every other net is an
-# error, since a floating piece would make the hand model wrong.
+# Port name of a net, HOLD kept apart; every other net is an error, since a
+# floating piece would make the hand model wrong.
+proc divider_post::port {names aliases name} {
+    if {[dict exists $aliases $name]} { set name [dict get $aliases $name] }
+    set upper [string toupper $name]
+    if {$upper in {0 GND}} { set upper VSS }
+    if {![dict exists $names $name] && $upper ni {OUT MID DIV HOLD VSS}} {
+        hand::fail "net $name is no port of the divider array"
+    }
+    return $upper
+}
+
+# Port names as the bench sees them, HOLD as DIV.
 proc divider_post::net {names aliases name} {
     if {[dict exists $aliases $name]} { set name [dict get $aliases $name] }
     set upper [string toupper $name]
@@ -183,6 +203,8 @@ proc divider_post::capacitors {netlist unit c_gate} {
     dict set c bottom [expr {[dict get $c bottom] + $c_gate}]
     dict set c wire_div [apply $get $wires DIV,VSS]
     dict set c wire_mid [apply $get $wires MID,VSS]
+    dict set c hold_out [dict get $netlist holds OUT]
+    dict set c hold_mid [dict get $netlist holds MID]
     return $c
 }
 
@@ -227,6 +249,8 @@ proc divider_post::report {result c unit} {
     foreach name {a b m bottom coupling wire_div wire_mid} {
         lappend lines [format "c_%s_ff = %.4f" $name [expr {[dict get $c $name] * 1e15}]]
     }
+    lappend lines [format "hold_out_ff = %.4f" [expr {[dict get $c hold_out] * 1e15}]]
+    lappend lines [format "hold_mid_ff = %.4f" [expr {[dict get $c hold_mid] * 1e15}]]
     lappend lines [format "ratio_hand = %.6f" [dict get $result hand]]
     foreach level $levels ratio [dict get $result ratios] error [dict get $result errors] shift [dict get $result shifts] {
         if {$ratio eq ""} continue

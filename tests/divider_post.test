@@ -40,6 +40,19 @@ test units-counted {units are counted per pair of plates, dummies apart} -body {
     lmap pair {MID,OUT DIV,MID DIV,VSS VSS,VSS} {dict get $netlist units $pair}
 } -result {4 4 11 2}
 
+# Into the hold node: 0.2 + 0.1 fF from OUT, 0.45 fF from MID; the 0.8 fF
+# from DIV is not counted, since DIV and HOLD are one node while tracking.
+test hold-coupling {wiring from OUT and MID into the hold node is summed apart} -body {
+    set netlist [divider_post::read_netlist [case hold.spice] divider_array]
+    set c [divider_post::capacitors $netlist 200e-15 250e-15]
+    list [format %.2f [expr {[dict get $c hold_out] * 1e15}]] [format %.2f [expr {[dict get $c hold_mid] * 1e15}]]
+} -result {0.30 0.45}
+
+test hold-coupling-none {an array with no wiring into the hold node reads zero} -body {
+    set c [case_capacitors]
+    list [dict get $c hold_out] [dict get $c hold_mid]
+} -result {0.0 0.0}
+
 # 15 + 5 fF to VSS, HOLD's 2 fF and 4 fF to the substrate net: 26 fF
 test netlist-substrate {the substrate net tied to ground counts as VSS} -body {
     set netlist [divider_post::read_netlist [case substrate.spice] divider_array]
@@ -127,7 +140,8 @@ test report-figures {the report prints every judged figure} -body {
     set result [divider_post::compare [divider_post::read_log [case hand.log]] $c 0.13908130318338927]
     set text [divider_post::report $result $c 200e-15]
     list [regexp -all -line {^hand_error = } $text] [regexp -all -line {^ratio_shift = } $text] \
-         [regexp -all -line {^level_shift = } $text] [regexp -all -line {^plate_v_max = } $text]
-} -result {7 7 1 1}
+         [regexp -all -line {^level_shift = } $text] [regexp -all -line {^plate_v_max = } $text] \
+         [regexp -all -line {^hold_out_ff = } $text] [regexp -all -line {^hold_mid_ff = } $text]
+} -result {7 7 1 1 1 1}
 
 cleanupTests
