@@ -16,7 +16,9 @@ namespace eval mim_array {
     #   clearance     capm to met3 that does not enclose it (Magic's capm.11,
     #                 which is capm.2b plus capm.3)
     #   contact_inset capm around its via3 contact, as the kit generator draws
-    #   top_inset     met4 top plate edge inside capm, 0.005 over the contact
+    #   top_inset     dummy met4 top plate edge inside capm, 0.005 over the
+    #                 contact
+    #   contact_depth depth of a top-plate contact pad, two via3 cuts
     #   via_gap       capm to a via3 contact, whose cut then keeps 0.16 from
     #                 capm (capm.5 asks 0.14); via2 contacts keep 0.02 more
     #                 (Magic's capm.8 asks 0.10)
@@ -28,6 +30,7 @@ namespace eval mim_array {
         clearance       1.34
         contact_inset   0.2
         top_inset       0.195
+        contact_depth   0.72
         via_gap         0.1
     }
 
@@ -46,6 +49,8 @@ namespace eval mim_array {
     #   mid_track   width of the met4 MID run and spine and of the met3
     #               jumpers, just wide enough for a via3, since whatever of
     #               it the OUT screen does not cover loads C1's middle node
+    #   ledge       met4 DIV ledge along a C2 unit's channel edge, from and
+    #               to its offsets out of the capm edge, as the C1b tabs run
     variable wiring {
         track       0.5
         space       0.4
@@ -55,6 +60,7 @@ namespace eval mim_array {
         slot        0.2
         crossing    1.0
         mid_track   0.34
+        ledge       {0.205 0.535}
     }
 
     # ------------------------------------------------------------------ groups
@@ -652,8 +658,8 @@ proc mim_array::plan {params} {
     }
 
     # ------------------------------------------------------------------ DIV lead
-    # From the C2 unit nearest the centre column in the lowest row that has
-    # one, down a column gap to the bottom edge.
+    # From the ledge of the C2 unit nearest the centre column in the lowest
+    # row that has one, down a column gap to the bottom edge.
     set lead_start {}
     for {set r 0} {$r < $count && $lead_start eq {}} {incr r} {
         set best {}
@@ -664,7 +670,8 @@ proc mim_array::plan {params} {
             }
         }
         if {$best ne {}} {
-            set lead_start [list $best $r [expr {$best < $columns - 1 ? $best : $best - 1}]]
+            set side [run_side $sites [list $best $r] $columns]
+            set lead_start [list $best $r [expr {$side > 0 ? $best : $best - 1}]]
         }
     }
 
@@ -758,16 +765,55 @@ proc mim_array::crossing {x0 w slot width {which right}} {
     return [list [mosarray::to_grid [expr {$xc - $half}]] [mosarray::to_grid [expr {$xc + $half}]]]
 }
 
-# met4 from inside the top plate to a via3 on a track
-proc mim_array::stub {x0 x1 edge side inset entry {via 1}} {
+# met4 from a top-plate pad, depth inside the capm edge, to a via3 on a track
+proc mim_array::stub {x0 x1 edge side depth entry {via 1}} {
     lassign $entry net t0 t1
     set yc [expr {($t0 + $t1) / 2.0}]
-    set inner [expr {$edge - $side * ($inset + 0.3)}]
+    set inner [expr {$edge - $side * $depth}]
     set outer [expr {$yc + $side * 0.16}]
     mosarray::rect m4 $x0 [expr {min($inner, $outer)}] $x1 [expr {max($inner, $outer)}]
     if {$via} {
         mosarray::via via3 [expr {$x0 + 0.05}] [expr {$yc - 0.16}] [expr {$x1 - 0.05}] [expr {$yc + 0.16}]
     }
+}
+
+# Top-plate contact between x0 and x1 at the capm edge, side 1 for the top
+# edge and -1 for the bottom; the met4 over it comes with the stub or strap.
+proc mim_array::contact {x0 x1 edge side} {
+    variable rules
+    dict with rules {}
+    lassign [span $edge $side [expr {-$contact_inset}] [expr {-($contact_inset + $contact_depth)}]] y0 y1
+    mosarray::rect mimcc [expr {$x0 + 0.005}] $y0 [expr {$x1 - 0.005}] $y1
+}
+
+# y span of the DIV ledge of a row, on its channel side
+proc mim_array::ledge_span {plan r} {
+    variable wiring
+    set side [lindex [dict get $plan access] $r 0]
+    set y0 [lindex [dict get $plan bottoms] $r]
+    set edge [expr {$side > 0 ? $y0 + [dict get $plan l] : $y0}]
+    return [span $edge $side {*}[dict get $wiring ledge]]
+}
+
+# Column gap, 1 right or -1 left, for the DIV run from a C2 unit to the one
+# above it: the side with fewer C1a neighbours, right on a tie.
+proc mim_array::run_side {sites site columns} {
+    lassign $site c r
+    set best {}
+    foreach toward {1 -1} {
+        set next [expr {$c + $toward}]
+        if {$next < 0 || $next >= $columns} continue
+        set count 0
+        foreach row [list $r [expr {$r + 1}]] {
+            if {[dict get $sites [list $next $row]] eq "C1a"} {
+                incr count
+            }
+        }
+        if {$best eq {} || $count < [lindex $best 1]} {
+            set best [list $toward $count]
+        }
+    }
+    return [lindex $best 0]
 }
 
 # Track that a MID stub lands on: the OUT track, which MID runs over in
@@ -816,8 +862,9 @@ proc mim_array::run_start {sites lefts access key slot limit} {
 
 # A C1b bottom plate reaches the C2 top plate beside it, on side toward 1
 # right or -1 left, through a pad and via3 at the outer end of a slot and a
-# met4 tab along the channel edge. The tab keeps the 0.4 um spacing of wide
-# met4 (met4.5b) from the unit's own top plate, which is MID.
+# met4 tab along the channel edge, which meets the C2 unit's ledge. The tab
+# keeps the 0.4 um spacing of wide met4 (met4.5b) from the unit's own MID
+# stub.
 proc mim_array::tab {x0 x1 edge side toward gap} {
     variable rules
     variable wiring
@@ -842,8 +889,6 @@ proc mim_array::tab {x0 x1 edge side toward gap} {
     mosarray::via via3 $xa $v0 $xb $v1
     lassign [span $edge $side $near $far] t0 t1
     mosarray::rect m4 [expr {min($xa, $e0)}] $t0 [expr {max($xb, $e1)}] $t1
-    lassign [span $edge $side [expr {-($top_inset + 0.3)}] $far] m0 m1
-    mosarray::rect m4 $e0 $m0 $e1 $m1
 }
 
 # ------------------------------------------------------------------ views
@@ -869,6 +914,12 @@ proc mim_array::draw {cell params} {
     box values 0 0 0 0
 
     # ------------------------------------------------------------------ units
+    # An active unit's top plate is contacted only by a pad at its channel
+    # edge, and its met4 leaves the capm area there. The kit's Magic deck
+    # extracts met4 over capm as met4-to-met3 capacitance, which the plate
+    # screens in silicon, so a full-area strap would be counted but absent.
+    # Dummies are on VSS throughout and keep the kit's full contact.
+    set depth [expr {$contact_inset + $contact_depth + 0.005}]
     dict for {site group} $sites {
         lassign $site c r
         set x0 [lindex $lefts $c]
@@ -876,12 +927,14 @@ proc mim_array::draw {cell params} {
         set y0 [lindex $bottoms $r]
         set y1 [expr {$y0 + $l}]
         mosarray::rect mimcap $x0 $y0 $x1 $y1
-        mosarray::rect mimcc [expr {$x0 + $contact_inset}] [expr {$y0 + $contact_inset}] \
-                             [expr {$x1 - $contact_inset}] [expr {$y1 - $contact_inset}]
-        mosarray::rect m4 [expr {$x0 + $top_inset}] [expr {$y0 + $top_inset}] \
-                          [expr {$x1 - $top_inset}] [expr {$y1 - $top_inset}]
         mosarray::rect m3 [expr {$x0 - $enclosure}] [expr {$y0 - $enclosure}] \
                           [expr {$x1 + $enclosure}] [expr {$y1 + $enclosure}]
+        if {$group eq "x"} {
+            mosarray::rect mimcc [expr {$x0 + $contact_inset}] [expr {$y0 + $contact_inset}] \
+                                 [expr {$x1 - $contact_inset}] [expr {$y1 - $contact_inset}]
+            mosarray::rect m4 [expr {$x0 + $top_inset}] [expr {$y0 + $top_inset}] \
+                              [expr {$x1 - $top_inset}] [expr {$y1 - $top_inset}]
+        }
     }
 
     # ------------------------------------------------------------------ pads and straps
@@ -911,8 +964,8 @@ proc mim_array::draw {cell params} {
             }
         } else {
             lassign [span $edge $side 0 $pad] p0 p1
-            set reach [expr {$group eq "x" ? [lindex $right 1] : [lindex $left 1]}]
-            mosarray::rect m3 [lindex $left 0] $p0 $reach $p1
+            set pad_end [expr {$group eq "x" ? [lindex $right 1] : [lindex $left 1]}]
+            mosarray::rect m3 [lindex $left 0] $p0 $pad_end $p1
             lassign [span $edge $side [expr {$via_gap + 0.02}] [expr {$via_gap + 0.30}]] v0 v1
             mosarray::via via2 [expr {[lindex $left 0] + 0.05}] $v0 [expr {[lindex $left 1] - 0.05}] $v1
         }
@@ -925,11 +978,26 @@ proc mim_array::draw {cell params} {
             mosarray::via via3 [expr {[lindex $right 0] + 0.05}] $v0 [expr {[lindex $right 1] - 0.05}] $v1
         }
         if {$group eq "C1a"} {
-            stub {*}[crossing $x0 $w $slot $crossing] $edge $side $top_inset {*}[mid_landing $list]
+            set span [crossing $x0 $w $slot $crossing]
+            contact {*}$span $edge $side
+            stub {*}$span $edge $side $depth {*}[mid_landing $list]
         }
         if {$group eq "C1b"} {
             set which [expr {[dict get $tabs $site] eq "1" ? "left" : "right"}]
-            stub {*}[crossing $x0 $w $slot $crossing $which] $edge $side $top_inset {*}[mid_landing $list]
+            set span [crossing $x0 $w $slot $crossing $which]
+            contact {*}$span $edge $side
+            stub {*}$span $edge $side $depth {*}[mid_landing $list]
+        }
+
+        # C2 pad in the right slot, where bridges land, and a ledge along
+        # the whole edge for merges and C1b tabs
+        if {$group eq "C2"} {
+            lassign [crossing $x0 $w $slot $crossing] a b
+            contact $a $b $edge $side
+            lassign [span $edge $side [expr {-$depth}] [lindex $ledge 1]] p0 p1
+            mosarray::rect m4 $a $p0 $b $p1
+            lassign [span $edge $side {*}$ledge] e0 e1
+            mosarray::rect m4 $x0 $e0 $x1 $e1
         }
     }
 
@@ -940,16 +1008,19 @@ proc mim_array::draw {cell params} {
             if {$group ne "hold"} continue
             lassign $site c r
             set x0 [lindex $lefts $c]
-            stub {*}[crossing $x0 $w $slot $crossing] [expr {[lindex $bottoms $r] + $l}] 1 \
-                 $top_inset $entry
+            set span [crossing $x0 $w $slot $crossing]
+            set edge [expr {[lindex $bottoms $r] + $l}]
+            contact {*}$span $edge 1
+            stub {*}$span $edge 1 $depth $entry
         }
     }
 
     # ------------------------------------------------------------------ merges
     # Dummies share met3 and met4 with dummy neighbours, which ties the inner
-    # ring rows, which have no channel, to the rest. DIV top plates merge in
-    # met4 straps no wider than a crossing. The DIV lead's column gap stays
-    # open below its start.
+    # ring rows, which have no channel, to the rest. DIV top plates merge
+    # along their ledges in a row, and across a plain gap by a met4 run up
+    # the column gap, on the side away from C1a bottom plates where it can
+    # be. The DIV lead's column gap stays open below its start.
     lassign $lead_start lead_column lead_row lead_gap
     dict for {site group} $sites {
         lassign $site c r
@@ -967,9 +1038,8 @@ proc mim_array::draw {cell params} {
                 mosarray::rect m3 $x1 [expr {$y0 - $enclosure}] $x2 [expr {$y1 + $enclosure}]
             }
             if {$class eq "div"} {
-                set ym [expr {$y0 + $l / 2.0}]
-                mosarray::rect m4 [expr {$x1 - $top_inset}] [expr {$ym - $crossing / 2.0}] \
-                                  [expr {$x2 + $top_inset}] [expr {$ym + $crossing / 2.0}]
+                lassign [ledge_span $plan $r] e0 e1
+                mosarray::rect m4 $x1 $e0 $x2 $e1
             } elseif {$c != $lead_gap || $r >= $lead_row} {
                 mosarray::rect m4 [expr {$x1 - $top_inset}] [expr {$y0 + $top_inset}] \
                                   [expr {$x2 + $top_inset}] [expr {$y1 - $top_inset}]
@@ -984,9 +1054,17 @@ proc mim_array::draw {cell params} {
                 mosarray::rect m3 [expr {$x0 - $enclosure}] $y1 [expr {$x1 + $enclosure}] $y2
             }
             if {$class eq "div"} {
-                set xm [expr {$x0 + $w / 2.0}]
-                mosarray::rect m4 [expr {$xm - $crossing / 2.0}] [expr {$y1 - $top_inset}] \
-                                  [expr {$xm + $crossing / 2.0}] [expr {$y2 + $top_inset}]
+                set toward [run_side $sites $site $columns]
+                set g [expr {$toward > 0 ? $x1 + $gap / 2.0 : $x0 - $gap / 2.0}]
+                set ends {}
+                foreach row [list $r [expr {$r + 1}]] {
+                    lassign [ledge_span $plan $row] e0 e1
+                    mosarray::rect m4 [expr {min($g, $toward > 0 ? $x1 : $x0)}] $e0 \
+                                      [expr {max($g, $toward > 0 ? $x1 : $x0)}] $e1
+                    lappend ends $e0 $e1
+                }
+                mosarray::rect m4 [expr {$g - $lead_width / 2.0}] [tcl::mathfunc::min {*}$ends] \
+                                  [expr {$g + $lead_width / 2.0}] [tcl::mathfunc::max {*}$ends]
             } else {
                 mosarray::rect m4 [expr {$x0 + $top_inset}] [expr {$y1 - $top_inset}] \
                                   [expr {$x1 - $top_inset}] [expr {$y2 + $top_inset}]
@@ -995,12 +1073,16 @@ proc mim_array::draw {cell params} {
     }
 
     # ------------------------------------------------------------------ bridges
+    # A bridge over the hold channel meets a centre-row unit at the edge
+    # away from its channel, which then takes a second pad there.
     foreach bridge $bridges {
         lassign $bridge c r
         lassign [crossing [lindex $lefts $c] $w $slot $crossing] x0 x1
         set y1 [expr {[lindex $bottoms $r] + $l}]
         set y2 [lindex $bottoms [expr {$r + 1}]]
-        mosarray::rect m4 $x0 [expr {$y1 - $top_inset - 0.5}] $x1 [expr {$y2 + $top_inset + 0.5}]
+        contact $x0 $x1 $y1 1
+        contact $x0 $x1 $y2 -1
+        mosarray::rect m4 $x0 [expr {$y1 - $depth}] $x1 [expr {$y2 + $depth}]
     }
 
     # ------------------------------------------------------------------ tracks and spines
@@ -1116,16 +1198,10 @@ proc mim_array::draw {cell params} {
     set x0 [lindex $lefts $lead_gap]
     set g [expr {$x0 + $w + $gap / 2.0}]
     set half_lead [expr {$lead_width / 2.0}]
-    set yb [lindex $bottoms $lead_row]
-    if {$lead_gap == $lead_column} {
-        mosarray::rect m4 [expr {$x0 + $w - $top_inset}] [expr {$yb + $top_inset}] \
-                          [expr {$g + $half_lead}] [expr {$yb + $l - $top_inset}]
-    } else {
-        set x2 [lindex $lefts $lead_column]
-        mosarray::rect m4 [expr {$g - $half_lead}] [expr {$yb + $top_inset}] \
-                          [expr {$x2 + $top_inset}] [expr {$yb + $l - $top_inset}]
-    }
-    set div_box [list [expr {$g - $half_lead}] 0 [expr {$g + $half_lead}] [expr {$yb + $l / 2.0}]]
+    set xc [expr {[lindex $lefts $lead_column] + $w / 2.0}]
+    lassign [ledge_span $plan $lead_row] e0 e1
+    mosarray::rect m4 [expr {min($g, $xc)}] $e0 [expr {max($g, $xc)}] $e1
+    set div_box [list [expr {$g - $half_lead}] 0 [expr {$g + $half_lead}] $e1]
     mosarray::rect m4 {*}$div_box
 
     # ------------------------------------------------------------------ shield

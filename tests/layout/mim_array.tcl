@@ -280,6 +280,22 @@ test mim_array-7.3 {the OUT screen spans the OUT track and the MID lane} -body {
     }
 } -result {{23.32 24.72} {74.44 78.54} {93.92 95.32}}
 
+# Row 1 of the default array spans 11.98 to 21.98 (0.5 pad, a 10 um row of
+# dummies, the 1.48 plain gap) and meets its channel above, so its DIV
+# ledge lies 0.205 to 0.535 over its top edge.
+test mim_array-7.4 {DIV ledge of row 1 on its channel side} -body {
+    lmap y [mim_array::ledge_span [mim_array::plan $mim] 1] { format %.3f $y }
+} -result {22.185 22.515}
+
+# Sites count from the bottom left. Site (1, 0) has one C1a on each side
+# and takes the right gap, (1, 1) has one on the right, and (2, 0) is in
+# the last column.
+test mim_array-7.5 {a DIV run takes the column gap away from C1a} -body {
+    set sites [mim_array::to_sites {{C2 C2 x} {x C2 C1a} {C1a C2 C2}}]
+    list [mim_array::run_side $sites {1 0} 3] [mim_array::run_side $sites {1 1} 3] \
+         [mim_array::run_side $sites {2 0} 3]
+} -result {1 -1 -1}
+
 # ------------------------------------------------------------------ netlist
 # 13 x 13 sites with the ring: 101 active units and 68 dummies.
 test mim_array-8.1 {instances by plate pair, top plate first} -body {
