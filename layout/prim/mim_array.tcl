@@ -1159,7 +1159,10 @@ proc mim_array::draw {cell params} {
                     mosarray::rect m4 $start [expr {$yo - $half}] $spine_end [expr {$yo + $half}]
                 }
                 VSS {
-                    mosarray::rect m3 $x_first $t0 $x_last $t1
+                    # The VSS tracks beside HOLD run on under the MID spine,
+                    # so HOLD crosses it fenced from the OUT screen.
+                    mosarray::rect m3 $x_first $t0 $width $t1
+                    lappend cuts [list $t0 $t1]
                     set yc [expr {($t0 + $t1) / 2.0}]
                     foreach x0 $lefts {
                         set xc [expr {$x0 + $w / 2.0}]
