@@ -67,12 +67,12 @@ dict set design c2_units          68
 dict set design c_hold_units      1
 dict set design c_gate            0.25e-12
 dict set design c_gate_swing      0.04e-12
-dict set design c_par_div         0.902e-12
-dict set design c_par_mid         0.074e-12
-dict set design c_par_c1a         0.232e-12
-dict set design c_par_c1b         0.198e-12
-dict set design c_par_out_div     0.016e-12
-dict set design c_par_out         0.546e-12
+dict set design c_par_div         0.394e-12
+dict set design c_par_mid         0.056e-12
+dict set design c_par_c1a         0.095e-12
+dict set design c_par_c1b         0.041e-12
+dict set design c_par_out_div     0.021e-12
+dict set design c_par_out         0.547e-12
 
 # ------------------------------------------------------------------ budget
 dict set design dnl_budget_lsb    0.15
