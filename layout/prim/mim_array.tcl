@@ -18,7 +18,8 @@ namespace eval mim_array {
     #   contact_inset capm around its via3 contact, as the kit generator draws
     #   top_inset     dummy met4 top plate edge inside capm, 0.005 over the
     #                 contact
-    #   contact_depth depth of a top-plate contact pad, two via3 cuts
+    #   contact_depth depth of a top-plate contact pad, Magic's least via3
+    #                 contact (via3.1 plus twice via3.4), one row of cuts
     #   via_gap       capm to a via3 contact, whose cut then keeps 0.16 from
     #                 capm (capm.5 asks 0.14); via2 contacts keep 0.02 more
     #                 (Magic's capm.8 asks 0.10)
@@ -30,7 +31,7 @@ namespace eval mim_array {
         clearance       1.34
         contact_inset   0.2
         top_inset       0.195
-        contact_depth   0.72
+        contact_depth   0.32
         via_gap         0.1
     }
 
@@ -778,7 +779,8 @@ proc mim_array::stub {x0 x1 edge side depth entry {via 1}} {
 }
 
 # Top-plate contact between x0 and x1 at the capm edge, side 1 for the top
-# edge and -1 for the bottom; the met4 over it comes with the stub or strap.
+# edge and -1 for the bottom. The met4 over it comes with the stub or strap
+# and overlaps it by 0.005 (met4.3 less via3.4).
 proc mim_array::contact {x0 x1 edge side} {
     variable rules
     dict with rules {}
