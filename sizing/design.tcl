@@ -67,10 +67,10 @@ dict set design c2_units          68
 dict set design c_hold_units      1
 dict set design c_gate            0.25e-12
 dict set design c_gate_swing      0.04e-12
-dict set design c_par_div         0.394e-12
+dict set design c_par_div         0.388e-12
 dict set design c_par_mid         0.056e-12
-dict set design c_par_c1a         0.095e-12
-dict set design c_par_c1b         0.041e-12
+dict set design c_par_c1a         0.094e-12
+dict set design c_par_c1b         0.040e-12
 dict set design c_par_out_div     0.021e-12
 dict set design c_par_out         0.547e-12
 
