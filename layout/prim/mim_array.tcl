@@ -50,8 +50,9 @@ namespace eval mim_array {
     #   mid_track   width of the met4 MID run and spine and of the met3
     #               jumpers, just wide enough for a via3, since whatever of
     #               it the OUT screen does not cover loads C1's middle node
-    #   ledge       met4 DIV ledge along a C2 unit's channel edge, from and
-    #               to its offsets out of the capm edge, as the C1b tabs run
+    #   ledge       near and far offsets out from capm of the met4 DIV
+    #               ledge along a C2 unit's channel edge, those of the C1b
+    #               tabs
     variable wiring {
         track       0.5
         space       0.4
@@ -864,9 +865,7 @@ proc mim_array::run_start {sites lefts access key slot limit} {
 
 # A C1b bottom plate reaches the C2 top plate beside it, on side toward 1
 # right or -1 left, through a pad and via3 at the outer end of a slot and a
-# met4 tab along the channel edge, which meets the C2 unit's ledge. The tab
-# keeps the 0.4 um spacing of wide met4 (met4.5b) from the unit's own MID
-# stub.
+# met4 tab along the channel edge, which meets the C2 unit's ledge.
 proc mim_array::tab {x0 x1 edge side toward gap} {
     variable rules
     variable wiring
