@@ -362,8 +362,8 @@ Monte Carlo (``make unitmc``).
    * - B4
      - As first drawn, the extracted MIM array held 0.749 pF from the divider node and 0.416 pF from C1's middle node to ground, which do not follow the MIM corners. The ratio moved +0.78 % at ss_cold and -0.90 % at ff_hot against the 0.40 % share, and the budget then left 2.07 mV for the comparator.
      - high
-     - Mended in four attempts (table below): C1's lower half turned over so that the middle node sits only on top plates, its tracks trimmed and run in met4 over the OUT tracks, and an OUT screen in met3 across the middle node's lanes, so that its wiring faces OUT rather than the shield (0.232 pF across C1's upper half, 0.074 pF to ground). The sizing's hand model takes the extracted wiring (hand_model_divider within 1e-5 at every corner), and the budget leaves 8.36 mV for the comparator, whose target stays 4.40 mV.
-     - Own row divider_corner_shift: +0.19 % at ss_cold and -0.22 % at ff_hot.
+     - Mended in five drawings (table below): C1's lower half turned over so that the middle node sits only on top plates, its tracks trimmed and run in met4 over the OUT tracks, an OUT screen in met3 across the middle node's lanes, so that its wiring faces OUT rather than the shield, and, after finding V2, top plates contacted by edge pads with the divider node's met4 off the plates. The sizing's hand model takes the extracted wiring, and the budget leaves 8.08 mV for the comparator, whose target stays 4.40 mV.
+     - Own rows divider_corner_shift (+0.23 % at ss_cold and -0.26 % at ff_hot in the sign-off run) and hand_model_divider.
    * - B5
      - The divider bench loads the divider node with a fixed capacitor for the comparator gate, so the row divider_level_shift reads 0, the MIM model's own voltage dependence, and does not see the gate's 0.04 pF change over the levels.
      - medium
@@ -378,7 +378,7 @@ Monte Carlo (``make unitmc``).
      - With B6's load counted, the slew bench read 0.0307 V of replay error at level 8 and ff_hot, past the own row of 0.030 V; the hand model's 0.0291 V left the sizing no room for the bench's difference from it.
      - high
      - The saturation rule moves from 15 % to 18 % (plan changes, section 12): narrower output devices and a shorter mirror pole.
-     - Own row replay_context at tt, ss_cold and ff_hot: 0.0202 V at tt, 0.0157 V at ss_cold and 0.0271 V at ff_hot in the sign-off run.
+     - Own row replay_context at tt, ss_cold and ff_hot: 0.0207 V at tt, 0.0161 V at ss_cold and 0.0275 V at ff_hot in the sign-off run.
    * - B8
      - With section 12's 57 diode fingers, two neighbouring source straps of pu_mirror on the same net were joined by a metal1 plate over 3 um in both directions, which is wide metal and must keep 0.28 um from other nets (met1.3b); a gate pad sat 0.23 um away.
      - low
@@ -398,15 +398,18 @@ as first drawn                         0.749  0.416  0.215     0.178     +0.78 %
 2: 1 and the MID tracks trimmed        0.912  0.179  0.198     0.185     +0.48 %  -0.61 %
 3: 2 and MID over the OUT tracks       0.906  0.111  0.179     0.200     +0.37 %  -0.45 %
 4: 3 and an OUT screen under MID       0.902  0.074  0.232     0.198     +0.19 %  -0.22 %
+5: 4, edge pads, DIV off the plates    0.388  0.056  0.094     0.040     +0.23 %  -0.26 %
 =====================================  =====  =====  ========  ========  =======  =======
 
-Of the divider node's figure, about 0.59 pF is the capacitance that the
-extraction gives from each C2 unit's met4 top-plate strap to its own met3
-bottom plate (8.65 fF a unit), beside the MIM device; the MIM plate would
-screen most of it physically, but it stays counted. The fourth drawing
-works by the first option of finding U6: the middle node's wiring now adds
-fixed capacitance across C1's upper half, on the numerator's side of the
-ratio, rather than to ground.
+Up to the fourth drawing, about 0.59 pF of the divider node's figure was
+the capacitance that the extraction gives from each C2 unit's met4
+top-plate strap to its own met3 bottom plate (8.65 fF a unit), which the
+capm plate screens on silicon (finding V2). The fifth drawing contacts each
+plate by a via3 pad at its channel edge and runs the divider node's met4 off
+the plates; a single unit then extracts 0.22 fF of met4 over met3, against
+8.71 fF before. The fourth and fifth drawings work by the first option of
+finding U6: the middle node's wiring adds fixed capacitance across C1's
+upper half, on the numerator's side of the ratio, rather than to ground.
 
 9. Review of plan change section 11
 ===================================
@@ -451,7 +454,7 @@ pull-down DAC, the sf and fs corners, or the HV mirror in the kick run.
    * - U5
      - Holding the comparator to 4.40 mV while the divider moved 0.91 % sums to 0.325 V at level 16, ff_hot, MIM low, past the 0.3 V row; CI's amplitude rows run without mismatch and would not see it.
      - high
-     - The divider's wiring was reworked until it met its share (finding B4): at its present figures the sizing's budget leaves 8.36 mV at the level and corner with the least room, so the 4.40 mV target stands.
+     - The divider's wiring was reworked until it met its share (finding B4): at its present figures the sizing's budget leaves 8.08 mV at the level and corner with the least room, so the 4.40 mV target stands.
      - Sizing report section 5, the budget at every evaluated level and corner with the extracted wiring; frame bench with a fixed offset at level 16 (build step 7).
    * - U6
      - With the extracted middle-node and cross capacitances of section 11, the divider node may carry at most 0.341 pF for 0.40 %, three to eight times less than extracted.
@@ -511,8 +514,8 @@ VDD and VDD5, sf and fs, or the MIM voltage coefficient.
    * - V2
      - About 0.59 pF of the divider node's extracted capacitance, and 0.138 pF across each C1 half, is met4 over met3 inside the MIM units, which the capm plate at met4's potential screens on silicon. If it is absent on silicon the ratio is 3.56 % above the hand model's, 0.31 V at level 16, past the 0.3 V row; CI, which runs on the extraction, cannot see it.
      - high
-     - @V2FIX@
-     - @V2COVER@
+     - Done. Each unit's top plate is contacted by a 0.99 um by 0.32 um via3 pad at its channel edge, and the divider node's met4 runs along ledges outside the plates and up the column gaps; a single unit extracts 0.22 fF of met4 over met3 against 8.71 fF before, so extraction and silicon agree. The divider node's wiring is now 0.388 pF.
+     - Row hand_model_divider and own row divider_corner_shift on the fifth drawing (table in section 8); tests of the ledge position and the column-gap choice in tests/layout/mim_array.tcl.
    * - V3
      - The divider's balance was drawn for a 0.25 pF comparator gate; section 10 expects 0.10 pF to 0.14 pF, which moves the ratio by +0.65 % to +0.88 % and changes the MIM-corner shift to about +0.09 % and -0.13 %.
      - medium
@@ -521,8 +524,8 @@ VDD and VDD5, sf and fs, or the MIM voltage coefficient.
    * - V4
      - After the sampling edge OUT decays through the 4 kOhm load, about 2 V from 9 V by the decision, and MID follows at 0.55 of it: each fF from OUT into the hold node moves the sample by 6.2 mV and each fF from MID by 3.4 mV, against about 4 mV of room. The array held 0.25 fF from OUT and 0.75 fF from MID.
      - medium
-     - @V4FIX@
-     - @V4COVER@
+     - Done. The two VSS tracks beside HOLD run on under the middle node's spine, with the OUT screen cut for them: 0.005 fF from OUT and 0.340 fF from MID.
+     - Own rows divider_hold_out (at most 0.3 fF) and divider_hold_mid (at most 0.5 fF) of the divider bench, from the extracted array; divider post tests hold-coupling and hold-coupling-none.
    * - V5
      - Section 12's wording, "up to 18 % below the saturation line at full scale", is not what the sized devices do: at the DACs' full scale the shortfall is 5.6 % at tt, 2.4 % at ss_cold and 11.2 % at ff_hot for the PMOS, and the measure turns back up above about twice the drive at ff_hot.
      - medium

@@ -385,19 +385,27 @@ in met4 over a met3 OUT screen that fills each channel from the OUT track
 across the middle node's own lane, up to a met4 spine over a screen of its
 own. Their capacitance thus goes across C1's upper half rather than to the
 shield, and a fixed capacitance across a C1 half partly offsets the fixed
-capacitance to ground. The array now adds 0.902 pF on the divider node,
-0.074 pF on the middle node, 0.232 pF and 0.198 pF across C1's halves and
-0.016 pF from OUT to the divider node, keeps its area of 26,116 um2, and
-the ratio is 0.1022 (sizing report, section 4). The ratio moves +0.19 % at
-ss_cold and -0.22 % at ff_hot in the divider bench, inside the 0.40 %
-share. About 0.59 pF of the divider node's figure is the extraction's
-met4-over-met3 capacitance inside each C2 unit, which the MIM plate would
-screen physically; it is counted, not set aside. The screen raises the
-array's capacitance from OUT to ground from 0.42 pF to 0.55 pF, which the
-sizing now counts in the load on the output. With these figures the
-budget leaves 8.36 mV at 3 sigma for the comparator at the level and
-corner with the least room, so the comparator's target stays 4.40 mV
-(sizing report, section 5).
+capacitance to ground. That drawing moved the ratio +0.19 % at ss_cold and
+-0.22 % at ff_hot. Of its 0.902 pF on the divider node, though, about
+0.59 pF was the extraction's met4-over-met3 capacitance inside each C2 unit,
+under a met4 strap that covered the whole plate; on silicon the capm plate,
+at met4's potential, screens most of it, and without it the ratio would be
+3.6 % higher than the hand model's (Design Review Findings, section 10,
+V2). Each unit's top plate is therefore contacted by a small via3
+pad at its channel edge, and the divider node's met4 runs off the plates,
+along ledges outside them and up the column gaps, so that extraction and
+silicon agree: the extracted met4-over-met3 capacitance inside a unit falls
+from 8.7 fF to 0.22 fF. The hold unit's VSS tracks run on under the middle
+node's spine to fence it from the OUT screen (finding V4). The array now
+adds 0.388 pF on the divider node, 0.056 pF on the middle node, 0.094 pF and
+0.040 pF across C1's halves, 0.021 pF from OUT to the divider node and
+0.547 pF from OUT to ground, keeps its area of 26,116 um2, and the ratio is
+0.1019 (sizing report, section 4). The ratio moves +0.23 % at ss_cold and -0.26 % at ff_hot in the divider
+bench, inside the 0.40 % share. The array's wiring from OUT to ground,
+0.42 pF as first drawn and 0.55 pF with the OUT screen, is now counted in
+the load on the output. With these figures the budget leaves 8.08 mV at
+3 sigma for the comparator at the level and corner with the least room, so
+the comparator's target stays 4.40 mV (sizing report, section 5).
 
 12. Saturation rule at 18 %
 ===========================
@@ -429,8 +437,9 @@ and 122, the pull-down mirror 8 and 16 in place of 9 and 18, with the same
 lengths (4 um and 2 um), and the pull-up mirror's pole at tt drops from
 4.51 ns to 4.37 ns. The same signoff sim run at tt and ff_hot read 0.0271 V
 at ff_hot; at 20 % (0.80) it read 0.0275 V, no better, so the rule stops at
-18 %. G = 3 now fails by the code headroom at level 16 and ff_hot (57.04
-against 57) rather than by the replay error, and G stays 2.
+18 %. G stays 2: G = 3 failed by the code headroom at level 16 and ff_hot
+(57.04 against 57) at the load of the fourth drawing, and by the replay
+error (0.0412 V) at the final one (sizing report, section 2).
 
 The gain is smaller than the bench's move suggests. The pole is 3 % shorter,
 worth about 0.9 mV of replay error by hand; the rest of the 3.6 mV is where
@@ -445,7 +454,7 @@ comes with the frame bench, and a step that forgets its predecessor faster
 falling step) is the design answer if it fails; both stand in the pending
 list as channel:case:replay_landing.
 
-In this step's sign-off run the replay row reads 0.0271 V at ff_hot,
-0.0202 V at tt and 0.0157 V at ss_cold, hand_model_slew stays within
-0.017 and end_level within 0.029 V, and the mirrors take 8,186 um2 and
-674 um2.
+In this step's sign-off run, with the divider's final drawing (section 11,
+load on the output 2.09 pF), the replay row reads 0.0275 V at ff_hot,
+0.0207 V at tt and 0.0161 V at ss_cold, hand_model_slew stays within 0.017
+and end_level within 0.029 V, and the mirrors take 8,186 um2 and 674 um2.

@@ -112,13 +112,19 @@ against the unit table.
 layout/prim/mim_array.tcl draws the divider's cap_mim_m3_1 units in a
 common-centroid grid with a ring of dummy units over a grounded met2 shield:
 C1 as two equal strings in series (C1a between OUT and MID, C1b between MID
-and DIV), C2 between DIV and VSS and the hold unit between HOLD and VSS. The
+and DIV), C2 between DIV and VSS and the hold unit between HOLD and VSS.
+Each unit's top plate is contacted by a small via3 pad at its channel edge,
+and no met4 runs over a plate, where extraction would count a capacitance
+that the capm plate screens on silicon. C1's middle node runs in met4 over
+a met3 screen on OUT, and the hold unit's tracks are fenced by VSS. The
 divider bench (benches/divider_tb.spice, post-processing
 sizing/divider_post.tcl) steps the output to the levels that calibration
 compares, with the divider node and C1's middle node reset at 0 V, and
 holds the extracted array's output to the sizing's hand model, the ratio's
 shift over the MIM corners and over the levels to their shares of the
-amplitude budget, and every plate voltage to the MIM model's 5 V. The hand
+amplitude budget, every plate voltage to the MIM model's 5 V, and the
+wiring from OUT and from C1's middle node into the hold node to 0.3 fF and
+0.5 fF. The hand
 model takes the array's extracted wiring as design inputs (sizing/design.tcl,
 c_par_*). Beneath the shield only li1, met1 and the device layers stay free
 for other blocks.
