@@ -535,7 +535,7 @@ VDD and VDD5, sf and fs, or the MIM voltage coefficient.
      - Near the rail the output mirror's gain falls: at level 16 one code of P2 moves the end level 0.108 V at ff_hot against 0.135 V at tt, so a fixed half-LSB reference offset places the codes from -0.27 to +0.73 of the local LSB.
      - low
      - The reference offset from each corner's own one-code move (section 6 asks for the per-corner LSB).
-     - Not built: comparator reference and frame bench (build steps 5 and 7).
+     - Not built: pending channel:case:reference_offset (build steps 5 and 7).
    * - V7
      - The 0.55 pF of output wiring now in the load costs about 1.3 uW of mean power, and the margin at ff drops from about 5 uW to 3.7 uW.
      - low
