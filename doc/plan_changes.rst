@@ -400,8 +400,8 @@ node's spine to fence it from the OUT screen (finding V4). The array now
 adds 0.388 pF on the divider node, 0.056 pF on the middle node, 0.094 pF and
 0.040 pF across C1's halves, 0.021 pF from OUT to the divider node and
 0.547 pF from OUT to ground, keeps its area of 26,116 um2, and the ratio is
-0.1019 (sizing report, section 4). The ratio moves +0.23 % at ss_cold and -0.26 % at ff_hot in the divider
-bench, inside the 0.40 % share. The array's wiring from OUT to ground,
+0.1019 (sizing report, section 4). The ratio moves +0.23 % at ss_cold and
+-0.26 % at ff_hot in the divider bench, inside the 0.40 % share. The array's wiring from OUT to ground,
 0.42 pF as first drawn and 0.55 pF with the OUT screen, is now counted in
 the load on the output. With these figures the budget leaves 8.08 mV at
 3 sigma for the comparator at the level and corner with the least room, so
@@ -431,8 +431,8 @@ the current at 1 V is at least 0.82 of the saturation line drawn back from
 2 V and 3 V, at every corner. At the DACs' full scale without the margin
 the devices then lie 5.6 % below the line at tt and 11.2 % at ff_hot in the
 review's runs of this change (Design Review Findings, section 10, V5); the
-hand model holds the shortfall and the calibration takes it up. The pull-up mirror takes
-57 diode and 114 output fingers of 5 um (570 um of output) in place of 61
+hand model holds the shortfall and the calibration takes it up. The pull-up
+mirror takes 57 diode and 114 output fingers of 5 um (570 um of output) in place of 61
 and 122, the pull-down mirror 8 and 16 in place of 9 and 18, with the same
 lengths (4 um and 2 um), and the pull-up mirror's pole at tt drops from
 4.51 ns to 4.37 ns. The same signoff sim run at tt and ff_hot read 0.0271 V
@@ -446,11 +446,12 @@ worth about 0.9 mV of replay error by hand; the rest of the 3.6 mV is where
 P1, P2 and N2 land on their codes. The review's model of the burst found
 one code of P2 worth 3.4 mV and one of P1 5.0 mV at level 8 and ff_hot, and
 with the codes an ideal search would land on, 0.0311 V at level 6 and
-0.0305 V at level 9, where the bench runs only levels 1, 8 and 16 (finding
-V1). The row is therefore held only at the landings that the bench runs. A
-check of every level and corner over the landings that calibration allows
-comes with the frame bench, and a step that forgets its predecessor faster
-(a switched diode segment on the pull-up gate in the first clock of each
+0.0305 V at level 9 (finding V1). The bench runs levels 1 and 16 and the
+hand model's worst replay level, 9 after this change, each with the codes
+the hand model lands on, so the row is held only at those landings. A check
+of every level and corner over the landings that calibration allows comes
+with the frame bench, and a step that forgets its predecessor faster (a
+switched diode segment on the pull-up gate in the first clock of each
 falling step) is the design answer if it fails; both stand in the pending
 list as channel:case:replay_landing.
 

@@ -158,22 +158,25 @@ pfet_01v8_lvt instead of pfet_01v8, because a pfet_01v8 pair cannot compare a
 ## CI cost
 
 The table below gives the wall time of each stage of `make test` in a clean
-clone of build step 2a with an empty HOME, under `taskset -c 0,1` as on the
-2-core CI machine. `apt-get` is not included. In the sign-off run
-report.json gave 16 s for DRC, 10 s for LVS, 11 s for extraction, 12 s for
-the planted fault and 1413 s for the spec check, nearly all of it the slew
-bench's six copies at three corners, two corners at a time. Of the project
-tests, tests/mirror_rc.test takes about a minute and tests/ringcheck.test
-about five seconds.
+clone of build step 2b with an empty HOME, under `taskset -c 0,1` as on the
+2-core CI machine, read from the time stamps of one `.ci/run`; `apt-get`
+found its packages installed and took 2 s. In the sign-off run report.json
+gave 11 s for DRC, 124 s for LVS and 130 s for extraction, which run side
+by side, 246 s for the spec check (the slew bench's copies at three
+corners, the unit array bench with 40 mismatch runs at tt and at ss_cold,
+and the divider bench) and 7 s for the two planted faults. Of the project
+tests, tests/mirror_rc.test takes about 20 seconds.
 
 | Stage | 2 cores (s) |
 |---|---|
-| device table, three corners | 63 |
-| sizing script | 198 |
-| layout generators and schematic netlists | 3 |
-| project tests | 142 |
-| signoff run | 1426 |
-| total | 1832 |
+| device table, three corners | 24 |
+| unit table, three corners | 14 |
+| sizing script | 85 |
+| unit pair Monte Carlo, tt and ss_cold | 11 |
+| layout generators and schematic netlists | 2 |
+| project tests | 48 |
+| signoff run | 253 |
+| total, with packages and tool checks | 439 |
 
 ## Layout
 
