@@ -442,16 +442,16 @@ at ff_hot; at 20 % (0.80) it read 0.0275 V, no better, so the rule stops at
 error (0.0412 V) at the final one (sizing report, section 2).
 
 The gain is smaller than the bench's move suggests. The pole is 3 % shorter,
-worth about 0.9 mV of replay error by hand; the rest of the 3.6 mV is where
-P1, P2 and N2 land on their codes. The review's model of the burst found
-one code of P2 worth 3.4 mV and one of P1 5.0 mV at level 8 and ff_hot, and
-with the codes an ideal search would land on, 0.0311 V at level 6 and
-0.0305 V at level 9 (finding V1). The bench runs levels 1 and 16 and the
-hand model's worst replay level, 9 after this change, each with the codes
-the hand model lands on, so the row is held only at those landings. A check
-of every level and corner over the landings that calibration allows comes
-with the frame bench, and a step that forgets its predecessor faster (a
-switched diode segment on the pull-up gate in the first clock of each
+worth about 0.9 mV of replay error in a hand calculation; the rest of the
+3.6 mV is where P1, P2 and N2 land on their codes. The review's model of the
+burst found one code of P2 worth 3.4 mV and one of P1 5.0 mV at level 8 and
+ff_hot, and with the codes an ideal search would land on, 0.0311 V at level
+6 and 0.0305 V at level 9 (finding V1). The bench runs levels 1 and 16 and
+the hand model's worst replay level, 9 after this change, each with the
+codes the hand model lands on, so the row is held only at those landings. A
+check of every level and corner over the landings that calibration allows
+comes with the frame bench, and a step that forgets its predecessor faster
+(a switched diode segment on the pull-up gate in the first clock of each
 falling step) is the design answer if it fails; both stand in the pending
 list as channel:case:replay_landing.
 
@@ -459,3 +459,6 @@ In this step's sign-off run, with the divider's final drawing (section 11,
 load on the output 2.09 pF), the replay row reads 0.0275 V at ff_hot,
 0.0207 V at tt and 0.0161 V at ss_cold, hand_model_slew stays within 0.017
 and end_level within 0.029 V, and the mirrors take 8,186 um2 and 674 um2.
+With 570 um of output PMOS, doc/runs/pd_leak_point.tcl gives 0.94 uA of
+power-down leakage at tt and ff and 125 C, in place of section 7's 1.01 uA
+for 610 um; section 7's mean power is not yet run again (finding V7).

@@ -171,12 +171,7 @@ proc divider_post::port {names aliases name} {
 
 # Port names as the bench sees them, HOLD as DIV.
 proc divider_post::net {names aliases name} {
-    if {[dict exists $aliases $name]} { set name [dict get $aliases $name] }
-    set upper [string toupper $name]
-    if {$upper in {0 GND}} { set upper VSS }
-    if {![dict exists $names $name] && $upper ni {OUT MID DIV HOLD VSS}} {
-        hand::fail "net $name is no port of the divider array"
-    }
+    set upper [port $names $aliases $name]
     return [expr {$upper eq "HOLD" ? "DIV" : $upper}]
 }
 

@@ -521,6 +521,47 @@ proc sizing::check_unit_table {table design} {
     }
 }
 
+# ------------------------------------------------------------------ DAC codes
+# The LSB is the full-scale current over 2^bits - 1 (end points); currents
+# are the bit currents, least significant first.
+proc sizing::dac_lsb {currents} {
+    set n [llength $currents]
+    if {$n < 1} { hand::fail "no bit currents" }
+    return [expr {[tcl::mathop::+ {*}$currents] / (2 ** $n - 1.0)}]
+}
+
+proc sizing::code_current {currents code} {
+    set total 0.0
+    set b 0
+    foreach i $currents {
+        if {($code >> $b) & 1} { set total [expr {$total + $i}] }
+        incr b
+    }
+    return $total
+}
+
+# DNL of every code step, in LSB, and the one of largest magnitude with its
+# sign and code. On a tie the lower code stands.
+proc sizing::dnl {currents} {
+    set lsb [dac_lsb $currents]
+    set codes [expr {2 ** [llength $currents]}]
+    set steps {}
+    set worst 0.0
+    set at 0
+    set previous 0.0
+    for {set code 1} {$code < $codes} {incr code} {
+        set now [code_current $currents $code]
+        set step [expr {($now - $previous) / $lsb - 1.0}]
+        lappend steps $step
+        if {abs($step) > abs($worst) + 1e-15} {
+            set worst $step
+            set at $code
+        }
+        set previous $now
+    }
+    return [dict create steps $steps worst $worst code $at]
+}
+
 # Spread of the DNL figure that the unit array bench takes, the signed step
 # error of largest magnitude over all codes with the LSB from the end points,
 # in units of the unit mismatch. At mid-scale alone every unit changes sides,
@@ -534,7 +575,6 @@ proc sizing::dnl_factor {bits samples seed} {
         }
     }
     set su 1e-3
-    set units [expr {(1 << $bits) - 1}]
     expr {srand($seed)}
     set sum 0.0
     set sum2 0.0
@@ -548,18 +588,7 @@ proc sizing::dnl_factor {bits samples seed} {
             }
             lappend currents $i
         }
-        set lsb [expr {[tcl::mathop::+ {*}$currents] / $units}]
-        set worst 0.0
-        set previous 0.0
-        for {set code 1} {$code <= $units} {incr code} {
-            set now 0.0
-            for {set b 0} {$b < $bits} {incr b} {
-                if {($code >> $b) & 1} { set now [expr {$now + [lindex $currents $b]}] }
-            }
-            set step [expr {($now - $previous) / $lsb - 1.0}]
-            if {abs($step) > abs($worst)} { set worst $step }
-            set previous $now
-        }
+        set worst [dict get [dnl $currents] worst]
         set sum [expr {$sum + $worst}]
         set sum2 [expr {$sum2 + $worst * $worst}]
     }

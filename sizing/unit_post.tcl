@@ -5,6 +5,7 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here hand.tcl]
+source [file join $here sizing_lib.tcl]
 
 namespace eval unit_post {
     variable bits  6
@@ -41,11 +42,10 @@ proc unit_post::read_log {path} {
 }
 
 # ------------------------------------------------------------------ figures
-# The LSB is the full-scale current over 2^bits - 1 (end points).
+# The LSB, the current of a code and the DNL of every step are the sizing
+# library's, which its Monte Carlo of the DNL figure's spread shares.
 proc unit_post::lsb {currents} {
-    set n [llength $currents]
-    if {$n < 1} { hand::fail "no bit currents" }
-    return [expr {[tcl::mathop::+ {*}$currents] / (2 ** $n - 1.0)}]
+    return [sizing::dac_lsb $currents]
 }
 
 # Each bit's current over the LSB, less its weight, in LSB.
@@ -60,36 +60,8 @@ proc unit_post::bit_errors {currents} {
     return $errors
 }
 
-proc unit_post::code_current {currents code} {
-    set total 0.0
-    set b 0
-    foreach i $currents {
-        if {($code >> $b) & 1} { set total [expr {$total + $i}] }
-        incr b
-    }
-    return $total
-}
-
-# DNL of every code step, in LSB, and the one of largest magnitude with its
-# sign and code. On a tie the lower code stands.
 proc unit_post::dnl {currents} {
-    set lsb [lsb $currents]
-    set codes [expr {2 ** [llength $currents]}]
-    set steps {}
-    set worst 0.0
-    set at 0
-    set previous 0.0
-    for {set code 1} {$code < $codes} {incr code} {
-        set now [code_current $currents $code]
-        set step [expr {($now - $previous) / $lsb - 1.0}]
-        lappend steps $step
-        if {abs($step) > abs($worst) + 1e-15} {
-            set worst $step
-            set at $code
-        }
-        set previous $now
-    }
-    return [dict create steps $steps worst $worst code $at]
+    return [sizing::dnl $currents]
 }
 
 # The signed value of largest magnitude; on a tie the first stands.
@@ -142,7 +114,6 @@ proc unit_post::main {} {
     foreach name {SIGNOFF_DIR SIGNOFF_CORNER} {
         if {![info exists ::env($name)]} { hand::fail "$name is not set" }
     }
-    source [file join $::here sizing_lib.tcl]
     set path [file join build sizing sizing.tcl]
     if {![file readable $path]} { hand::fail "sizing output $path is missing" }
     set sizing {}

@@ -154,6 +154,8 @@ foreach {name counts size sums} {
         {C1a {6 18 18} C1b {6 18 18} C2 {20 60 60} hold {1 3 3} x {16 48 48}}
     two_hold {c1_units 16 c2_units 67 hold_units 2}  11
         {C1a {16 80 80} C1b {16 80 80} C2 {67 335 335} hold {2 10 10} x {20 100 100}}
+    wide_c1  {c1_units 30 c2_units 50 hold_units 1}  11
+        {C1a {30 150 150} C1b {30 150 150} C2 {50 250 250} hold {1 5 5} x {10 50 50}}
 } {
     test mim_array-5.$name "computed placement ($name): size, counts and centroids" -body {
         set rows [mim_array::placement [dict merge $mim $counts]]
@@ -188,13 +190,6 @@ test mim_array-5.4 {the ring adds dummies around the core} -body {
 
 test mim_array-5.5 {too few C2 units to join the DIV plates} -body {
     mim_array::placement [with $mim c1_units 38 c2_units 5 hold_units 0]
-} -returnCodes error -match glob -result {mim_array: no placement keeps the DIV plates in one piece*}
-
-# With 30 units in each C1 half the C1 units take every other site of most
-# rows, so C2 units of neighbouring rows seldom share a column, and C1b
-# bottom plates join C2 only along their row.
-test mim_array-5.6 {C1 halves of 30 units cut the DIV plates apart} -body {
-    mim_array::placement [with $mim c1_units 30 c2_units 50 hold_units 1]
 } -returnCodes error -match glob -result {mim_array: no placement keeps the DIV plates in one piece*}
 
 # ------------------------------------------------------------------ given placements
