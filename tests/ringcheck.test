@@ -179,6 +179,41 @@ dict set cases pmos_10v_no_outer [list [ring $p $box_open $rule_width $relaxed n
 dict set cases pmos_10v_outer_net [list \
     [ring $p $box_open $rule_width $relaxed net VHV outer 1 outer_net OUT] [device $p 2.5 2.5]]
 
+# Wells beside a PMOS well. The PMOS ring's box is box_open, so its nwell
+# runs 0.62 um past it (0.29 of tap and 0.33 of enclosure); a 1.8 V n ring
+# on VDD round a 2 um box has its nwell 0.47 um past the box (0.29 of tap
+# and 0.18 of enclosure). A 10 V well keeps 2.5 um (hv.nwell.1) from a well
+# on another net, a 5 V well 2.0 um (hvnwell.8), which the kit's Magic deck
+# checks and this check does not.
+lassign $box_open bx0 by0 bx1 by1
+set well_left  [expr {$bx0 - 0.62}]
+set well_right [expr {$bx1 + 0.62}]
+proc lv_well {side space} {
+    global well_left well_right relaxed rule_width
+    if {$side eq "right"} {
+        set x0 [on_grid [expr {$well_right + $space + 0.47}]]
+        set box [list $x0 1.5 [expr {$x0 + 2.0}] 3.5]
+    } else {
+        set x1 [on_grid [expr {$well_left - $space - 0.47}]]
+        set box [list [expr {$x1 - 2.0}] 1.5 $x1 3.5]
+    }
+    return [ring pfet_01v8 $box $rule_width $relaxed well 1.8 net VDD]
+}
+set pmos_10v_steps [list [ring $p $box_open $rule_width $relaxed net VHV outer 1] [device $p 2.5 2.5]]
+dict set cases well_under [concat $pmos_10v_steps [list [lv_well right 2.49]]]
+dict set cases well_at [concat $pmos_10v_steps [list [lv_well right 2.50]]]
+dict set cases well_5v [list [ring $p $box_open $rule_width $relaxed well 5 net VDD5] [device $p 2.5 2.5] \
+    [lv_well right 2.40]]
+dict set cases well_near_left [concat $pmos_10v_steps [list [lv_well left 2.60] [lv_well right 3.00]]]
+dict set cases well_near_right [concat $pmos_10v_steps [list [lv_well left 3.00] [lv_well right 2.60]]]
+
+# A second 10 V well on VHV 2.0 um to the right, its outer ring 0.56 um
+# clear of the first's: wells on one net are not held to hv.nwell.1.
+set second [expr {$well_right + 2.0 + 0.62}]
+set box_second [list $second [lindex $box_open 1] [expr {$second + 4.19}] [lindex $box_open 3]]
+dict set cases well_same_net [concat $pmos_10v_steps [list \
+    [ring $p $box_second $rule_width $relaxed net VHV outer 1] [device $p [expr {$second + 2.095}] 2.5]]]
+
 # layouts without a ring to judge
 dict set cases ring_only [list [ring $n $box_open $rule_width $relaxed]]
 dict set cases thin_oxide [list [device nfet_01v8 2.5 2.5]]
@@ -368,6 +403,45 @@ test ringcheck-pmos-10v-outer-net {an outer p ring on OUT fails} -body {
     judge pmos_10v_outer_net $expect
 } -result $expect
 
+# ------------------------------------------------------------------ well spacing
+proc well_outcome {name expected} {
+    set result [result_of $name]
+    return [list [outcome $result [lindex $expected 0]] [figure [dict get $result well_space]]]
+}
+
+set ring_figures [list [um $rule_width] [um [expr {$relaxed - $cut}]]]
+set expect [list [list fail {*}$ring_figures spacing] 2.490]
+test ringcheck-well-under {a well 0.01 um nearer than 2.5 um to a 10 V well fails} -body {
+    well_outcome well_under $expect
+} -result $expect
+
+test ringcheck-well-under-text {the fault names the 10 V well, the other net and hv.nwell.1} -body {
+    faults_of [result_of well_under] spacing
+} -match glob -result {{10 V nwell on VHV around * to *: nwell on VDD near * is 2.490 um away, below 2.500 um (hv.nwell.1)}}
+
+set expect [list [list pass {*}$ring_figures {}] 2.500]
+test ringcheck-well-at {a well 2.5 um from a 10 V well passes} -body {
+    well_outcome well_at $expect
+} -result $expect
+
+set expect [list [list pass {*}$ring_figures {}] -]
+test ringcheck-well-5v {a well 2.4 um from a 5 V well is not held to hv.nwell.1} -body {
+    well_outcome well_5v $expect
+} -result $expect
+
+set expect [list [list pass {*}$ring_figures {}] 2.600]
+foreach name {well_near_left well_near_right} {
+    test ringcheck-[string map {_ -} $name] "least spacing of two neighbours, 2.6 and 3.0 um ($name)" -body {
+        well_outcome $name $expect
+    } -result $expect
+}
+
+set expect [list [list pass {*}$ring_figures {}] -]
+test ringcheck-well-same-net {two 10 V wells on VHV 2.0 um apart pass} -body {
+    set result [result_of well_same_net]
+    list [outcome $result [lindex $expect 0]] [figure [dict get $result well_space]] [llength [dict get $result rings]]
+} -result [list [lindex $expect 0] - 4]
+
 # ------------------------------------------------------------------ no ring to judge
 set expect {fail - - device}
 test ringcheck-ring-only {a layout without any device fails} -body {
@@ -450,6 +524,39 @@ test ringcheck-command-usage {the command needs a file} -body {
     lindex [command] 0
 } -result 1
 
+# ------------------------------------------------------------------ rules
+# The rules read from another primitive file; the real one is put back.
+proc rules_from {path} {
+    rename ringcheck::primitive saved_primitive
+    proc ringcheck::primitive {} [list return $path]
+    set status [catch {ringcheck::rules} message]
+    rename ringcheck::primitive {}
+    rename saved_primitive ringcheck::primitive
+    return [list $status $message]
+}
+
+test ringcheck-rules-well-space {the 10 V well spacing is twice the 10 V keep-out, 2.5 um} -body {
+    dict get $rules hv_well_space
+} -result 2.5
+
+test ringcheck-rules-no-file {a missing primitive fails} -body {
+    rules_from [file join $work absent.tcl]
+} -match glob -result {1 {ringcheck: cannot read the ring rules: no file *absent.tcl}}
+
+test ringcheck-rules-no-well-space {a primitive without a well spacing fails} -body {
+    rules_from [file join $cases_dir no_well_spacing.tcl]
+} -match glob -result {1 {ringcheck: *no_well_spacing.tcl gives no spacing for a 10 V well}}
+
+test ringcheck-rules-garbled-well-space {a well spacing that is no number fails} -body {
+    rules_from [file join $cases_dir garbled_well_spacing.tcl]
+} -match glob -result {1 {ringcheck: *garbled_well_spacing.tcl gives no spacing for a 10 V well}}
+
+# ------------------------------------------------------------------ boxes
+# Each extreme comes from a box other than the first.
+test ringcheck-bounds {bounds of boxes whose least left edge is not first} -body {
+    ringcheck::bounds {{2 1 4 3} {0 2 1 5} {3 -1 6 2}}
+} -result {0 -1 6 5}
+
 # ------------------------------------------------------------------ reader
 # Layouts written by the test's own writer, in 1 nm units. The child cell
 # holds one box from (1, 2) to (3, 3) um and a label at its lower left.
@@ -485,6 +592,17 @@ test gds-array {a 3 x 2 array at 5 and 7 um} -body {
     foreach {x0 y0 x1 y1} [dict get $layout layers 1/0] { lappend boxes [list $x0 $y0 $x1 $y1] }
     lsort -real -index 0 [lsort -real -index 1 $boxes]
 } -result {{1.0 2.0 3.0 3.0} {1.0 9.0 3.0 10.0} {6.0 2.0 8.0 3.0} {6.0 9.0 8.0 10.0} {11.0 2.0 13.0 3.0} {11.0 9.0 13.0 10.0}}
+
+# Turned by 90 degrees the child box becomes (-3, 1) to (-2, 3). The columns
+# end at (0, 10) um, so the two columns step 5 um along y, and the rows end
+# at (14, 0) um, so the two rows step 7 um along x.
+test gds-array-turned {a 2 x 2 array turned by 90 degrees on a lattice of 5 um by 7 um} -body {
+    set array [gdsw::lattice child 2 2 {0 0 0 10000 14000 0} 0 90]
+    set layout [read_written lattice [concat [child_cell] [list top [list $array]]]]
+    set boxes {}
+    foreach {x0 y0 x1 y1} [dict get $layout layers 1/0] { lappend boxes [list $x0 $y0 $x1 $y1] }
+    lsort -real -index 0 [lsort -real -index 1 $boxes]
+} -result {{-3.0 1.0 -2.0 3.0} {-3.0 6.0 -2.0 8.0} {4.0 1.0 5.0 3.0} {4.0 6.0 5.0 8.0}}
 
 test gds-nested {an instance inside a turned instance} -body {
     set cells [concat [child_cell] [list middle [list [gdsw::sref child 1000 0]]] \

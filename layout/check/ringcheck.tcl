@@ -64,10 +64,18 @@ proc ringcheck::rules {} {
     if {$found} {
         set rules [$child eval {set ::guard_ring::rules}]
     }
+    # hv.nwell.1, the spacing of a 10 V well to a well of any class
+    if {$found && [catch {$child eval {guard_ring::keepout_space 10}} half]} {
+        set half {}
+    }
     interp delete $child
     if {!$found} {
         error "ringcheck: $path sets no guard_ring::rules[expr {$status ? " ($message)" : {}}]"
     }
+    if {![string is double -strict $half] || $half <= 0} {
+        error "ringcheck: $path gives no spacing for a 10 V well"
+    }
+    dict set rules hv_well_space [expr {2 * $half}]
     foreach key {width gap} {
         if {[catch {dict get $rules $key} value] || ![string is double -strict $value] || $value <= 0} {
             error "ringcheck: guard_ring::rules in $path has no positive $key"
@@ -141,6 +149,15 @@ proc ringcheck::overlap {a b} {
     lassign $a ax0 ay0 ax1 ay1
     lassign $b bx0 by0 bx1 by1
     return [expr {min($ax1, $bx1) > max($ax0, $bx0) && min($ay1, $by1) > max($ay0, $by0)}]
+}
+
+# Euclidean distance between two boxes, 0 where they touch or overlap.
+proc ringcheck::distance {a b} {
+    lassign $a ax0 ay0 ax1 ay1
+    lassign $b bx0 by0 bx1 by1
+    set dx [expr {max(0.0, $bx0 - $ax1, $ax0 - $bx1)}]
+    set dy [expr {max(0.0, $by0 - $ay1, $ay0 - $by1)}]
+    return [expr {hypot($dx, $dy)}]
 }
 
 # ------------------------------------------------------------------ bin index
@@ -737,14 +754,15 @@ proc ringcheck::taps {layout} {
 # ------------------------------------------------------------------ check
 # Checks one flattened layout against the rules. Returns a dict: cell,
 # devices (count of g5v0d10v5 devices), rings (one dict per ring: cell
-# tap net devices width gap), faults (one dict per fault: rule text) and
-# notes.
+# tap net devices width gap), faults (one dict per fault: rule text),
+# notes and well_space (least spacing from a 10 V well to a well on another
+# net, or {}).
 proc ringcheck::check_layout {layout rules} {
     variable rails
     set cell [dict get $layout cell]
     set rule_width [dict get $rules width]
     set rule_gap [dict get $rules gap]
-    set result [dict create cell $cell devices 0 rings {} faults {} notes {}]
+    set result [dict create cell $cell devices 0 rings {} faults {} notes {} well_space {}]
 
     set diff [boxes $layout diff]
     set diff_pieces [pieces $diff]
@@ -885,6 +903,14 @@ proc ringcheck::check_layout {layout rules} {
         }
     }
 
+    # ------------------------------------------------------------------ 10 V wells
+    lassign [well_faults $taps $nets $nwell $nwell_index $wells $well_of \
+        [dict get $rules hv_well_space]] least well_list
+    dict set result well_space $least
+    foreach {fault name} $well_list {
+        dict lappend faults $fault $name
+    }
+
     # ------------------------------------------------------------------ table
     set rows {}
     foreach ring [dict keys $used] {
@@ -917,6 +943,72 @@ proc ringcheck::check_layout {layout rules} {
         dict lappend result faults [dict create rule $rule text "$who: $text"]
     }
     return $result
+}
+
+# Nets of each nwell piece, from the n taps that lie in it: well -> sorted
+# net names. A well with no labelled tap has none.
+proc ringcheck::well_nets {taps nets nwell nwell_index well_of} {
+    set found [dict create]
+    foreach tap $taps {
+        if {[dict get $tap type] ne "n"} { continue }
+        set names [dict get $nets [lindex [dict get $tap ids] 0]]
+        foreach box [dict get $tap boxes] {
+            foreach i [holding $nwell_index $nwell {*}[centre $box]] {
+                dict lappend found [dict get $well_of $i] {*}$names
+            }
+        }
+    }
+    dict for {well names} $found {
+        dict set found $well [lsort -unique $names]
+    }
+    return $found
+}
+
+# hv.nwell.1: every 10 V well, a well with an n tap on a 10 V rail, keeps
+# space from each nwell on another net. Two wells on the one same net are
+# exempt; a well on no labelled net counts as another net. Returns the
+# least such spacing ({} without a 10 V well or a neighbour) and a list of
+# fault and name pairs.
+proc ringcheck::well_faults {taps nets nwell nwell_index wells well_of rule} {
+    variable rails
+    variable tolerance
+    set names [well_nets $taps $nets $nwell $nwell_index $well_of]
+    set least {}
+    set faults {}
+    set count [llength $wells]
+    for {set w 0} {$w < $count} {incr w} {
+        set own [expr {[dict exists $names $w] ? [dict get $names $w] : {}}]
+        set ten 0
+        foreach net $own {
+            if {[dict exists $rails $net] && [dict get $rails $net] == 10} { set ten 1 }
+        }
+        if {!$ten} { continue }
+        set boxes [lmap i [lindex $wells $w] { lindex $nwell $i }]
+        lassign [bounds $boxes] x0 y0 x1 y1
+        set who "10 V nwell on [join $own ,] around [position $x0 $y0] to [position $x1 $y1]"
+        for {set v 0} {$v < $count} {incr v} {
+            if {$v == $w} { continue }
+            set other [expr {[dict exists $names $v] ? [dict get $names $v] : {}}]
+            if {[llength $own] == 1 && $other eq $own} { continue }
+            set space {}
+            foreach i [lindex $wells $v] {
+                set box [lindex $nwell $i]
+                foreach mine $boxes {
+                    set d [distance $mine $box]
+                    if {$space eq {} || $d < [lindex $space 0]} {
+                        set space [list $d {*}[centre $box]]
+                    }
+                }
+            }
+            lassign $space d x y
+            if {$least eq {} || $d < $least} { set least $d }
+            if {$d < $rule - $tolerance - 1e-9} {
+                set net [expr {[llength $other] ? "on [join $other ,]" : "on no labelled net"}]
+                lappend faults [list spacing "nwell $net near [position $x $y] is [um $d] um away, below [um $rule] um (hv.nwell.1)"] $who
+            }
+        }
+    }
+    return [list $least $faults]
 }
 
 # Rings {tap hole area} whose holes hold every box, innermost first.
@@ -1014,12 +1106,13 @@ proc ringcheck::ring_faults {taps nets ring type need rule_width rule_gap {role 
 # ------------------------------------------------------------------ files
 # Checks one GDS file, each of its top cells. Returns a dict: file, status
 # (pass or fail), devices, rings, faults and notes as check_layout gives
-# them, width (least over the rings) and gap (largest over the rings).
+# them, width (least over the rings), gap (largest over the rings) and
+# well_space (least over the layouts).
 proc ringcheck::check_file {path {rules {}}} {
     if {$rules eq {}} {
         set rules [rules]
     }
-    set result [dict create file $path status fail devices 0 rings {} faults {} notes {} width {} gap {}]
+    set result [dict create file $path status fail devices 0 rings {} faults {} notes {} width {} gap {} well_space {}]
     if {[catch {
         set library [gds::parse $path]
         set tops [gds::tops $library]
@@ -1035,6 +1128,10 @@ proc ringcheck::check_file {path {rules {}}} {
     foreach layout $layouts {
         set part [check_layout $layout $rules]
         dict incr result devices [dict get $part devices]
+        set space [dict get $part well_space]
+        if {$space ne {} && ([dict get $result well_space] eq {} || $space < [dict get $result well_space])} {
+            dict set result well_space $space
+        }
         foreach key {rings faults notes} {
             dict set result $key [concat [dict get $result $key] [dict get $part $key]]
         }
@@ -1071,6 +1168,9 @@ proc ringcheck::report {result} {
         }
         puts "  least width [um [dict get $result width]] um, largest gap [um [dict get $result gap]] um"
     }
+    if {[dict get $result well_space] ne {}} {
+        puts "  least spacing from a 10 V well to a well on another net [um [dict get $result well_space]] um"
+    }
     foreach note [dict get $result notes] {
         puts "  $note"
     }
@@ -1089,7 +1189,7 @@ proc ringcheck::main {paths} {
         puts "ringcheck: FAIL (no rules)"
         return 1
     }
-    puts "ringcheck: rules from [primitive]: width [um [dict get $rules width]] um, gap [um [dict get $rules gap]] um"
+    puts "ringcheck: rules from [primitive]: width [um [dict get $rules width]] um, gap [um [dict get $rules gap]] um, 10 V well spacing [um [dict get $rules hv_well_space]] um"
     set count 0
     foreach path $paths {
         set result [check_file $path $rules]

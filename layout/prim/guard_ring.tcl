@@ -9,7 +9,8 @@ namespace eval guard_ring {
     # ------------------------------------------------------------------ kit rules
     # SkyWater SKY130 PDK design rules, periphery rules. Values in um.
     #   width       ring tap width, a 0.17 licon (licon.1) with 0.06 of tap each
-    #               side (licon.5c); also the least HV diffusion width (hvdifftap.14)
+    #               side across the ring; along the ring the tap holds every
+    #               contact by 0.12 or more, the tap's own enclosure rule (licon.7)
     #   pitch       least contact pitch, licon.1 plus licon.2
     #   gap         largest space between neighbouring ring contacts, a project
     #               rule that allows a pitch of up to three least pitches
@@ -32,8 +33,9 @@ namespace eval guard_ring {
     # The same keys for the 1.8 V devices, each value as the kit's Magic
     # tech file sky130A.tech (its DRC section) and the KLayout deck
     # sky130A.lydrc under $PDK_ROOT/sky130A/libs.tech state it.
-    #   width       a 0.17 licon (licon.1) with 0.06 of tap each side, as the
-    #               HV ring; a bare 0.15 tap (difftap.1) cannot hold a contact
+    #   width       a 0.17 licon (licon.1) with 0.06 of tap each side and 0.12
+    #               along the ring (licon.7), as the HV ring; a bare 0.15 tap
+    #               (difftap.1) cannot hold a contact
     #   pitch       licon.1 plus licon.2, 0.17 each
     #   gap         the project rule above, well inside LU.2 and LU.3
     #   enclosure   nwell over the n tap ring, 0.18 (difftap.10)
@@ -52,14 +54,26 @@ namespace eval guard_ring {
         pdiff_ntap  0.27
     }
 
-    # Per well voltage. A well above 7.2 V carries the shv_nwell text (hv.X.6)
-    # and keeps 2.5 um to other wells (hv.nwell.1); a 5 V well keeps 2.0 um
-    # (hvnwell.8), a 1.8 V well 1.27 um (nwell.2a). The 10 V well of a PMOS
-    # gets an outer p ring on VSS.
+    # Per well voltage. The 10 V well of a PMOS gets an outer p ring on VSS.
     variable wells {
-        1.8  {well_space 1.27  outer 0  tag {}         devices {nfet_01v8 pfet_01v8}}
-        5    {well_space 2.00  outer 0  tag {}         devices {nfet_g5v0d10v5 pfet_g5v0d10v5}}
-        10   {well_space 2.50  outer 1  tag shv_nwell  devices {nfet_g5v0d10v5 pfet_g5v0d10v5}}
+        1.8  {outer 0  devices {nfet_01v8 pfet_01v8}}
+        5    {outer 0  devices {nfet_g5v0d10v5 pfet_g5v0d10v5}}
+        10   {outer 1  devices {nfet_g5v0d10v5 pfet_g5v0d10v5}}
+    }
+
+    # Least spacing between nwells of two voltage classes on different nets.
+    #   10 V to any well             2.50  hv.nwell.1, a well biased at 7.2 V or more
+    #   5 V to a 5 V or 1.8 V well   2.00  hvnwell.8
+    #   1.8 V to 1.8 V               1.27  nwell.2a
+    # No DRC deck on this machine checks hv.nwell.1 (README, guard rings), so
+    # layout/check/ringcheck.tcl checks it.
+    variable well_spacing {
+        10,10    2.50
+        10,5     2.50
+        10,1.8   2.50
+        5,5      2.00
+        5,1.8    2.00
+        1.8,1.8  1.27
     }
 
     # Magic layers by oxide and tap polarity
@@ -187,6 +201,28 @@ proc guard_ring::for_well {device well box net} {
         width [dict get [rules_of $device] width] outer $outer net $net]]
 }
 
+# Spacing between wells of two voltage classes, in either order
+proc guard_ring::well_space {a b} {
+    variable well_spacing
+    foreach key [list $a,$b $b,$a] {
+        if {[dict exists $well_spacing $key]} {
+            return [dict get $well_spacing $key]
+        }
+    }
+    fail "no well spacing between '$a' and '$b'"
+}
+
+# Half of the largest spacing that a well of this class can face, so that
+# any two wells kept apart by their keep-outs meet their rule.
+proc guard_ring::keepout_space {well} {
+    variable wells
+    set largest 0.0
+    foreach other [dict keys $wells] {
+        set largest [expr {max($largest, [well_space $well $other])}]
+    }
+    return [expr {$largest / 2.0}]
+}
+
 # Rules of a device's oxide
 proc guard_ring::rules_of {device} {
     variable devices
@@ -255,8 +291,8 @@ proc guard_ring::around {device diffusion} {
 
 # Inner edge, tap loop and outer edge of each ring, the nwell, the bound of
 # what is drawn, and the keep-out, in um. Wells of other nets stay outside
-# the keep-out, half the well spacing past the nwell, so that two cells may
-# abut on it.
+# the keep-out, half of the largest spacing that the well can face past the
+# nwell, so that cells of any voltage class may abut on their keep-outs.
 proc guard_ring::plan {params} {
     variable devices
     variable layers
@@ -289,9 +325,7 @@ proc guard_ring::plan {params} {
     }
     set keepout $bound
     if {$nwell ne {}} {
-        variable wells
-        set half_space [expr {[dict get $wells [dict get $params well] well_space] / 2.0}]
-        set keepout [grow $nwell $half_space]
+        set keepout [grow $nwell [keepout_space [dict get $params well]]]
         lassign $keepout k0 k1 k2 k3
         lassign $bound b0 b1 b2 b3
         set keepout [list [expr {min($k0, $b0)}] [expr {min($k1, $b1)}] \
@@ -365,7 +399,6 @@ proc guard_ring::draw_ring {ring pitch metal label} {
 # Draws into the cell, creating it where it does not exist, and returns the
 # plan with the bound of everything drawn.
 proc guard_ring::draw {cell params} {
-    variable wells
     set plan [plan $params]
     if {[cellname list exists $cell] eq 0} {
         cellname create $cell
@@ -377,13 +410,6 @@ proc guard_ring::draw {cell params} {
     set nwell [dict get $plan nwell]
     if {$nwell ne {}} {
         rect nwell {*}$nwell
-        set tag [dict get $wells [dict get $params well] tag]
-        if {$tag ne {}} {
-            lassign $nwell x0 y0
-            box values [iu [expr {$x0 + 0.1}]] [iu [expr {$y0 + 0.1}]] \
-                       [iu [expr {$x0 + 0.2}]] [iu [expr {$y0 + 0.2}]]
-            label $tag c comment
-        }
     }
     foreach ring [dict get $plan rings] {
         draw_ring $ring [dict get $params pitch] [dict get $params metal] [dict get $params label]

@@ -105,13 +105,52 @@ test guard_ring-4.2 {NMOS ring has no nwell and its bound is the ring} -body {
     list [llength [dict get $plan rings]] [dict get $plan nwell] [dict get $plan bound] [dict get $plan keepout]
 } -result {1 {} {-0.29 -0.29 10.29 10.29} {-0.29 -0.29 10.29 10.29}}
 
-# Keep-out half of 2.5 um past the 10 V nwell at -0.62: -1.87, beyond the
-# outer ring's edge at -1.34. A 5 V well keeps half of 2.0 um: -1.62.
+# Every well can face a 10 V well, which keeps 2.5 um to any well on
+# another net (hv.nwell.1), so each keeps out half of it. Past the nwell at
+# -0.62: -1.87, beyond the 10 V outer ring's edge at -1.34.
 test guard_ring-4.5 {keep-out of a 10 V and a 5 V well} -body {
     set ten [guard_ring::plan [with $ring box {0 0 10 10}]]
     set five [guard_ring::plan [with $ring box {0 0 10 10} well 5 outer 0 net VDD5]]
     list [dict get $ten keepout] [dict get $five keepout]
-} -result {{-1.87 -1.87 11.87 11.87} {-1.62 -1.62 11.62 11.62}}
+} -result {{-1.87 -1.87 11.87 11.87} {-1.87 -1.87 11.87 11.87}}
+
+test guard_ring-4.8 {well spacing in both orders of the classes} -body {
+    list [guard_ring::well_space 10 5] [guard_ring::well_space 5 10] \
+         [guard_ring::well_space 1.8 5] [guard_ring::well_space 5 1.8] [guard_ring::well_space 1.8 1.8]
+} -result {2.50 2.50 2.00 2.00 1.27}
+
+test guard_ring-4.9 {a well class without a spacing is refused} -body {
+    guard_ring::well_space 10 3.3
+} -returnCodes error -result {guard_ring: no well spacing between '10' and '3.3'}
+
+# Two cells abut on their keep-outs, the second to the right of the first,
+# and the spacing between their nwells is held to the rule of the pair:
+# 2.5 um where a 10 V well takes part (hv.nwell.1), 2.0 um between a 5 V
+# and a 1.8 V well (hvnwell.8). Each keep-out is 1.25 um, so the wells
+# meet at 2.5 um in every order.
+proc abutted {first second} {
+    set a [guard_ring::plan $first]
+    set b [guard_ring::plan $second]
+    set shift [expr {[lindex [dict get $a keepout] 2] - [lindex [dict get $b keepout] 0]}]
+    set space [expr {[lindex [dict get $b nwell] 0] + $shift - [lindex [dict get $a nwell] 2]}]
+    return [format %.3f $space]
+}
+
+set ten_cell  [with $ring box {0 0 10 10}]
+set five_cell [with $ring box {0 0 6 8} well 5 outer 0 net VDD5]
+set low_cell  [with $ring device pfet_01v8 well 1.8 outer 0 net VDD pitch 0.34 box {0 0 4 4}]
+foreach {name first second rule} [list \
+    10v-5v   $ten_cell  $five_cell 2.5 \
+    5v-10v   $five_cell $ten_cell  2.5 \
+    5v-1.8v  $five_cell $low_cell  2.0 \
+    1.8v-5v  $low_cell  $five_cell 2.0 \
+    10v-1.8v $ten_cell  $low_cell  2.5 \
+    1.8v-10v $low_cell  $ten_cell  2.5] {
+    test guard_ring-4.7-$name "wells at abutting keep-outs keep their spacing ($name)" -body {
+        set space [abutted $first $second]
+        list $space [expr {$space >= $rule - 1e-9}]
+    } -result {2.500 1}
+}
 
 # NMOS diffusion 1..3: p ring 0.37 away (hvdifftap.15b); PMOS 0.27 (difftap.3).
 test guard_ring-4.6 {ring inner edge around diffusion} -body {
@@ -225,14 +264,15 @@ test guard_ring-8.8 {unknown device and well} -body {
 } -returnCodes error -result {guard_ring: device 'nfet_01v8_lvt' is not one of nfet_g5v0d10v5, pfet_g5v0d10v5, nfet_01v8, pfet_01v8}
 
 # Box 0..10: ring tap out to 0.29, nwell 0.18 further (difftap.10) at -0.47,
-# keep-out half of 1.27 um (nwell.2a) past it at -1.105. An outer p ring
-# starts 0.13 past the nwell (difftap.11) at -0.60 and ends at -0.89.
+# keep-out half of the 2.5 um that a 10 V well asks (hv.nwell.1) past it at
+# -1.72. An outer p ring starts 0.13 past the nwell (difftap.11) at -0.60
+# and ends at -0.89.
 test guard_ring-9.1 {1.8 V PMOS ring and nwell against a hand calculation} -body {
     set plan [guard_ring::plan [with $lv_ring device pfet_01v8 net VDD box {0 0 10 10}]]
     set inner [lindex [dict get $plan rings] 0]
     list [dict get $inner type] [dict get $inner tap] [dict get $inner outer] \
          [dict get $plan nwell] [dict get $plan keepout]
-} -result {n nsd {-0.29 -0.29 10.29 10.29} {-0.47 -0.47 10.47 10.47} {-1.105 -1.105 11.105 11.105}}
+} -result {n nsd {-0.29 -0.29 10.29 10.29} {-0.47 -0.47 10.47 10.47} {-1.72 -1.72 11.72 11.72}}
 
 test guard_ring-9.2 {1.8 V PMOS outer ring against a hand calculation} -body {
     set plan [guard_ring::plan [with $lv_ring device pfet_01v8 net VDD outer 1 box {0 0 10 10}]]

@@ -74,6 +74,12 @@ proc gdsw::sref {name x y {reflect 0} {angle 0}} {
 
 proc gdsw::aref {name columns rows x y dx dy {reflect 0} {angle 0}} {
     set points [list $x $y [expr {$x + $columns * $dx}] $y $x [expr {$y + $rows * $dy}]]
+    return [lattice $name $columns $rows $points $reflect $angle]
+}
+
+# An array by its three lattice points: origin, the end of the columns and
+# the end of the rows, which need not lie along the axes.
+proc gdsw::lattice {name columns rows points {reflect 0} {angle 0}} {
     return "[record 0x0B 0][record 0x12 6 [text_data $name]][transform $reflect $angle][record 0x13 2 [shorts $columns $rows]][record 0x10 3 [longs {*}$points]][record 0x11 0]"
 }
 
