@@ -205,6 +205,13 @@ schematic with ideal DACs, the load and the divider's load, a calibration of
 the five codes and both bursts. They are lower bounds on the extracted
 design. The other rows are estimates or the runs named below.
 
+The transmit and calibration rows have not been run again since. They hold
+the output stage as it was before the saturation rule of section 12 and
+without the divider's 0.55 pF of output wiring, which the review of
+section 12 puts at about 1.3 uW more at ff and 125 C (Design Review
+Findings, section 10, finding V7). The row mean_power of the frame bench
+(build step 7) replaces the table.
+
 ================================================  ==========  ==========  ==========
 Part                                              Rail        tt (uW)     ff (uW)
 ================================================  ==========  ==========  ==========
@@ -212,32 +219,34 @@ transmit, output and mirror diode                 VHV         75          75
 transmit, pull-down DAC current, 5 V mirror       VDD5        21          23
 calibration, 35 trials                            all         21          21
 drivers and bias during wake and burst            VDD, VDD5   6           6
-power-down leakage of the output mirrors          VHV         10          10
+power-down leakage of the output mirrors          VHV         9           9
 PMOS gate clamp hold in power-down, at most       VHV         5           5
 sequencer, clock gated                            VDD         5           5
-total                                                         143         145
+total                                                         142         144
 ================================================  ==========  ==========  ==========
 
 The 5 V mirror is 1:1, so VDD5 carries twice the pull-down DAC current. The
 PMOS gate clamp is held on through power-down by a level shifter into a
 diode from VHV, so its standing current is drawn all the time; it must stay
-at or below 0.5 uA (build step 4). The margin to the 150 uW row is 5 uW at ff
-and 125 C. Frames of fewer than about 52 events miss the row there, with
-about 340 nJ for a calibration and about 25 nJ for an event.
+at or below 0.5 uA (build step 4). The margin to the 150 uW row is 6 uW at ff
+and 125 C, and about 4.7 uW with finding V7's estimate. Frames of fewer than
+about 52 events miss the row there, with about 340 nJ for a calibration and
+about 25 nJ for an event.
 
 The power-down leakage of the output PMOS at L = 4 um is gate-induced drain
 leakage, almost independent of temperature. The run doc/runs/pd_leak_point.tcl,
 at tt and 27 C and at ff and 125 C, puts the sized pull-up mirror from its
-schematic netlist, 122 output and 61 diode fingers 5 um wide, in power-down
-with the gate clamped to VHV, VHV at 10 V and OUT at 0 V. The mirror draws
-1.01 uA at tt and 1.00 uA at ff and 125 C, nearly all of it through OUT. This
-replaces the 0.94 uA of finding V5 (Design Review Findings, section 4), which
-was run for 570 um of width, revision 2's 3.5 uA, and 1.46 uA for the 885 um
-of the G = 3 sizing. The schematic netlist gives the devices no drain area,
-so the figure holds no drain junction leakage. The leakage bench of build
-step 4 runs the extracted mirror with its drain areas. The same run holds the
-pull-down mirror's OUT at 10 V as a bound only, since OUT rests at 0 V in
-power-down, and finds 5 nA at tt and 11 nA at ff and 125 C.
+schematic netlist, 114 output and 57 diode fingers 5 um wide (570 um of
+output, section 12), in power-down with the gate clamped to VHV, VHV at 10 V
+and OUT at 0 V. The mirror draws 0.940 uA at tt and 0.937 uA at ff and
+125 C, nearly all of it through OUT, so 9.4 uW from VHV. The sizing before
+section 12's rule, 122 output and 61 diode fingers (610 um), drew 1.01 uA
+and 1.00 uA in the same run, revision 2 estimated 3.5 uA, and the 885 um of
+the G = 3 sizing drew 1.46 uA. The schematic netlist gives the devices no
+drain area, so the figure holds no drain junction leakage. The leakage bench
+of build step 4 runs the extracted mirror with its drain areas. The same run
+holds the pull-down mirror's OUT at 10 V as a bound only, since OUT rests at
+0 V in power-down, and finds 4 nA at tt and 10 nA at ff and 125 C.
 
 8. Bench conditions
 ===================
@@ -406,6 +415,26 @@ adds 0.388 pF on the divider node, 0.056 pF on the middle node, 0.094 pF and
 the load on the output. With these figures the budget leaves 8.08 mV at
 3 sigma for the comparator at the level and corner with the least room, so
 the comparator's target stays 4.40 mV (sizing report, section 5).
+
+**Divider wiring resistance.** The divider array is extracted with
+capacitance only, because Magic's resistance extraction fails on a cell
+with no MOS device, so no bench sees the wiring's resistance. A hand
+estimate stands in for it. The steepest output at a sampling edge ends a
+step of 0.87 time constants that swings 8 V at level 16: the output is then
+still 0.72 of the swing below the level it tends to, so it moves at
+0.72 x 8 V / 73.2 ns = 0.079 V/ns and the divider node at 8.1 mV/ns. Each
+of the 16 C1b units feeds the C2 units around it, about 4.3 units of
+206 fF, with 7.3 uA. On its way it passes two via3 pads (3.41 ohm a via,
+two vias a pad) and about one unit pitch (11.5 um) of 0.33 um met4 ledge
+at 0.047 ohm a square, about 5 ohm in all. The divider node then lags by
+about 5 ohm x 0.9 pF = 4.5 ps, 37 uV at the node and 0.36 mV at the
+output. C1's current of 0.117 mA enters from the OUT port along a 1 um met3
+spine of about 170 um and six 0.5 um tracks of about 150 um, which drop
+the voltage on the farthest C1a plates by about 0.6 mV. Both are under
+1 mV at the output, against the 0.3 V row, so the capacitance-only
+extraction leaves out nothing that the amplitude budget counts. The
+track-and-hold switch in series with the hold unit is a separate and larger
+time constant, which the switch bench of build step 2c measures.
 
 12. Saturation rule at 18 %
 ===========================

@@ -39,12 +39,16 @@ everything that failed stands in signoff/pending, the one list of what is not
 yet met or not yet built.
 
 The cells are extracted with wire resistance (`parasitics = "rc"`), except
-pu_mirror in the slew bench. Its resistance network still holds about 20,000
-resistors, most of them on its VHV and VSS rings, and a slew run with it is
-more than three times slower than with capacitance only, which CI cannot
-afford. The row channel:case:pu_mirror_rc in signoff/pending says so, and
-tests/mirror_rc.test holds the cell's resistive extraction to its capacitive
-one in DC and AC.
+pu_mirror in the slew bench and divider_array. The resistance network of
+pu_mirror still holds about 20,000 resistors, most of them on its VHV and
+VSS rings, and a slew run with it is more than three times slower than with
+capacitance only, which CI cannot afford. The row channel:case:pu_mirror_rc
+in signoff/pending says so, and tests/mirror_rc.test holds the cell's
+resistive extraction to its capacitive one in DC and AC. Magic's resistance
+extraction fails on a cell with no MOS device, so divider_array runs with
+capacitance only; a hand estimate of its wiring's resistance (plan changes,
+section 11) puts the lag that it adds at the sampling edge under 1 mV at the
+output.
 
 ## Guard rings
 
@@ -53,12 +57,35 @@ layout/prim/guard_ring.tcl: a p tap ring on VSS around NMOS, and around PMOS
 an n tap ring on the well's rail inside the nwell, with an outer p ring on
 VSS for a 10 V well. The ring rules (width, contact pitch, largest gap
 between contacts, well enclosure and spacing) are held once, in that file,
-with the kit rules that they come from. Extraction and LVS cannot see a
-missing ring, so layout/check/ringcheck.tcl reads each built GDS and fails
-where a ring is missing, open, too narrow, of the wrong type, too sparsely
-contacted or on the wrong net. `make test` runs it on every layout, and
-sign-off plants tests/faults/hv_guard_ring_deleted.patch in a copy of the
-project, which the check must catch.
+with the kit rules that they come from. The ring tap is 0.29 um wide, a
+0.17 um contact (licon.1) with 0.06 um of tap on each side; along the ring
+the tap holds every contact by 0.12 um or more, the tap's enclosure rule
+(licon.7).
+
+Each cell keeps other wells out of a keep-out 1.25 um past its nwell, half
+of the largest spacing that any well can face: a well biased at 7.2 V or
+more keeps 2.5 um from every nwell on another net (hv.nwell.1). Cells of
+any voltage class may therefore abut on their keep-outs.
+
+No DRC deck on this machine checks hv.nwell.1, so the ring check below
+does. The SkyWater rules mark such a well with the text shv_nwell (hv.X.6),
+which Magic cannot write to GDS, since its comment layer has no GDS layer.
+signoff runs the kit's precheck deck, which has no hv.nwell.1, and Magic's
+deck, which checks 2.0 um between HV wells (nwell.8) only. The kit's full
+KLayout deck keys the rule to the vhvi layer, which the rules give to
+terminals at 12 V to 16 V and which that deck refuses over hvi (its
+vhvi.3), where every g5v0d10v5 well lies. Run on a copy of pu_mirror with
+vhvi over its well and a second nwell 2.4 um away, with its front-end rules
+turned on, that deck reported vhvi.3 and no hv.nwell.1. The tag is
+therefore not drawn.
+
+Extraction and LVS cannot see a missing ring, so layout/check/ringcheck.tcl
+reads each built GDS and fails where a ring is missing, open, too narrow, of
+the wrong type, too sparsely contacted or on the wrong net, and where a 10 V
+well, one with an n tap on VHV, lies less than 2.5 um from an nwell on
+another net. `make test` runs it on every layout, and sign-off plants
+tests/faults/hv_guard_ring_deleted.patch in a copy of the project, which the
+check must catch.
 
 The same primitive draws the 1.8 V rings, with the 1.8 V taps and their own
 rules held beside the HV ones: a p tap ring on VSS for nfet_01v8 and an n tap
