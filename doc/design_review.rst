@@ -417,7 +417,7 @@ upper half, on the numerator's side of the ratio, rather than to ground.
 The review of this change, which had no part in build step 2b, had only the
 specification and the plan with its changes, and broke section 11 with
 short ngspice runs of the kit's models (combined model library, seed 2024)
-and hand calculations, whose decks and scripts are in
+and hand calculations, whose scripts and deck templates are in
 doc/runs/review_2b_s11. The table gives each finding, the fix or its state,
 and the cover. The review did not check electromigration in li1 and met1, whether every
 1.8 V block fits under the shield, the shield's own DRC, a kick run of the
@@ -491,7 +491,7 @@ part in them, had only the specification and the plan with its changes,
 and modelled the output stage at section 12's sizing from the kit's devices
 in ngspice (codes, carries and replay at all 16 levels and the three CI
 corners, without the mirrors' wiring or extraction), with hand
-calculations for the divider and the hold node; its decks and scripts are
+calculations for the divider and the hold node; its scripts and results are
 in doc/runs/review_2b_s12. Its model met the plan
 where the plan gives figures: replay 0.0280 V at level 8 and ff_hot against
 the hand model's 0.0291 V and the bench's 0.0271 V, N2's carry 0.378 to

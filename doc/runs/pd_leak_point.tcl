@@ -33,11 +33,12 @@ proc count_fingers {path} {
 }
 
 # ------------------------------------------------------------------ main
-if {![info exists env(PDK_ROOT)]} {
-    puts stderr "pd_leak_point: PDK_ROOT is not set"
-    exit 2
+if {[info exists env(PDK_ROOT)]} {
+    set pdk $env(PDK_ROOT)
+} else {
+    set pdk /opt/pdk
 }
-set model_lib [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+set model_lib [file join $pdk sky130A libs.tech combined sky130.lib.spice]
 if {![file readable $model_lib]} {
     puts stderr "pd_leak_point: no model library at $model_lib"
     exit 2

@@ -1,6 +1,6 @@
 * dac_sys.sp  systematic INL and DNL of the 6-bit unit DAC into its lower cascode
 .param iu=IU wu=14 lu=LU vdd=VDDV wsw=WSW wc=WC vcd=3.0
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice CORNER
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice CORNER
 .option temp=TEMP
 
 Vdd vdd_n 0 {vdd}

@@ -1,5 +1,5 @@
 * unit_gm.sp  gm over Id of the pull-up unit, source-shift sensitivity
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice CORNER
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice CORNER
 .option temp=TEMP
 Vdd vdd 0 VDDV
 Iref vdd g 36.7u

@@ -1,6 +1,6 @@
 * unit_iv.sp  DAC unit current against drain voltage, with and without switch
 .param iu=36.7u wu=14 lu=3 vdd=1.8 wsw=1
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice CORNER
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice CORNER
 .temp TEMP
 .option TEMPOPT
 

@@ -1,5 +1,8 @@
-# divider ratio hand solve (charge balance), section 11 figures
+# ==============================================================================
+# divcalc.py  Divider ratio by charge balance, section 11 figures
+# ==============================================================================
 import itertools
+print("# written by doc/runs/review_2b_s12/divcalc.py")
 def ratio(cu, c1a_w=0.232, c1b_w=0.198, cm=0.074, cd_w=0.902, cod=0.016, cg=0.25, hold=1, c2u=68, c1u=16):
     C1a=c1u*cu+c1a_w; C1b=c1u*cu+c1b_w
     CD=c2u*cu+hold*cu+cd_w+cg

@@ -1,5 +1,9 @@
-# hold-node coupling after the sampling edge, and middle-node junction sensitivity
+# ==============================================================================
+# holdcalc.py  Hold-node coupling and middle-node sensitivity
+# ==============================================================================
+# divcalc_fn prints its ratio lines on import, so the tag line goes first
 import math
+print("# written by doc/runs/review_2b_s12/holdcalc.py")
 from divcalc_fn import ratio
 tau=4000*20.45e-12
 for t in (15.84e-9, 15.84e-9+5e-9):

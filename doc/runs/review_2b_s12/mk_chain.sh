@@ -1,10 +1,20 @@
 #!/bin/sh
-# burst_chain_<corner>.sp : section 12 mirrors (114/57 PMOS L=4, 16/8 NMOS L=2) into 18.29 pF // 4k + 2.16 pF
+# ==============================================================================
+# mk_chain.sh  Writes the burst_chain decks of section 12
+# ==============================================================================
+# mirrors 114/57 PMOS L=4 and 16/8 NMOS L=2 into 18.29 pF // 4k + 2.16 pF
+
+here=$(cd "$(dirname "$0")" && pwd)
+run_folder=$(cd "$here/../../.." && pwd)/build/runs/review_2b_s12
+pdk=${PDK_ROOT:-/opt/pdk}
+mkdir -p "$run_folder" && cd "$run_folder" || exit 1
+printf 'set ngbehavior=hsa\nset num_threads=1\n' > .spiceinit
+
 for c in "tt 27" "ss -40" "ff 125"; do
   set -- $c
   cat > burst_chain_$1.sp <<DECK
 * burst_chain_$1  continuous codes, replay and carry of N2, $1 $2 C
-.lib /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice $1
+.lib $pdk/sky130A/libs.tech/ngspice/sky130.lib.spice $1
 .temp $2
 .param t1=126.74n t2=190.11n t3=253.48n t4=316.85n t5=380.22n t6=443.59n t7=506.96n
 vhv hv 0 10

@@ -1,10 +1,20 @@
 #!/bin/sh
-# mirror_char_<dev>_<corner>.sp : section 12 sizing, one diode finger against two output fingers
+# ==============================================================================
+# mk_mirror.sh  Writes the section 12 mirror characterisation decks
+# ==============================================================================
+# one diode finger against two output fingers, at each corner
+
+here=$(cd "$(dirname "$0")" && pwd)
+run_folder=$(cd "$here/../../.." && pwd)/build/runs/review_2b_s12
+pdk=${PDK_ROOT:-/opt/pdk}
+mkdir -p "$run_folder" && cd "$run_folder" || exit 1
+printf 'set ngbehavior=hsa\nset num_threads=1\n' > .spiceinit
+
 for c in "tt 27" "ss -40" "ff 125"; do
   set -- $c
   cat > mirror_char_p_$1.sp <<DECK
 * mirror_char_p_$1  pfet_g5v0d10v5 L=4 mirror 1:2 per finger, $1 $2 C
-.lib /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice $1
+.lib $pdk/sky130A/libs.tech/ngspice/sky130.lib.spice $1
 .temp $2
 .param idfs={2.31e-3/57}
 vhv hv 0 10
@@ -44,7 +54,7 @@ end
 DECK
   cat > mirror_char_n_$1.sp <<DECK
 * mirror_char_n_$1  nfet_g5v0d10v5 L=2 mirror 1:2 per finger, $1 $2 C
-.lib /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice $1
+.lib $pdk/sky130A/libs.tech/ngspice/sky130.lib.spice $1
 .temp $2
 vhv hv 0 10
 idac hv g dc {1.905e-3/8}

@@ -1,4 +1,8 @@
-# extra frame power from the 0.55 pF OUT wiring now counted in the load, level 16, G = 2
+# ==============================================================================
+# powercalc.py  Frame power of the 0.55 pF OUT wiring
+# ==============================================================================
+# wiring now counted in the load, level 16, G = 2
+print("# written by doc/runs/review_2b_s12/powercalc.py")
 dc=0.55e-12; g=2; vhv=10; vdd5=5
 up_norm=5+4+8+8; up_inv=5+8+8+8          # upward swing per burst (V)
 dn_norm=8*3; dn_inv=4+8+8                # downward swing per burst (V)

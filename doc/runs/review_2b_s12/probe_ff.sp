@@ -1,5 +1,5 @@
 * burst_chain_ff  continuous codes, replay and carry of N2, ff 125 C
-.lib /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice ff
+.lib $PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice ff
 .temp 125
 .param t1=126.74n t2=190.11n t3=253.48n t4=316.85n t5=380.22n t6=443.59n t7=506.96n
 vhv hv 0 10

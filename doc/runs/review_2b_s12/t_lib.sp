@@ -1,5 +1,5 @@
 * library load check, pfet_g5v0d10v5 W=5 L=4
-.lib /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice tt
 vhv hv 0 10
 vg g 0 8
 vd d 0 9

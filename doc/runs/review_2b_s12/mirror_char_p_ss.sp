@@ -1,38 +1,0 @@
-* mirror_char_p_ss  pfet_g5v0d10v5 L=4 mirror 1:2 per finger, ss -40 C
-.lib /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice ss
-.temp -40
-.param idfs={2.31e-3/57}
-vhv hv 0 10
-idac g 0 dc {idfs}
-xd g g hv hv sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4
-xo1 d g hv hv sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4
-xo2 d g hv hv sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4
-vd d 0 9
-.control
-foreach code 63 57 32 8 4
-  alter idac dc = $code/63*2.31e-3/57
-  dc vd 0.5 9.95 0.05
-  let iout = abs(i(vd))
-  let vsd = 10 - v(d)
-  meas dc i1 find iout when vsd=1.0
-  meas dc i2 find iout when vsd=2.0
-  meas dc i3 find iout when vsd=3.0
-  meas dc i5 find iout when vsd=5.0
-  meas dc i9 find iout when vsd=9.0
-  meas dc i05 find iout when vsd=0.5
-  meas dc vg find v(g) when vsd=5.0
-  let line1 = 2*i2 - i3
-  let idi = $code/63*2.31e-3/57
-  let sat = i1/line1
-  let g1 = i1/(2*idi)
-  let g2 = i2/(2*idi)
-  let g5 = i5/(2*idi)
-  let g9 = i9/(2*idi)
-  let rise = i9/i1
-  let s05 = i05/line1
-  let vgate = 10-vg
-  echo RESULT p ss code $code
-  print sat g1 g2 g5 g9 rise s05 vgate
-end
-.endc
-.end

@@ -188,6 +188,6 @@ tests, tests/mirror_rc.test takes about 20 seconds.
 | xschem/ | cell symbols and benches |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | tests/ | test files; cases/ holds the inputs that the project writes, fixtures/ those from elsewhere |
-| doc/ | plan changes, design review table, sizing report, area ledger; runs/ holds one-off decks that the docs quote |
+| doc/ | plan changes, design review table, sizing report, area ledger; runs/ holds the scripts of one-off runs that the docs quote, which write their decks to build/runs |
 
 Everything built goes to build/, which is never committed.
