@@ -1,5 +1,5 @@
 # ==============================================================================
-# design.tcl  Design choices read by the sizing script
+# design.tcl  Design inputs of the sizing script and their bounds
 # ==============================================================================
 
 # ------------------------------------------------------------------ output stage
@@ -81,3 +81,53 @@ dict set design replay_share      0.040
 # The mirror gain is chosen to hold the hand model's replay error to the own
 # row's 0.030 V, inside the budget's share.
 dict set design replay_target     0.030
+
+# ------------------------------------------------------------------ bounds
+# The sizing script refuses an input that is missing, unknown or outside its
+# bounds, which are themselves accepted. A list is held to them element by
+# element.
+#   key                   kind     low      high
+set design_bounds {
+    finger_w              number   0.42     100.0
+    rise_tolerance        number   1.0      3.0
+    bin_edge_limit        number   0.01     0.3
+    sat_ratio_min         number   0.5      1.0
+    fullscale_margin_up   number   0.0      1.0
+    fullscale_margin_down number   0.0      1.0
+    mirror_pole_target    number   1e-10    10e-9
+    max_code              integer  32       63
+    wire_io_up            number   0.0      1e-14
+    wire_in_up            number   0.0      1e-14
+    wire_out_up           number   0.0      1e-14
+    wire_io_down          number   0.0      1e-14
+    wire_in_down          number   0.0      1e-14
+    wire_out_down         number   0.0      1e-14
+    bias_current          number   1e-7     1e-3
+    bias_w                number   0.42     100.0
+    bias_l                number   0.15     100.0
+    bias_fingers          integer  1        64
+    dac_node_v            number   0.1      1.0
+    unit_sat_min          number   0.5      1.0
+    unit_sigma_margin     number   0.1      1.0
+    dnl_samples           integer  100      1000000
+    dnl_seed              integer  1        2147483647
+    unit_fingers          integer  1        8
+    unit_lengths          list     0.5      8.0
+    unit_widths           list     0.42     40.0
+    mim_unit_w            number   2.0      30.0
+    mim_unit_l            number   2.0      30.0
+    c1_units              integer  1        400
+    c2_units              integer  1        2000
+    c_hold_units          integer  0        20
+    c_gate                number   0.0      1e-11
+    c_gate_swing          number   0.0      1e-12
+    c_par_div             number   0.0      5e-12
+    c_par_mid             number   0.0      5e-12
+    c_par_c1a             number   0.0      5e-12
+    c_par_c1b             number   0.0      5e-12
+    c_par_out_div         number   0.0      1e-12
+    c_par_out             number   0.0      5e-12
+    dnl_budget_lsb        number   0.0      1.0
+    replay_share          number   0.0      0.3
+    replay_target         number   0.0      0.3
+}

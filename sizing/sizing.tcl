@@ -42,7 +42,8 @@ proc size_channel {options} {
     if {[catch {namespace eval :: [list source [read_input [dict get $options -design] design]]} message]} {
         hand::fail "design file cannot be read: $message"
     }
-    set design [sizing::check_design $::design]
+    if {![info exists ::design_bounds]} { hand::fail "design file has no design_bounds table" }
+    set design [sizing::check_design $::design $::design_bounds]
     array set tb {}
     if {[catch {namespace eval :: [list source [read_input [dict get $options -table] "device table"]]} message]} {
         hand::fail "device table cannot be read: $message"

@@ -11,59 +11,26 @@ namespace eval sizing {
         normal    {P0 P1 N2 P2 N2 P2 N2}
         inverted  {P0 N1 P2 N2 P2 N2 P2}
     }
-
-    # key  kind  low  high
-    variable design_keys {
-        finger_w           number  0.42    100.0
-        rise_tolerance     number  1.0     3.0
-        bin_edge_limit     number  0.01    0.3
-        sat_ratio_min      number  0.5     1.0
-        fullscale_margin_up   number  0.0  1.0
-        fullscale_margin_down number  0.0  1.0
-        mirror_pole_target number  1e-10   10e-9
-        bias_current       number  1e-7    1e-3
-        bias_w             number  0.42    100.0
-        bias_l             number  0.15    100.0
-        bias_fingers       integer 1       64
-        mim_unit_w         number  2.0     30.0
-        mim_unit_l         number  2.0     30.0
-        c1_units           integer 1       400
-        c2_units           integer 1       2000
-        c_hold_units       integer 0       20
-        c_gate             number  0.0     1e-11
-        c_gate_swing       number  0.0     1e-12
-        max_code           integer 32      63
-        c_par_div          number  0.0     5e-12
-        c_par_mid          number  0.0     5e-12
-        c_par_c1a          number  0.0     5e-12
-        c_par_c1b          number  0.0     5e-12
-        c_par_out_div      number  0.0     1e-12
-        c_par_out          number  0.0     5e-12
-        dac_node_v         number  0.1     1.0
-        unit_sat_min       number  0.5     1.0
-        unit_sigma_margin  number  0.1     1.0
-        dnl_samples        integer 100     1000000
-        dnl_seed           integer 1       2147483647
-        unit_fingers       integer 1       8
-        unit_lengths       list    0.5     8.0
-        unit_widths        list    0.42    40.0
-        dnl_budget_lsb     number  0.0     1.0
-        replay_share       number  0.0     0.3
-        replay_target      number  0.0     0.3
-        wire_io_up         number  0.0     1e-14
-        wire_in_up         number  0.0     1e-14
-        wire_out_up        number  0.0     1e-14
-        wire_io_down       number  0.0     1e-14
-        wire_in_down       number  0.0     1e-14
-        wire_out_down      number  0.0     1e-14
-    }
 }
 
 # ------------------------------------------------------------------ input checks
-proc sizing::check_design {design} {
-    variable design_keys
+# A design input against the bounds that the design file gives with it, in
+# rows of key, kind (number, integer or list), low and high.
+proc sizing::check_design {design bounds} {
     if {[catch {dict size $design}]} { hand::fail "design input is not a dictionary" }
-    foreach {key kind low high} $design_keys {
+    if {[catch {llength $bounds} count] || $count == 0 || $count % 4 != 0} {
+        hand::fail "design bounds are not rows of key, kind, low and high"
+    }
+    set known {}
+    foreach {key kind low high} $bounds {
+        if {$kind ni {number integer list}} { hand::fail "design bounds of $key have an unknown kind '$kind'" }
+        hand::require_number "design low bound of $key" $low
+        hand::require_number "design high bound of $key" $high
+        if {$low > $high} { hand::fail "design bounds of $key run from $low down to $high" }
+        if {$key in $known} { hand::fail "design bounds give $key twice" }
+        lappend known $key
+    }
+    foreach {key kind low high} $bounds {
         if {![dict exists $design $key]} { hand::fail "design input has no $key" }
         set value [dict get $design $key]
         if {$kind eq "list"} {
@@ -82,8 +49,6 @@ proc sizing::check_design {design} {
             hand::fail "design $key = $value is outside $low to $high"
         }
     }
-    set known {}
-    foreach {key kind low high} $design_keys { lappend known $key }
     foreach key [dict keys $design] {
         if {$key ni $known} { hand::fail "design input has an unknown key $key" }
     }

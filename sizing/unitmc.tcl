@@ -9,9 +9,13 @@ source [file join $here hand.tcl]
 namespace eval unitmc {
     variable pairs 100
     variable seed  2024
-    # corner, model section with mismatch, temperature: typical, and the
-    # corner of largest gm/id, where the sizing takes its hand figure
-    variable corners {tt tt_mm 27 ss_cold ss_mm -40}
+    # Typical, and the corner of largest gm/id, where the sizing takes its
+    # hand figure.
+    #   corner    model section with mismatch, temperature
+    variable corners {
+        tt        {tt_mm 27}
+        ss_cold   {ss_mm -40}
+    }
 }
 
 # ------------------------------------------------------------------ sizing
@@ -29,7 +33,10 @@ proc unitmc::read_sizing {path} {
 # Both units of a pair are drawn as the array draws them, one instance per
 # finger, with their drains at the DAC node voltage and their gate on a
 # diode of the same size fed by the LSB current.
-proc unitmc::deck {lib sizing pairs seed {section tt_mm} {temp 27}} {
+proc unitmc::deck {lib sizing pairs seed corner} {
+    variable corners
+    if {![dict exists $corners $corner]} { hand::fail "no corner $corner, only [dict keys $corners]" }
+    lassign [dict get $corners $corner] section temp
     set lines [list "* unitmc  DAC unit pairs with mismatch" ".lib $lib $section" \
         ".option seed=$seed" ".temp $temp" "vnode node 0 [dict get $sizing dac_node_v]"]
     set probes {}
@@ -119,11 +126,11 @@ proc unitmc::main {argv} {
         "hand figure is the sizing's, at the corner of largest gm/id." ""]
     lappend lines [format "%-10s %-8s %6s %6s %10s %12s %12s" DAC corner "W" "L" "hand (%)" "Monte Carlo (%)" "target (%)"]
     set failed {}
-    foreach {corner section temp} $corners {
+    foreach corner [dict keys $corners] {
         set dir [file join $run_dir $corner]
         file mkdir $dir
         set f [open [file join $dir deck.sp] w]
-        puts $f [deck $lib $sizing $pairs $seed $section $temp]
+        puts $f [deck $lib $sizing $pairs $seed $corner]
         close $f
         set f [open [file join $dir .spiceinit] w]
         puts $f "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"

@@ -82,6 +82,12 @@ test main-fails {the command exits 1 on a fault and 0 when clean} -body {
     list [shieldcheck::main [list [written clean2]]] [shieldcheck::main [list [written bad [gdsw::rect 69 20 0 0 400 400]]]]
 } -output "*" -match glob -result {0 1}
 
+test command-no-arguments {the command without a file exits 1 with its usage} -body {
+    set status [catch {exec [info nameofexecutable] [file join $root layout check shieldcheck.tcl] 2>@1} output options]
+    set code [expr {$status ? [lindex [dict get $options -errorcode] 2] : 0}]
+    list $code [lindex [split $output "\n"] 0]
+} -result {1 {usage: tclsh layout/check/shieldcheck.tcl FILE.gds [FILE.gds ...]}}
+
 # ------------------------------------------------------------------ built cells
 # Every cell that the Makefile places under the shield, as built.
 set f [open [file join $root Makefile] r]

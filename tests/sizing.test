@@ -20,6 +20,14 @@ proc design_of {path} {
     return $design
 }
 
+proc bounds_of {path} {
+    set design {}
+    set design_bounds {}
+    source $path
+    return $design_bounds
+}
+set design_bounds [bounds_of [file join $root sizing design.tcl]]
+
 # A small table: one row per |Vgs| of 1 V and 2 V, the current of each row
 # scaled by rise from 1 V to 10 V of |Vds|, and flat capacitances.
 proc fake_table {name corners lengths rises {base 10.0} {edges {}}} {
@@ -185,6 +193,41 @@ test density-missing-entry {a corner the table lacks is an error} -body {
     hand::density tb pfet ss 2 2.0 5.0
 } -returnCodes error -match glob -result "*no entry*"
 
+# A capacitance grid of |Vgs| 0 and 1 V by |Vds| 0 and 1 V, rows over cvgs
+# and entries over cvds: cgg is 1 and 3 fF/um in the 0 V row and 5 and 9
+# fF/um in the 1 V row, cdg, cgd and cdd are flat at 2, 0.5 and 0.25 fF/um.
+proc cap_grid {name} {
+    upvar 1 $name tb
+    array unset tb
+    array unset hand::caps
+    set tb(cvgs) {0.0 1.0}
+    set tb(cvds) {0.0 1.0}
+    set tb(cgg,nfet,tt,1) {{1.0 3.0} {5.0 9.0}}
+    foreach entry {cdg cgd cdd} value {2.0 0.5 0.25} {
+        set tb($entry,nfet,tt,1) [list [list $value $value] [list $value $value]]
+    }
+}
+
+proc cap_entries {table vgs vds} {
+    upvar 1 $table tb
+    lmap x [hand::cap_matrix tb nfet tt 1 $vgs $vds] { format %.4f [expr {$x * 1e15}] }
+}
+
+# Each corner weighs (1 - g or g) x (1 - d or d) at |Vgs| g and |Vds| d. The
+# middle gives (1 + 3 + 5 + 9) / 4 = 4.5 fF/um, the same under a swap of the
+# axes, hence the two points off the diagonal:
+#   0.25 V, 0.75 V: 0.75 x 0.25 x 1 + 0.75 x 0.75 x 3 + 0.25 x 0.25 x 5 + 0.25 x 0.75 x 9 = 3.875
+#   0.75 V, 0.25 V: 0.25 x 0.75 x 1 + 0.25 x 0.25 x 3 + 0.75 x 0.75 x 5 + 0.75 x 0.25 x 9 = 4.875
+test cap-matrix-middle {cgg at 0.5 V and 0.5 V is 4.5 fF/um, the mean of the four corners} -body {
+    cap_grid tb
+    cap_entries tb 0.5 0.5
+} -result {4.5000 2.0000 0.5000 0.2500}
+
+test cap-matrix-off-diagonal {cgg at |Vgs| 0.25 V, |Vds| 0.75 V and the other way round is 3.875 and 4.875 fF/um} -body {
+    cap_grid tb
+    list [lindex [cap_entries tb 0.25 0.75] 0] [lindex [cap_entries tb 0.75 0.25] 0]
+} -result {3.8750 4.8750}
+
 test table-short-row {a table row with a missing point is refused} -body {
     fake_table tb {tt} {2} {1.0}
     set tb(id,nfet,tt,2) [list [lrange [lindex $tb(id,nfet,tt,2) 0] 1 end] [lindex $tb(id,nfet,tt,2) 1]]
@@ -199,42 +242,119 @@ test table-garbled-value {a table value that is no number is refused} -body {
 
 # ------------------------------------------------------------------ design input
 test design-valid {the committed design input passes} -body {
-    dict size [sizing::check_design [design_of [file join $root sizing design.tcl]]]
+    dict size [sizing::check_design [design_of [file join $root sizing design.tcl]] $design_bounds]
 } -match regexp -result {^[0-9]+$}
 
 test design-missing-key {a design input without finger_w is refused} -body {
     set design [design_of [file join $root sizing design.tcl]]
-    sizing::check_design [dict remove $design finger_w]
+    sizing::check_design [dict remove $design finger_w] $design_bounds
 } -returnCodes error -match glob -result "*no finger_w*"
 
 test design-garbled {a design value that is no number is refused} -body {
-    sizing::check_design [design_of [file join $cases garbled_design.tcl]]
+    sizing::check_design [design_of [file join $cases garbled_design.tcl]] $design_bounds
 } -returnCodes error -match glob -result "*not a number*"
 
 test design-just-below {a finger just under the kit minimum is refused} -body {
     set design [design_of [file join $root sizing design.tcl]]
-    sizing::check_design [dict replace $design finger_w 0.41]
+    sizing::check_design [dict replace $design finger_w 0.41] $design_bounds
 } -returnCodes error -match glob -result "*outside*"
 
 test design-bias-l-lowest {a bias length at its lower limit of 0.15 um is accepted} -body {
     set design [design_of [file join $root sizing design.tcl]]
-    dict get [sizing::check_design [dict replace $design bias_l 0.15]] bias_l
+    dict get [sizing::check_design [dict replace $design bias_l 0.15] $design_bounds] bias_l
 } -result 0.15
 
 test design-bias-w-widest {a bias width at its upper limit of 100 um is accepted} -body {
     set design [design_of [file join $root sizing design.tcl]]
-    dict get [sizing::check_design [dict replace $design bias_w 100.0]] bias_w
+    dict get [sizing::check_design [dict replace $design bias_w 100.0] $design_bounds] bias_w
 } -result 100.0
 
 test design-margin-above {a full-scale margin of 1.01 is refused} -body {
     set design [design_of [file join $root sizing design.tcl]]
-    sizing::check_design [dict replace $design fullscale_margin_up 1.01]
+    sizing::check_design [dict replace $design fullscale_margin_up 1.01] $design_bounds
 } -returnCodes error -match glob -result "*fullscale_margin_up*outside*"
 
 test design-unknown-key {an unknown design key is refused} -body {
     set design [design_of [file join $root sizing design.tcl]]
-    sizing::check_design [dict replace $design finger_length 2]
+    sizing::check_design [dict replace $design finger_length 2] $design_bounds
 } -returnCodes error -match glob -result "*unknown key*"
+
+test design-bounds-garbled {a bounds row without its high bound is refused} -body {
+    set design [design_of [file join $root sizing design.tcl]]
+    sizing::check_design $design [lrange $design_bounds 0 end-1]
+} -returnCodes error -match glob -result "*rows of key, kind, low and high*"
+
+test design-bounds-reversed {bounds whose low lies above their high are refused} -body {
+    set design [design_of [file join $root sizing design.tcl]]
+    sizing::check_design $design [concat {finger_w number 100.0 0.42} [lrange $design_bounds 4 end]]
+} -returnCodes error -match glob -result "*finger_w run from 100.0 down to 0.42*"
+
+# Every bound of the design file, restated by hand: the bound itself is
+# accepted, being inside, and a value one part in a thousand beyond it is
+# refused. A zero low bound is passed by a thousandth of the high bound and an
+# integer bound by one. A list input is given as one element.
+#   key                   low      below      high        above
+set bound_cases {
+    finger_w              0.42     0.4196     100.0       100.1
+    rise_tolerance        1.0      0.999      3.0         3.003
+    bin_edge_limit        0.01     0.00999    0.3         0.3003
+    sat_ratio_min         0.5      0.4995     1.0         1.001
+    fullscale_margin_up   0.0      -0.001     1.0         1.001
+    fullscale_margin_down 0.0      -0.001     1.0         1.001
+    mirror_pole_target    1e-10    0.999e-10  10e-9       10.01e-9
+    max_code              32       31         63          64
+    wire_io_up            0.0      -1e-17     1e-14       1.001e-14
+    wire_in_up            0.0      -1e-17     1e-14       1.001e-14
+    wire_out_up           0.0      -1e-17     1e-14       1.001e-14
+    wire_io_down          0.0      -1e-17     1e-14       1.001e-14
+    wire_in_down          0.0      -1e-17     1e-14       1.001e-14
+    wire_out_down         0.0      -1e-17     1e-14       1.001e-14
+    bias_current          1e-7     0.999e-7   1e-3        1.001e-3
+    bias_w                0.42     0.4196     100.0       100.1
+    bias_l                0.15     0.14985    100.0       100.1
+    bias_fingers          1        0          64          65
+    dac_node_v            0.1      0.0999     1.0         1.001
+    unit_sat_min          0.5      0.4995     1.0         1.001
+    unit_sigma_margin     0.1      0.0999     1.0         1.001
+    dnl_samples           100      99         1000000     1000001
+    dnl_seed              1        0          2147483647  2147483648
+    unit_fingers          1        0          8           9
+    unit_lengths          0.5      0.4995     8.0         8.008
+    unit_widths           0.42     0.4196     40.0        40.04
+    mim_unit_w            2.0      1.998      30.0        30.03
+    mim_unit_l            2.0      1.998      30.0        30.03
+    c1_units              1        0          400         401
+    c2_units              1        0          2000        2001
+    c_hold_units          0        -1         20          21
+    c_gate                0.0      -1e-14     1e-11       1.001e-11
+    c_gate_swing          0.0      -1e-15     1e-12       1.001e-12
+    c_par_div             0.0      -5e-15     5e-12       5.005e-12
+    c_par_mid             0.0      -5e-15     5e-12       5.005e-12
+    c_par_c1a             0.0      -5e-15     5e-12       5.005e-12
+    c_par_c1b             0.0      -5e-15     5e-12       5.005e-12
+    c_par_out_div         0.0      -1e-15     1e-12       1.001e-12
+    c_par_out             0.0      -5e-15     5e-12       5.005e-12
+    dnl_budget_lsb        0.0      -0.001     1.0         1.001
+    replay_share          0.0      -0.0003    0.3         0.3003
+    replay_target         0.0      -0.0003    0.3         0.3003
+}
+
+test design-bound-cases {the cases below cover every bound of the design file, once} -body {
+    set cases_keys [lsort [lmap {key low below high above} $bound_cases {set key}]]
+    set table_keys [lsort [lmap {key kind low high} $design_bounds {set key}]]
+    list [llength $cases_keys] [expr {[lsort -unique $cases_keys] eq $table_keys}]
+} -result {42 1}
+
+foreach {key low below high above} $bound_cases {
+    foreach {side at beyond} [list low $low $below high $high $above] {
+        test design-bound-$key-$side "$key of $at is accepted and $beyond refused" -body {
+            set design [design_of [file join $root sizing design.tcl]]
+            set kept [dict get [sizing::check_design [dict replace $design $key $at] $design_bounds] $key]
+            set refused [catch {sizing::check_design [dict replace $design $key $beyond] $design_bounds} message]
+            list $kept $refused [string match "design $key *outside*" $message]
+        } -result [list $at 1 1]
+    }
+}
 
 # ------------------------------------------------------------------ divider and budget
 # Kit unit capacitors of the sizing's MIM unit at the typical, high and low
@@ -635,6 +755,10 @@ test script-garbled-design {a garbled design file stops the script} -body {
 test script-broken-design {a design file that is not Tcl stops the script} -body {
     run_sizing -design [file join $cases broken_design.tcl] -out [file join [tcltest::temporaryDirectory] s3]
 } -match glob -result {1 *cannot be read*}
+
+test script-unbounded-design {a design file without its bounds table stops the script} -body {
+    run_sizing -design [file join $cases unbounded_design.tcl] -out [file join [tcltest::temporaryDirectory] s5]
+} -match glob -result {1 *no design_bounds*}
 
 test script-garbled-table {a garbled device table stops the script} -body {
     run_sizing -table [file join $cases garbled_table.tcl] -out [file join [tcltest::temporaryDirectory] s4]

@@ -177,6 +177,38 @@ test wiring-garbled {a capacitor value that is a word is an error} -body {
 } -returnCodes error -match glob -result "*not a number*"
 
 # ------------------------------------------------------------------ log reader
+# Every name that the meas loops of the bench schematic's control block write
+# (xschem/slew_tb.sch), for each of the copies 1, w and 16: out, gup and gdn
+# at boundaries 1 to 5, iup and idn over steps 0 to 4, and kick at boundaries
+# 2 and 3, so 3 x (15 + 10 + 2) = 81 names.
+set bench_names {
+    out_1_1 out_1_2 out_1_3 out_1_4 out_1_5
+    gup_1_1 gup_1_2 gup_1_3 gup_1_4 gup_1_5
+    gdn_1_1 gdn_1_2 gdn_1_3 gdn_1_4 gdn_1_5
+    iup_1_0 iup_1_1 iup_1_2 iup_1_3 iup_1_4
+    idn_1_0 idn_1_1 idn_1_2 idn_1_3 idn_1_4
+    kick_1_2 kick_1_3
+    out_w_1 out_w_2 out_w_3 out_w_4 out_w_5
+    gup_w_1 gup_w_2 gup_w_3 gup_w_4 gup_w_5
+    gdn_w_1 gdn_w_2 gdn_w_3 gdn_w_4 gdn_w_5
+    iup_w_0 iup_w_1 iup_w_2 iup_w_3 iup_w_4
+    idn_w_0 idn_w_1 idn_w_2 idn_w_3 idn_w_4
+    kick_w_2 kick_w_3
+    out_16_1 out_16_2 out_16_3 out_16_4 out_16_5
+    gup_16_1 gup_16_2 gup_16_3 gup_16_4 gup_16_5
+    gdn_16_1 gdn_16_2 gdn_16_3 gdn_16_4 gdn_16_5
+    iup_16_0 iup_16_1 iup_16_2 iup_16_3 iup_16_4
+    idn_16_0 idn_16_1 idn_16_2 idn_16_3 idn_16_4
+    kick_16_2 kick_16_3
+}
+
+test log-names-bench {the reader asks for the 81 names of the bench's meas loops, none twice: out, gup and gdn at boundaries 1 to 5, iup and idn over steps 0 to 4, kick at 2 and 3, for copies 1, w and 16} -body {
+    set names [slew::log_names]
+    list [llength $names] [llength [lsort -unique $names]] \
+         [lmap name $bench_names { if {$name in $names} continue; set name }] \
+         [lmap name $names { if {$name in $bench_names} continue; set name }]
+} -result {81 81 {} {}}
+
 test log-missing {a missing run log is an error} -body {
     slew::read_log [file join $cases no_such.log] [slew::log_names]
 } -returnCodes error -match glob -result "*missing*"

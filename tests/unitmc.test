@@ -63,23 +63,47 @@ test log-garbled {a line of the wrong length fails} -body {
 test deck-instances {every unit is drawn finger by finger} -body {
     set sizing {dac_up_array {w 14 l 2.5 fingers 2} dac_down_array {w 12 l 2.5 fingers 2}
                 dac_lsb_up 36e-6 dac_lsb_down 30e-6 dac_node_v 0.35}
-    set deck [unitmc::deck lib.spice $sizing 3 7]
+    set deck [unitmc::deck lib.spice $sizing 3 7 tt]
     list [regexp -all -line {^x\S+ .*sky130_fd_pr__nfet_01v8 w=7.000 l=2.5$} $deck] \
          [regexp -all -line {^x\S+ .*sky130_fd_pr__nfet_01v8 w=6.000 l=2.5$} $deck] \
          [regexp -line {^\.option seed=7$} $deck]
 } -result {14 14 1}
 
-test deck-corner {the slow and cold corner takes its model section and temperature} -body {
+# The specification's corner table: tt at 27 C, ss_cold on the ss models at
+# -40 C. The deck of each corner that the Monte Carlo runs takes the kit's
+# section with mismatch and that temperature, and no other corner's.
+test deck-corner-tt {the typical deck takes tt_mm at 27 C} -body {
     set sizing {dac_up_array {w 14 l 3 fingers 2} dac_down_array {w 14 l 4 fingers 2}
                 dac_lsb_up 36e-6 dac_lsb_down 30e-6 dac_node_v 0.35}
-    set deck [unitmc::deck lib.spice $sizing 1 7 ss_mm -40]
-    list [regexp -line {^\.lib lib\.spice ss_mm$} $deck] [regexp -line {^\.temp -40$} $deck] \
-         [regexp -line {tt_mm} $deck]
-} -result {1 1 0}
+    set deck [unitmc::deck lib.spice $sizing 1 7 tt]
+    list [regexp -line {^\.lib lib\.spice tt_mm$} $deck] [regexp -all -line {^\.temp } $deck] \
+         [regexp -line {^\.temp 27$} $deck] [regexp -line {ss_mm} $deck]
+} -result {1 1 1 0}
+
+test deck-corner-ss-cold {the slow and cold deck takes ss_mm at -40 C} -body {
+    set sizing {dac_up_array {w 14 l 3 fingers 2} dac_down_array {w 14 l 4 fingers 2}
+                dac_lsb_up 36e-6 dac_lsb_down 30e-6 dac_node_v 0.35}
+    set deck [unitmc::deck lib.spice $sizing 1 7 ss_cold]
+    list [regexp -line {^\.lib lib\.spice ss_mm$} $deck] [regexp -all -line {^\.temp } $deck] \
+         [regexp -line {^\.temp -40$} $deck] [regexp -line {tt_mm} $deck]
+} -result {1 1 1 0}
+
+test deck-corner-unknown {a corner that the Monte Carlo does not run is refused} -body {
+    set sizing {dac_up_array {w 14 l 3 fingers 2} dac_down_array {w 14 l 4 fingers 2}
+                dac_lsb_up 36e-6 dac_lsb_down 30e-6 dac_node_v 0.35}
+    unitmc::deck lib.spice $sizing 1 7 ff_hot
+} -returnCodes error -match glob -result "*no corner ff_hot*"
 
 test sizing-missing {a sizing output without the unit target fails} -body {
     set path [makeFile "dict set sizing dac_lsb_up 1e-6" sizing_short.tcl]
     unitmc::read_sizing $path
 } -returnCodes error -match glob -result "*has no*"
+
+# ------------------------------------------------------------------ command
+test command-no-arguments {the command without arguments exits 1 with its usage} -body {
+    set status [catch {exec [info nameofexecutable] [file join $root sizing unitmc.tcl] 2>@1} output options]
+    set code [expr {$status ? [lindex [dict get $options -errorcode] 2] : 0}]
+    list $code [lindex [split $output "\n"] 0]
+} -result {1 {unitmc: usage: unitmc.tcl SIZING_FILE RUN_FOLDER REPORT_FILE}}
 
 cleanupTests
