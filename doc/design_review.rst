@@ -543,3 +543,58 @@ VDD and VDD5, sf and fs, or the MIM voltage coefficient.
      - low
      - Section 7's power case is to be run again with the load of 2.16 pF.
      - Row mean_power (frame bench, build step 7).
+
+11. Review of the layout rules and checks of build steps 1 to 2b
+================================================================
+
+A review of what build steps 1 to 2b landed read the layout rule tables
+against the SkyWater SKY130 periphery rules and the kit's Magic and KLayout
+decks, ran a seeded mutation score over the project's own checks and
+post-processing, and worked one figure of each new kind again outside the
+project. Every rule value and every re-derived figure agreed. The table
+below gives what did not, and what covers each now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - The guard ring's 0.29 um width was cited to two diffusion rules (licon.5c, hvdifftap.14); the tap's own rule is licon.7.
+     - low
+     - The primitive and the README cite licon.1 for the contact and licon.7 for the tap's enclosure of it; the value stays.
+     - Both DRC decks in every sign-off run check licon.7 on every ring.
+   * - K2
+     - Each cell kept out half of its own well spacing, so a 10 V well beside a 5 V well met at 1.25 + 1.0 = 2.25 um against hv.nwell.1's 2.5 um, and a 5 V well beside a 1.8 V well at 1.0 + 0.635 = 1.635 um against hvnwell.8's 2.0 um.
+     - medium
+     - Every well keeps out half of the largest spacing that it can face, 1.25 um, since any well can face a 10 V one.
+     - tests/layout/guard_ring.tcl cases guard_ring-4.7 (10 V and 5 V, 5 V and 1.8 V, 10 V and 1.8 V, each in both orders, wells 2.5 um apart at abutting keep-outs), 4.5, 4.8 and 9.1.
+   * - K3
+     - The shv_nwell tag of a 10 V well (hv.X.6) was a label on Magic's comment layer, which Magic does not write to GDS, and no deck that sign-off runs checks hv.nwell.1. The kit's full KLayout deck keys the rule to vhvi, which the rules give to 12 V to 16 V terminals and which its vhvi.3 refuses over hvi; on a copy of pu_mirror with vhvi over the well and an nwell 2.4 um away it reported vhvi.3 and no hv.nwell.1.
+     - medium
+     - The tag is removed. The project's ring check holds every 10 V well (an n tap on VHV) 2.5 um from each nwell on another net.
+     - tests/ringcheck.test cases ringcheck-well-under (2.49 um fails), ringcheck-well-at (2.50 um passes), ringcheck-well-5v (a 5 V well 2.4 um from a 1.8 V well is not held to the rule), ringcheck-well-near-left and -right, ringcheck-well-same-net; ``make ringcheck`` on every built layout.
+   * - K4
+     - Seeded mutants of the project's checks lived: the usage exits of sizing/unitmc.tcl and layout/check/shieldcheck.tcl, hand::cap_matrix's axes and weights, ringcheck::bounds with the least left edge not first, the GDS reader on a turned array with a non-square lattice, slew::log_names for steps 3 and 4, the design inputs' bounds, and the temperature line of unitmc's deck.
+     - low
+     - The design inputs' bounds are stated once, beside the inputs in sizing/design.tcl; unitmc writes its deck by corner name.
+     - tests/unitmc.test command-no-arguments and deck-corner-*; tests/shieldcheck.test command-no-arguments; tests/sizing.test cap-matrix-middle, cap-matrix-off-diagonal and design-bound-*; tests/ringcheck.test ringcheck-bounds and gds-array-turned; tests/slew_post.test log-names-bench.
+   * - K5
+     - About 9,000 lines of doc/runs were decks written by scripts, with the kit's absolute path in them.
+     - low
+     - The scripts write their decks into build/runs with the kit from PDK_ROOT; the written decks are deleted, and each came back byte for byte from its script.
+     - The run folders' READMEs name each script and what it writes.
+   * - K6
+     - divider_array runs with capacitance only, since Magic's resistance extraction fails on a cell with no MOS, and nothing stood in for its wiring's resistance.
+     - low
+     - A hand estimate (plan changes, section 11) puts the lag of the divider node at the sampling edge under 1 mV at the output.
+     - The hand estimate only; no bench simulates the array's wiring resistance.
+   * - K7
+     - Plan change section 7 still described the 610 um output PMOS of the sizing before section 12.
+     - low
+     - Section 7 gives the 570 um sizing's leakage (0.940 uA at tt, 0.937 uA at ff and 125 C) and says that its transmit and calibration rows have not been run again.
+     - doc/runs/pd_leak_point.tcl; row mean_power (frame bench, build step 7).
