@@ -21,12 +21,12 @@ BENCHES        := slew_tb
 # Cells that the floorplan places under the MIM array's met2 shield
 UNDER_SHIELD   := dac_up_array dac_down_array
 
-.PHONY: all build devchar unitchar sizing unitmc layout netlists ringcheck shieldcheck signoff test check clean
+.PHONY: all build devchar unitchar sizing unitmc layout pex netlists ringcheck shieldcheck signoff test check clean
 
 # ------------------------------------------------------------------ main job
 all: build signoff
 
-build: build/devchar/device_table.tcl build/unitchar/unit_table.tcl sizing build/sizing/unit_mc.txt layout netlists
+build: build/devchar/device_table.tcl build/unitchar/unit_table.tcl sizing build/sizing/unit_mc.txt layout pex netlists
 
 # ------------------------------------------------------------------ device table
 # The committed table is renewed with 'make devchar'; every build remakes a
@@ -77,6 +77,15 @@ ringcheck: build/gds/.done
 # Cells under the MIM array's shield may use li1 and met1 only.
 shieldcheck: build/gds/.done
 	$(TCLSH) layout/check/shieldcheck.tcl $(UNDER_SHIELD:%=build/gds/%.gds)
+
+# ------------------------------------------------------------------ extraction
+# pu_mirror's wire-resistance network without its rings, the netlist that
+# sign-off simulates for it (extracted in signoff/pulser.toml).
+pex: build/pex/pu_mirror.spice
+
+build/pex/pu_mirror.spice: build/gds/.done layout/reduced_rc.tcl
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/reduced_rc.tcl < /dev/null
+	test -s $@
 
 # ------------------------------------------------------------------ schematics
 netlists: $(BENCHES:%=build/xschem/%.spice)

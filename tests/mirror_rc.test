@@ -1,5 +1,5 @@
 # ==============================================================================
-# mirror_rc.test  pu_mirror with wire resistance against C only
+# mirror_rc.test  pu_mirror's reduced wire resistance against the whole
 # ==============================================================================
 
 package require tcltest
@@ -10,10 +10,12 @@ set work [file join $root build tests mirror_rc]
 file delete -force $work
 file mkdir $work
 
-# The slew bench runs pu_mirror extracted with capacitance only, because
-# its resistance mesh is too slow to simulate in CI. This file holds the
-# cell with wire resistance to the C-only one at two bias points, in DC and
-# at three frequencies around the mirror pole, at tt.
+# The slew bench runs pu_mirror on the project's own extraction
+# (layout/reduced_rc.tcl), which leaves the rings and taps out of the
+# resistance network and reduces the rest, because Magic's whole network is
+# too slow to simulate in CI. This file holds the reduced cell to the whole
+# network at two bias points, in DC and at three frequencies around the
+# mirror pole, at tt.
 
 # ------------------------------------------------------------------ limits
 #   what              largest relative difference
@@ -51,30 +53,33 @@ proc compare_runs {reference trial} {
 }
 
 # ------------------------------------------------------------------ runs
-proc extract {pex} {
+# The reduced network is the configuration's own; an empty pu_ext takes
+# Magic's whole wire-resistance network through signoff.
+proc extract {kind} {
     global root work
     set built [file join $root build extracted pu_mirror.spice]
     file delete -force $built
+    set options [expr {$kind eq "full" ? [list -D pu_ext=] : {}}]
     set cwd [pwd]
     cd $root
-    set status [catch {exec signoff extract signoff/pulser.toml pu_mirror -D pu_pex=$pex 2>@1} output]
+    set status [catch {exec signoff extract signoff/pulser.toml pu_mirror {*}$options 2>@1} output]
     cd $cwd
-    if {$status || ![file readable $built]} { error "signoff extract failed for $pex:\n$output" }
-    file copy -force $built [file join $work pu_mirror_$pex.spice]
+    if {$status || ![file readable $built]} { error "signoff extract failed for $kind:\n$output" }
+    file copy -force $built [file join $work pu_mirror_$kind.spice]
 }
 
 # Output current at each input current, and the output's AC magnitude at
 # each frequency, for one netlist.
-proc measure {pex inputs} {
+proc measure {kind inputs} {
     global work frequencies
-    set dir [file join $work $pex]
+    set dir [file join $work $kind]
     file mkdir $dir
     set f [open [file join $dir .spiceinit] w]
     puts $f "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
     close $f
-    set lines [list "* pu_mirror $pex" \
+    set lines [list "* pu_mirror $kind" \
         ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" \
-        ".include [file join $work pu_mirror_$pex.spice]" \
+        ".include [file join $work pu_mirror_$kind.spice]" \
         "vrail rail 0 10" "iin in 0 dc [lindex $inputs 0] ac 1" "vout out 0 5" \
         "xdut rail in out 0 pu_mirror" ".control"]
     foreach input $inputs index {0 1} {
@@ -92,10 +97,10 @@ proc measure {pex inputs} {
     cd $dir
     set status [catch {exec ngspice -b run.sp 2>@1} output]
     cd $cwd
-    if {$status} { error "ngspice failed for $pex:\n$output" }
+    if {$status} { error "ngspice failed for $kind:\n$output" }
     set values {}
     foreach name {dc_0 dc_1 ac_0 ac_1 ac_2} {
-        if {![regexp -line "^$name = (\\S+)" $output -> value]} { error "ngspice printed no $name for $pex" }
+        if {![regexp -line "^$name = (\\S+)" $output -> value]} { error "ngspice printed no $name for $kind" }
         dict set values $name $value
     }
     return $values
@@ -133,20 +138,42 @@ set sizing {}
 set sizing_file [file join $root build sizing sizing.tcl]
 if {[file readable $sizing_file]} { source $sizing_file }
 
-test pu-mirror-rc {wire resistance moves pu_mirror by less than the limits} -body {
+test pu-mirror-rc {the reduced network moves pu_mirror by less than the limits from the whole one} -body {
     if {![dict exists $sizing small_up]} { error "no sizing output; run make sizing" }
     set gain [dict get $sizing gain]
     set inputs [list [expr {[dict get $sizing small_up] / $gain}] [expr {63 * [dict get $sizing dac_lsb_up]}]]
-    extract c
-    extract rc
-    set reference [measure c $inputs]
-    set trial [measure rc $inputs]
+    extract full
+    extract reduced
+    set reference [measure full $inputs]
+    set trial [measure reduced $inputs]
     lassign [compare_runs $reference $trial] worst over
     dict for {name value} $reference {
-        puts [format "pu_mirror %-5s c %-12.6g rc %-12.6g difference %+.4f" $name $value \
+        puts [format "pu_mirror %-5s full %-12.6g reduced %-12.6g difference %+.4f" $name $value \
             [dict get $trial $name] [expr {[dict get $trial $name] / $value - 1.0}]]
     }
     set over
+} -result {}
+
+# The reduction must leave wire resistance on the gate straps, the drain bus
+# and the source bus, so that the network is not capacitance only.
+test pu-mirror-rc-wired {the reduced network holds resistors on IN, OUT and VHV} -body {
+    set path [file join $work pu_mirror_reduced.spice]
+    if {![file readable $path]} { error "no reduced netlist; the case pu-mirror-rc extracts it" }
+    set f [open $path r]
+    set text [read $f]
+    close $f
+    set counts [dict create IN 0 OUT 0 VHV 0]
+    foreach line [split $text "\n"] {
+        if {![regexp -nocase {^\s*r\S*\s+(\S+)\s+(\S+)} $line -> a b]} { continue }
+        set net [regsub {__.*$} $a {}]
+        if {[regsub {__.*$} $b {}] eq $net && [dict exists $counts $net]} { dict incr counts $net }
+    }
+    set bare {}
+    dict for {net count} $counts {
+        puts "pu_mirror reduced: $count resistors on $net"
+        if {$count == 0} { lappend bare $net }
+    }
+    set bare
 } -result {}
 
 cleanupTests
