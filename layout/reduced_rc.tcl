@@ -352,9 +352,12 @@ proc reduced_rc::write_netlist {circuit path} {
     set nodes {}
     foreach device $devices { foreach node [lrange $device 1 4] { dict set nodes $node 1 } }
     foreach resistor $resistors { dict set nodes [lindex $resistor 0] 1; dict set nodes [lindex $resistor 1] 1 }
-    puts [format "reduced_rc: %s: %d devices, %d nodes, %d resistors, %d capacitors, %.1f fF; Magic wrote %d resistors" \
+    set magic_nodes {}
+    foreach resistor [dict get $circuit resistors] { dict set magic_nodes [lindex $resistor 0] 1; dict set magic_nodes [lindex $resistor 1] 1 }
+    foreach device [dict get $circuit devices] { foreach node [lrange $device 1 4] { dict set magic_nodes $node 1 } }
+    puts [format "reduced_rc: %s: %d devices, %d nodes, %d resistors, %d capacitors, %.1f fF; Magic wrote %d nodes, %d resistors" \
         $cell [llength $devices] [dict size $nodes] [llength $resistors] [dict size $capacitors] [expr {$total * 1e15}] \
-        [llength [dict get $circuit resistors]]]
+        [dict size $magic_nodes] [llength [dict get $circuit resistors]]]
 }
 
 # Every device terminal must reach its net's port through the resistors.

@@ -15,6 +15,7 @@ doc/plan_changes.rst.
 |---|---|
 | `make` | builds every layout and netlist from source, runs the sizing script, and runs `signoff run signoff/pulser.toml` |
 | `make test` | builds, runs every test of the project (`tclsh tests/run.tcl`, ending in a line `N passed, N failed, N listed misses`), then `signoff run signoff/pulser.toml` |
+| `make pex` | writes pu_mirror's own wire-resistance extraction, build/pex/pu_mirror.spice, which sign-off simulates |
 | `make devchar` | renews the committed device table sizing/device_table.tcl from sizing/devchar.sp |
 | `make report` | renews the committed doc/sizing_report.txt |
 | `make unitchar` | renews the committed unit table sizing/unit_table.tcl: DAC unit candidates and the MIM unit capacitor at three corners |
@@ -39,16 +40,33 @@ everything that failed stands in signoff/pending, the one list of what is not
 yet met or not yet built.
 
 The cells are extracted with wire resistance (`parasitics = "rc"`), except
-pu_mirror in the slew bench and divider_array. The resistance network of
-pu_mirror still holds about 20,000 resistors, most of them on its VHV and
-VSS rings, and a slew run with it is more than three times slower than with
-capacitance only, which CI cannot afford. The row channel:case:pu_mirror_rc
-in signoff/pending says so, and tests/mirror_rc.test holds the cell's
-resistive extraction to its capacitive one in DC and AC. Magic's resistance
-extraction fails on a cell with no MOS device, so divider_array runs with
-capacitance only; a hand estimate of its wiring's resistance (plan changes,
-section 11) puts the lag that it adds at the sampling edge under 1 mV at the
-output.
+divider_array. Magic's resistance extraction fails on a cell with no MOS
+device, so divider_array runs with capacitance only; a hand estimate of its
+wiring's resistance (plan changes, section 11) puts the lag that it adds at
+the sampling edge under 1 mV at the output.
+
+pu_mirror is simulated on the project's own extraction instead
+(`extracted`), build/pex/pu_mirror.spice, which `make` writes with
+layout/reduced_rc.tcl. Magic's whole network of that cell holds about
+21,000 resistors once signoff has reduced it, most of them on the VHV
+guard ring, which is too slow for the slew bench in CI. The project's
+extraction leaves the guard rings and body taps out of Magic's resistance
+network and does not extract VSS, which feeds no device. It puts each
+device's body on its source, since the tap strips tie the well to the
+source straps and no current flows in it. It then removes every inner node
+with three neighbours or fewer, which is exact, and joins the ends of every
+resistor under 1 ohm. The gate straps, the drain bus and the source bus
+stay, and the 1,670.9 fF of wiring capacitance that Magic finds between
+each pair of nets is spread half over the pieces of either net. The table
+below gives the network's size, as `make pex` prints it.
+
+| Network | Devices | Nodes | Resistors |
+|---|---|---|---|
+| Magic, rings and taps left out | 189 | 2,482 | 3,190 |
+| reduced, as simulated | 189 | 1,056 | 1,808 |
+
+tests/mirror_rc.test holds the reduced network to Magic's whole one in
+DC and AC, within 0.5 % and 2 %; the worst difference is 0.05 %.
 
 ## Guard rings
 
@@ -211,7 +229,7 @@ tests, tests/mirror_rc.test takes about 20 seconds.
 |---|---|
 | sizing/ | sizing script, hand model, device and unit characterisation with their tables, unit pair Monte Carlo, bench post-processing |
 | benches/ | SPICE decks of the unit array and divider benches |
-| layout/ | Magic Tcl primitives (prim/), cell generators (cells/), the guard-ring and shield checks (check/) |
+| layout/ | Magic Tcl primitives (prim/), cell generators (cells/), the guard-ring and shield checks (check/), pu_mirror's own wire-resistance extraction (reduced_rc.tcl) |
 | xschem/ | cell symbols and benches |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | tests/ | test files; cases/ holds the inputs that the project writes, fixtures/ those from elsewhere |
