@@ -203,25 +203,33 @@ pfet_01v8_lvt instead of pfet_01v8, because a pfet_01v8 pair cannot compare a
 ## CI cost
 
 The table below gives the wall time of each stage of `make test` in a clean
-clone of build step 2b with an empty HOME, under `taskset -c 0,1` as on the
-2-core CI machine, read from the time stamps of one `.ci/run`; `apt-get`
-found its packages installed and took 2 s. In the sign-off run report.json
-gave 11 s for DRC, 124 s for LVS and 130 s for extraction, which run side
-by side, 246 s for the spec check (the slew bench's copies at three
-corners, the unit array bench with 40 mismatch runs at tt and at ss_cold,
-and the divider bench) and 7 s for the two planted faults. Of the project
-tests, tests/mirror_rc.test takes about 20 seconds.
+clone with an empty HOME, under `taskset -c 4,5` as on the 2-core CI
+machine, read from the time stamps of one `.ci/run` of this change (pu_mirror
+on its reduced wire-resistance network) and of one of the commit before it
+(696b358, pu_mirror with capacitance only), run one after the other on the
+same machine; `apt-get` found its packages installed. In the sign-off run of
+this change report.json gave 12 s for DRC, 234 s for LVS and 238 s for
+extraction, which run side by side with the benches, 457 s for the spec
+check (the slew bench's copies at three corners, the unit array bench with
+40 mismatch runs at tt and at ss_cold, and the divider bench) and 8 s for
+the two planted faults. Of the project tests, tests/mirror_rc.test takes
+about 20 seconds.
 
-| Stage | 2 cores (s) |
-|---|---|
-| device table, three corners | 24 |
-| unit table, three corners | 14 |
-| sizing script | 85 |
-| unit pair Monte Carlo, tt and ss_cold | 11 |
-| layout generators and schematic netlists | 2 |
-| project tests | 48 |
-| signoff run | 253 |
-| total, with packages and tool checks | 439 |
+| Stage | 2 cores, before (s) | 2 cores, this change (s) |
+|---|---|---|
+| device table, three corners | 21 | 26 |
+| unit table, three corners | 14 | 19 |
+| sizing script | 82 | 86 |
+| unit pair Monte Carlo, tt and ss_cold | 10 | 10 |
+| layout generators, pu_mirror extraction, schematic netlists | 3 | 3 |
+| project tests | 51 | 49 |
+| signoff run | 272 | 465 |
+| total, with packages and tool checks | 455 | 662 |
+
+The slew bench alone (`signoff sim signoff/pulser.toml slew --corner
+tt,ss_cold,ff_hot`, one corner a core under `taskset -c 4-7`) took 230 s
+to 245 s a corner on the reduced network, against 128 s to 136 s with
+pu_mirror's capacitance only.
 
 ## Layout
 
