@@ -323,7 +323,7 @@ below. Each comes from a run of this step and is covered as the table gives.
      - Sign-off's wire-resistance extraction keeps every node. Build step 1's pu_mirror, whose rings and tap strips were contacted every 0.34 um, gave 57,008 resistors on VHV, and its slew run did not finish within 30 minutes.
      - low
      - Ring contacts 0.85 um apart, inside the ring rule, and body tap strips contacted every 1.02 um and tied to metal1 only under the source straps: 20,082 resistors in all. pu_mirror still runs the slew bench with capacitance only, because that is still more than three times slower (pending row).
-     - Pending row channel:case:pu_mirror_rc, with tests/mirror_rc.test standing in.
+     - Since the repairs of section 11 (finding K8) pu_mirror runs the slew bench on the project's own extraction, Magic's network without the rings and taps, reduced to 1,056 nodes and 1,808 resistors; tests/mirror_rc.test holds it to Magic's whole network within 0.05 % in DC and AC.
 
 
 8. Findings of build step 2b
@@ -593,6 +593,11 @@ below gives what did not, and what covers each now.
      - low
      - A hand estimate (plan changes, section 11) puts the lag of the divider node at the sampling edge under 1 mV at the output.
      - The hand estimate only; no bench simulates the array's wiring resistance.
+   * - K8
+     - pu_mirror ran the slew bench with capacitance only, because sign-off's wire-resistance extraction of it (about 21,000 resistors, most on the VHV ring) made a corner more than three times slower; its only cover was a DC and AC comparison of the two extractions.
+     - medium
+     - The project's own extraction (layout/reduced_rc.tcl, plan changes section 13) leaves the rings and taps out of Magic's network, puts each body on its source and reduces the rest; sign-off simulates it (extracted).
+     - Slew rows hand_model_slew, replay_context and end_level at tt, ss_cold and ff_hot on it; tests/mirror_rc.test against Magic's whole network; tests/reduced_rc.test for the reduction.
    * - K7
      - Plan change section 7 still described the 610 um output PMOS of the sizing before section 12.
      - low

@@ -491,3 +491,42 @@ and end_level within 0.029 V, and the mirrors take 8,186 um2 and 674 um2.
 With 570 um of output PMOS, doc/runs/pd_leak_point.tcl gives 0.94 uA of
 power-down leakage at tt and ff and 125 C, in place of section 7's 1.01 uA
 for 610 um; section 7's mean power is not yet run again (finding V7).
+
+13. Wire resistance of the pull-up mirror
+=========================================
+
+The pull-up mirror now signs off on the project's own wire-resistance
+extraction, which sign-off simulates in its place (the cell's extracted
+netlist). Magic's resistance extraction of the cell holds about 21,000
+resistors once sign-off has reduced it, most of them on the VHV guard ring,
+and the slew bench on it was too slow for CI. Magic 8.3 cannot reduce the
+network itself: its resistance tolerance and simplification leave the
+10,560 resistors that it writes as they are, and its threshold only selects
+whole nets. layout/reduced_rc.tcl therefore leaves VSS, which feeds no
+device, and the tap contacts out of Magic's network, so that the guard
+rings and tap strips drop out. It puts each body on its source, removes the
+inner nodes of three neighbours or fewer and joins resistors under 1 ohm.
+The network keeps the gate straps and the drain and source buses, with
+1,056 nodes, 1,808 resistors and 1,670.9 fF of wiring against 1,670.2 fF in
+Magic's capacitance-only extraction.
+
+Against Magic's whole network (tests/mirror_rc.test) the reduced cell
+differs by at most 0.05 % in DC and at 1 MHz to 30 MHz, where capacitance
+alone differs by up to 0.30 %. In the slew bench (``signoff sim
+signoff/pulser.toml slew`` at tt, ss_cold and ff_hot) the rows moved as the
+table below gives. The largest positive end-level error rose from 0.0004 V
+to 0.0124 V at level 16, P1, at tt, which fits about 0.3 % more pull-up
+current with wire resistance, and a corner took 230 s to 245 s against
+128 s to 136 s.
+
+===================================  =============================  =============================
+Row (worst, tt / ss_cold / ff_hot)   capacitance only               reduced wire resistance
+===================================  =============================  =============================
+hand_model_slew                      -0.0164 / -0.0160 / -0.0164    -0.0151 / -0.0143 / -0.0155
+replay_context (V)                   0.0207 / 0.0161 / 0.0275       0.0208 / 0.0162 / 0.0277
+end_level (V)                        -0.0229 / -0.0288 / -0.0230    -0.0228 / -0.0288 / -0.0204
+===================================  =============================  =============================
+
+The body on its source and the taps left out are modelling choices that no
+bench checks against the whole network in a transient. Putting the bodies
+on the VHV port instead moved the DC current by -0.2 %.

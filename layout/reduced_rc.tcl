@@ -387,6 +387,9 @@ proc reduced_rc::find_root {name node} {
 }
 
 # ------------------------------------------------------------------ main
+# Only inside Magic; tclsh sources the procedures for the tests.
+if {[info commands ::magic::extresist] eq {}} { return }
+
 if {[catch {
     set circuit [reduced_rc::read_magic [reduced_rc::run_magic]]
     set circuit [reduced_rc::bodies_on_sources $circuit]

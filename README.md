@@ -67,6 +67,7 @@ below gives the network's size, as `make pex` prints it.
 
 tests/mirror_rc.test holds the reduced network to Magic's whole one in
 DC and AC, within 0.5 % and 2 %; the worst difference is 0.05 %.
+tests/reduced_rc.test holds the reduction to small networks worked by hand.
 
 ## Guard rings
 
