@@ -204,28 +204,28 @@ pfet_01v8_lvt instead of pfet_01v8, because a pfet_01v8 pair cannot compare a
 ## CI cost
 
 The table below gives the wall time of each stage of `make test` in a clean
-clone with an empty HOME, under `taskset -c 4,5` as on the 2-core CI
-machine, read from the time stamps of one `.ci/run` of this change (pu_mirror
-on its reduced wire-resistance network) and of one of the commit before it
-(696b358, pu_mirror with capacitance only), run one after the other on the
-same machine; `apt-get` found its packages installed. In the sign-off run of
-this change report.json gave 12 s for DRC, 234 s for LVS and 238 s for
-extraction, which run side by side with the benches, 457 s for the spec
-check (the slew bench's copies at three corners, the unit array bench with
-40 mismatch runs at tt and at ss_cold, and the divider bench) and 8 s for
-the two planted faults. Of the project tests, tests/mirror_rc.test takes
-about 20 seconds.
+clone with an empty HOME, under `taskset -c 0,1` as on the 2-core CI
+machine, read from the time stamps of the files that each stage writes in
+one `.ci/run` of the repair change (pu_mirror on its reduced wire-resistance
+network), beside those of one `.ci/run` of the commit before it (696b358,
+pu_mirror with capacitance only) under `taskset -c 4,5`. `apt-get` found its
+packages installed. In the sign-off run of the repair change report.json
+gave 11 s for DRC, 221 s for LVS and 224 s for extraction, which run side by
+side with the benches, 427 s for the spec check (the slew bench's copies at
+three corners, the unit array bench with 40 mismatch runs at tt and at
+ss_cold, and the divider bench) and 6 s for the two planted faults. Of the
+project tests, tests/mirror_rc.test takes about 20 seconds.
 
-| Stage | 2 cores, before (s) | 2 cores, this change (s) |
+| Stage | 2 cores, before (s) | 2 cores, repair change (s) |
 |---|---|---|
-| device table, three corners | 21 | 26 |
-| unit table, three corners | 14 | 19 |
-| sizing script | 82 | 86 |
-| unit pair Monte Carlo, tt and ss_cold | 10 | 10 |
-| layout generators, pu_mirror extraction, schematic netlists | 3 | 3 |
-| project tests | 51 | 49 |
-| signoff run | 272 | 465 |
-| total, with packages and tool checks | 455 | 662 |
+| packages, tool checks, device table at three corners | 21 | 25 |
+| unit table, three corners | 14 | 14 |
+| sizing script | 82 | 84 |
+| unit pair Monte Carlo, tt and ss_cold | 10 | 12 |
+| layout generators, pu_mirror extraction, schematic netlists | 3 | 4 |
+| project tests | 51 | 52 |
+| signoff run | 272 | 432 |
+| total | 455 | 623 |
 
 The slew bench alone (`signoff sim signoff/pulser.toml slew --corner
 tt,ss_cold,ff_hot`, one corner a core under `taskset -c 4-7`) took 230 s
