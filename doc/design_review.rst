@@ -567,7 +567,7 @@ below gives what did not, and what covers each now.
      - The guard ring's 0.29 um width was cited to two diffusion rules (licon.5c, hvdifftap.14); the tap's own rule is licon.7.
      - low
      - The primitive and the README cite licon.1 for the contact and licon.7 for the tap's enclosure of it; the value stays.
-     - Both DRC decks in every sign-off run check licon.7 on every ring.
+     - Magic's full deck, which every sign-off run applies, checks licon.7 on every ring; the kit's precheck deck that sign-off also runs has no licon.7.
    * - K2
      - Each cell kept out half of its own well spacing, so a 10 V well beside a 5 V well met at 1.25 + 1.0 = 2.25 um against hv.nwell.1's 2.5 um, and a 5 V well beside a 1.8 V well at 1.0 + 0.635 = 1.635 um against hvnwell.8's 2.0 um.
      - medium

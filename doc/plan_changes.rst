@@ -508,7 +508,8 @@ rings and tap strips drop out. It puts each body on its source, removes the
 inner nodes of three neighbours or fewer and joins resistors under 1 ohm.
 The network keeps the gate straps and the drain and source buses, with
 1,056 nodes, 1,808 resistors and 1,670.9 fF of wiring against 1,670.2 fF in
-Magic's capacitance-only extraction.
+Magic's capacitance-only extraction of the cell (``signoff extract`` with
+capacitance only, before this change).
 
 Against Magic's whole network (tests/mirror_rc.test) the reduced cell
 differs by at most 0.05 % in DC and at 1 MHz to 30 MHz, where capacitance
@@ -528,5 +529,6 @@ end_level (V)                        -0.0229 / -0.0288 / -0.0230    -0.0228 / -0
 ===================================  =============================  =============================
 
 The body on its source and the taps left out are modelling choices that no
-bench checks against the whole network in a transient. Putting the bodies
-on the VHV port instead moved the DC current by -0.2 %.
+bench checks against the whole network in a transient. In a scratch run of
+the mirror_rc deck, not kept, putting the bodies on the VHV port instead
+moved the DC current by -0.2 %.

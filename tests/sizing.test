@@ -289,7 +289,7 @@ test design-bounds-reversed {bounds whose low lies above their high are refused}
     sizing::check_design $design [concat {finger_w number 100.0 0.42} [lrange $design_bounds 4 end]]
 } -returnCodes error -match glob -result "*finger_w run from 100.0 down to 0.42*"
 
-# Every bound of the design file, restated by hand: the bound itself is
+# Every bound of the design file, restated in this test: the bound itself is
 # accepted, being inside, and a value one part in a thousand beyond it is
 # refused. A zero low bound is passed by a thousandth of the high bound and an
 # integer bound by one. A list input is given as one element.

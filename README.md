@@ -67,7 +67,8 @@ below gives the network's size, as `make pex` prints it.
 
 tests/mirror_rc.test holds the reduced network to Magic's whole one in
 DC and AC, within 0.5 % and 2 %; the worst difference is 0.05 %.
-tests/reduced_rc.test holds the reduction to small networks worked by hand.
+tests/reduced_rc.test holds the reduction to small networks whose resistances
+and capacitances follow from a hand calculation.
 
 ## Guard rings
 
@@ -110,8 +111,8 @@ The same primitive draws the 1.8 V rings, with the 1.8 V taps and their own
 rules held beside the HV ones: a p tap ring on VSS for nfet_01v8 and an n tap
 ring inside its nwell for pfet_01v8. The DAC unit arrays (dac_up_array and
 dac_down_array, from layout/prim/unit_array.tcl) sit in such a p tap ring.
-The ring check reads only the HV rules and passes a cell that holds no HV
-device.
+The ring check reads only the HV rules and the well spacing, and passes a
+cell that holds no HV device.
 
 ## DAC unit arrays
 
