@@ -358,7 +358,7 @@ Monte Carlo (``make unitmc``).
      - The first DAC arrays ran drain tracks, gate and VSS trunks on met2, so they could not lie under the MIM array's met2 shield, which the area goal assumed.
      - high
      - The arrays are redrawn in li1 and met1 only: horizontal drain tracks in the drain gaps, li1 gate bands and trunk, risers outside the ring with li1 bridges under the higher bits, VSS buses to one met1 trunk.
-     - make shieldcheck (tests/shieldcheck.test on the built cells) and the planted fault unit_array_met2, which sign-off runs. The redraw moved the largest bit error from 0.005 LSB to 0.009 LSB and left 0.017 LSB of DNL at code 32 without mismatch, inside the own rows.
+     - make shieldcheck (tests/shieldcheck.test on the built cells) and the planted fault unit_array_met2, which sign-off runs. The redraw moved the largest bit error from 0.005 LSB to 0.009 LSB and left 0.017 LSB of DNL at code 32 without mismatch, with every bit conducting, inside the own rows.
    * - B4
      - As first drawn, the extracted MIM array held 0.749 pF from the divider node and 0.416 pF from C1's middle node to ground, which do not follow the MIM corners. The ratio moved +0.78 % at ss_cold and -0.90 % at ff_hot against the 0.40 % share, and the budget then left 2.07 mV for the comparator.
      - high
@@ -466,7 +466,7 @@ pull-down DAC, the sf and fs corners, or the HV mirror in the kick run.
      - A unit's current moves 1.16 % per mV of source voltage at ss_cold. One ohm of VSS shared between the array and the bias diode's source gives 0.42 LSB of INL at mid-scale; one square of li1 in each MSB unit's source path gives 0.175 LSB of DNL.
      - medium
      - Every unit's source reaches its met1 VSS bus through its own contacts and a short met1 strap, the same for every unit, with no li1 run in the path. The bias diode's source must meet the array's VSS at one point, which the DAC's layout fixes.
-     - Own row unit_bit_weight on the resistance extraction of both arrays (0.009 LSB at most); the bias diode's tie pending as channel:case:dac_bias_kelvin (build step 3).
+     - Own row unit_bit_weight on the resistance extraction of both arrays (0.009 LSB at most) holds the bits only with every bit conducting, so it cannot see a drop on the arrays' VSS wiring that changes with the code, as the pull-down DAC's series switches make it; the dac bench's sweep of all 64 codes (build step 3, pending as dac_dnl_up, dac_dnl_down, dac_inl_up and dac_inl_down) is to cover that wiring. The bias diode's tie pending as channel:case:dac_bias_kelvin (build step 3).
    * - U8
      - The DAC node swings from 0.60 V to 0.35 V over the codes at ss_cold and gives 0.27 LSB of INL, which the budget does not count.
      - low

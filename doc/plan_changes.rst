@@ -363,7 +363,13 @@ DAC, and the unit pair Monte Carlo gives 0.357 % and 0.322 % at tt and
 0.431 % and 0.389 % at ss_cold. In the sign-off run the unit array bench's
 40-run DNL at 3 sigma reads 0.115 LSB and 0.097 LSB at tt and 0.138 LSB and
 0.118 LSB at ss_cold, and without mismatch every bit is within 0.009 LSB of
-its weight at tt, ss_cold and ff_hot.
+its weight at tt, ss_cold and ff_hot, with every bit conducting at once. A
+bit conducting alone misses that, the MSB against 32 times bit 0 alone by
+more than 0.05 LSB, because the drop on the arrays' VSS wiring then changes
+with the code. The pull-down DAC's series bit switches leave an off bit
+with no current (the channel plan, revision 4, section 12.3); the pull-up
+DAC's steering keeps every unit conducting inside its window (section 12.2
+there).
 
 **Floorplan.** The MIM array keeps its grounded met2 shield, and the DAC
 arrays are drawn in li1 and met1 only, so that they lie under it. Beneath

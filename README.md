@@ -149,10 +149,18 @@ via1 or any layer from met2 up, and sign-off plants
 tests/faults/unit_array_met2.patch, which the check must catch.
 
 The unit_array bench (benches/unit_array_tb.spice, post-processing
-sizing/unit_post.tcl) holds every drain at the DAC node voltage and the gate
-on a reference unit, and gives each bit's error against its weight at every
-CI corner, the DNL of a 40-run mismatch run at tt, and the MSB current
-against the unit table.
+sizing/unit_post.tcl) holds every drain at the DAC node voltage at once, so
+every bit conducts, with the gate on a reference unit, and gives each bit's
+error against its weight at every CI corner, the DNL of a 40-run mismatch
+run at tt and ss_cold, and the MSB current against the unit table. Its bit
+weights and DNL hold only with every bit conducting. With a bit conducting
+alone, as an interrupting bit switch leaves the others, the MSB of either
+array falls short of 32 times bit 0 alone by more than the 0.05 LSB of row
+unit_bit_weight, because the drop on the arrays' VSS wiring then changes
+with the code. The channel plan (revision 4, sections 12.2 and 12.3) gives
+the pull-down DAC such switches and steers the pull-up DAC's units, which
+keeps them conducting; the dac bench of build step 3, over all 64 codes, is
+what will hold the drop.
 
 ## MIM divider array
 
