@@ -366,10 +366,12 @@ DAC, and the unit pair Monte Carlo gives 0.357 % and 0.322 % at tt and
 its weight at tt, ss_cold and ff_hot, with every bit conducting at once. A
 bit conducting alone misses that, the MSB against 32 times bit 0 alone by
 more than 0.05 LSB, because the drop on the arrays' VSS wiring then changes
-with the code. The pull-down DAC's series bit switches leave an off bit
-with no current (the channel plan, revision 4, section 12.3); the pull-up
-DAC's steering keeps every unit conducting inside its window (section 12.2
-there).
+with the code (a scratch ngspice run of both arrays from sign-off's
+wire-resistance extraction at tt, drains at 0.45 V, the other bits' drains
+open; it was not kept, and no bench or row holds this case yet). The
+pull-down DAC's series bit switches leave an off bit with no current (the
+channel plan, revision 4, section 12.3); the pull-up DAC's steering keeps
+every unit conducting inside its window (section 12.2 there).
 
 **Floorplan.** The MIM array keeps its grounded met2 shield, and the DAC
 arrays are drawn in li1 and met1 only, so that they lie under it. Beneath

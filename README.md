@@ -157,10 +157,10 @@ weights and DNL hold only with every bit conducting. With a bit conducting
 alone, as an interrupting bit switch leaves the others, the MSB of either
 array falls short of 32 times bit 0 alone by more than the 0.05 LSB of row
 unit_bit_weight, because the drop on the arrays' VSS wiring then changes
-with the code. The channel plan (revision 4, sections 12.2 and 12.3) gives
-the pull-down DAC such switches and steers the pull-up DAC's units, which
-keeps them conducting; the dac bench of build step 3, over all 64 codes, is
-what will hold the drop.
+with the code (plan changes, section 11, names the run). The channel plan
+(revision 4, sections 12.2 and 12.3) gives the pull-down DAC such switches
+and steers the pull-up DAC's units, which keeps them conducting; the dac
+bench of build step 3, over all 64 codes, is what will hold the drop.
 
 ## MIM divider array
 
